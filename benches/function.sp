@@ -1,0 +1,14 @@
+function: whole converter, slow ramp then overdrive recovery, 300 MS/s
+
+.include $ROOT/benches/converter.inc
+.include $ROOT/benches/function_pattern.inc
+
+.control
+.include $ROOT/benches/scale.inc
+save v(d0) v(d1) v(d2) v(d3)
+tran 10p 470n
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(d0) v(d1) v(d2) v(d3)
+.endc
+.end

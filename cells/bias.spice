@@ -1,0 +1,28 @@
+* ---------------------------------------------------------------------------
+* bias.spice  bench-current mirror for VBN and VBP
+* ---------------------------------------------------------------------------
+* The res_high_po between the diode and the VBN line keeps the preamp
+* tails' clock kick off the diode node, which also sets the VBP branch, so
+* segment currents stay clean. No current flows in it, so VBN equals the
+* diode's gate voltage at DC.
+
+.subckt bias ibias vbn vbp vdd vss
+
+* ---- VBN: I_BIAS into one tail unit ------------------------------------------
+* tail unit, W/L 5/1: V_ov ~0.17 V at 20 uA
+xdiode  ibias ibias vss vss sky130_fd_pr__nfet_01v8
++       w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* about 2.4 kohm: with ~5 pF of tail gates, a 13 MHz pole
+xfilter ibias vbn vss sky130_fd_pr__res_high_po w=2.85 l=20
+
+* ---- VBP: one tail unit into one source unit ---------------------------------
+* same unit as the diode, so the VBP branch carries I_BIAS
+xmirror vbp   ibias vss vss sky130_fd_pr__nfet_01v8
++       w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* source unit, W/L 6/0.7: V_ov ~0.28 V at 20 uA
+xsource vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8
++       w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+.ends bias
