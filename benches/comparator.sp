@@ -1,0 +1,212 @@
+comparator bench: preamp gain, bandwidth, decisions, supply current, offset
+* ---------------------------------------------------------------------------
+* comparator.sp  one comparator: figures and offset bisection
+* ---------------------------------------------------------------------------
+.include $ROOT/cells/preamp.spice
+.include $ROOT/cells/strongarm.spice
+.include $ROOT/cells/srlatch.spice
+.include $ROOT/cells/comparator.spice
+.include $ROOT/cells/bias.spice
+
+.param range_mv = 800
+.param vcm_dec  = 1.10
+.param period   = 3.333n
+.param edge     = 50p
+.param delay    = 1n
+
+* ---- supplies and bias ----------------------------------------------------
+* the comparator has its own supply, so its current is read alone
+vsupply     vdd  0 {vdd}
+vcomparator vddc 0 {vdd}
+ibench      vdd  ibias 20u
+xbias ibias vbn vbp vdd 0 bias
+
+* ---- clock ----------------------------------------------------------------
+vclock clocksource 0 pulse(0 {vdd} {delay} {edge} {edge} {period/2-edge} {period})
+rclock clocksource clk 50
+
+* ---- inputs ---------------------------------------------------------------
+* each pin through a tap's 500 ohm, from the decision level plus half the
+* pair differential; each value changes 0.25 period after its rising edge,
+* once the StrongARM has decided
+* cycle       0    1    2    3    4       5    6       7
+* a - b, mV  +1   -1   +1   -1   +100    -1   -100    +1
+vcommon common 0 {vcm_dec}
+vinputa sourcea common dc 0 ac 1 pwl(0 0.5m
++ {delay+0.25*period} 0.5m {delay+0.25*period+edge} -0.5m
++ {delay+1.25*period} -0.5m {delay+1.25*period+edge} 0.5m
++ {delay+2.25*period} 0.5m {delay+2.25*period+edge} -0.5m
++ {delay+3.25*period} -0.5m {delay+3.25*period+edge} 50m
++ {delay+4.25*period} 50m {delay+4.25*period+edge} -0.5m
++ {delay+5.25*period} -0.5m {delay+5.25*period+edge} -50m
++ {delay+6.25*period} -50m {delay+6.25*period+edge} 0.5m)
+vinputb sourceb common dc 0 pwl(0 -0.5m
++ {delay+0.25*period} -0.5m {delay+0.25*period+edge} 0.5m
++ {delay+1.25*period} 0.5m {delay+1.25*period+edge} -0.5m
++ {delay+2.25*period} -0.5m {delay+2.25*period+edge} 0.5m
++ {delay+3.25*period} 0.5m {delay+3.25*period+edge} -50m
++ {delay+4.25*period} -50m {delay+4.25*period+edge} 0.5m
++ {delay+5.25*period} 0.5m {delay+5.25*period+edge} 50m
++ {delay+6.25*period} 50m {delay+6.25*period+edge} -0.5m)
+vinputc sourcec common dc 0 pwl(0 0.5m
++ {delay+0.25*period} 0.5m {delay+0.25*period+edge} -0.5m
++ {delay+1.25*period} -0.5m {delay+1.25*period+edge} 0.5m
++ {delay+2.25*period} 0.5m {delay+2.25*period+edge} -0.5m
++ {delay+3.25*period} -0.5m {delay+3.25*period+edge} 50m
++ {delay+4.25*period} 50m {delay+4.25*period+edge} -0.5m
++ {delay+5.25*period} -0.5m {delay+5.25*period+edge} -50m
++ {delay+6.25*period} -50m {delay+6.25*period+edge} 0.5m)
+vinputd sourced common dc 0 pwl(0 -0.5m
++ {delay+0.25*period} -0.5m {delay+0.25*period+edge} 0.5m
++ {delay+1.25*period} 0.5m {delay+1.25*period+edge} -0.5m
++ {delay+2.25*period} -0.5m {delay+2.25*period+edge} 0.5m
++ {delay+3.25*period} 0.5m {delay+3.25*period+edge} -50m
++ {delay+4.25*period} -50m {delay+4.25*period+edge} 0.5m
++ {delay+5.25*period} 0.5m {delay+5.25*period+edge} 50m
++ {delay+6.25*period} 50m {delay+6.25*period+edge} -0.5m)
+rinputa sourcea a 500
+rinputb sourceb b 500
+rinputc sourcec c 500
+rinputd sourced d 500
+
+* ---- device under test ----------------------------------------------------
+xcomparator a b c d clk vbn q vddc 0 comparator
+cencoder q 0 10f  $ wire estimate, route to the encoder's input register
+
+.control
+set num_threads=1
+save v(a) v(b) v(clk) v(q) v(vdd) v(xcomparator.preampp) v(xcomparator.preampn)
++ v(sourcea) i(vcomparator) v(xcomparator.xpreamp.tail1)
+
+* ---- operating point ------------------------------------------------------
+op
+let half = v(vdd)/2
+set halfvdd = "$&half"
+let tail_vds = v(xcomparator.xpreamp.tail1)
+let preamp_cm = (v(xcomparator.preampp)+v(xcomparator.preampn))/2
+echo "tail_vds_v = $&tail_vds"
+echo "preamp_out_cm_v = $&preamp_cm"
+
+* ---- gain, bandwidth, input capacitance -----------------------------------
+* the ac stimulus is on pin a alone; b sits at ac ground behind its 500 ohm
+ac dec 40 1meg 20g
+let outdiff = mag(v(xcomparator.preampp)-v(xcomparator.preampn))
+let indiff = mag(v(a)-v(b))
+let ratio = outdiff/indiff
+meas ac preamp_gain find ratio at=1meg
+let ratio_3db = preamp_gain/sqrt(2)
+let bw = -1
+meas ac bw when ratio=ratio_3db fall=1
+let preamp_bw_mhz = bw/1e6
+let cin_current = (v(sourcea)-v(a))/500
+let cin = imag(cin_current/v(a))/(2*pi*frequency)
+meas ac cin_at find cin at=100meg
+let cin_ff = cin_at*1e15
+echo "preamp_gain = $&preamp_gain"
+echo "preamp_bw_mhz = $&preamp_bw_mhz"
+echo "cin_ff = $&cin_ff"
+
+* ---- decisions ------------------------------------------------------------
+* q is sampled where the encoder samples it, at each falling clk edge; a
+* delay is taken only where the right decision toggles q
+tran 5p 27.7n
+let half = $halfvdd
+let period = 3.333e-9
+let start = 1e-9 + 25e-12
+let expect = vector(8)*0
+let expect[0] = 1
+let expect[2] = 1
+let expect[4] = 1
+let expect[7] = 1
+let decision_errors = 0
+* a copy of q with its last point flipped, so the delay measure always finds
+* a crossing: a missing edge then reads as a late one
+let qprobe = v(q)
+let last = length(qprobe) - 1
+let qprobe[last] = 2*half - qprobe[last]
+let delay_rise = 0
+let delay_fall = 0
+let k = 0
+while k lt 8
+  let tsample = start + k*period + period/2 - 20e-12
+  let qsample = -1
+  meas tran qsample find v(q) at=$&tsample
+  let right = (qsample gt half) eq (expect[k] gt 0.5)
+  if qsample lt -0.5
+    let right = 0
+  end
+  if right eq 0
+    let decision_errors = decision_errors + 1
+  end
+  let toggles = (k eq 1) or (k eq 2) or (k eq 3) or (k eq 5) or (k eq 7)
+  if toggles
+    let tedge = start + k*period - 200e-12
+    let qdelay = -1
+    meas tran qdelay trig v(clk) val=$&half td=$&tedge rise=1 targ qprobe val=$&half td=$&tedge cross=1
+    if (qdelay lt 0) or (qdelay gt period/2)
+      let qdelay = period/2
+      if right
+        let decision_errors = decision_errors + 1
+      end
+    end
+    if expect[k] gt 0.5
+      let delay_rise = max(delay_rise, qdelay)
+    else
+      let delay_fall = max(delay_fall, qdelay)
+    end
+  end
+  let k = k + 1
+end
+let delay_rise_ps = delay_rise*1e12
+let delay_fall_ps = delay_fall*1e12
+let resolve_ps = max(delay_rise_ps, delay_fall_ps)
+let istart = start + period
+let istop = start + 7*period
+meas tran icomparator avg i(vcomparator) from=$&istart to=$&istop
+let i_comparator_ua = -icomparator*1e6
+echo "delay_rise_ps = $&delay_rise_ps"
+echo "delay_fall_ps = $&delay_fall_ps"
+echo "resolve_ps = $&resolve_ps"
+echo "decision_errors = $&decision_errors"
+echo "i_comparator_ua = $&i_comparator_ua"
+
+* ---- offset bisection -----------------------------------------------------
+* one decision a round: hold a pair differential on both pairs, run one clock
+* cycle, read q before clk falls, halve the bracket; 12 rounds from +-20 mV
+* leave 10 uV. The state lives in the const plot: vectors made by let belong
+* to the current plot and vanish from view once the next tran starts.
+setplot const
+let low = -20e-3
+let high = 20e-3
+let threshold = $halfvdd
+repeat 12
+  let middle = (low + high)/2
+  let plus = middle/2
+  let minus = -middle/2
+  alter vinputa dc = $&plus
+  alter vinputb dc = $&minus
+  alter vinputc dc = $&plus
+  alter vinputd dc = $&minus
+  alter vinputa pwl = [ 0 $&plus 1e-9 $&plus ]
+  alter vinputb pwl = [ 0 $&minus 1e-9 $&minus ]
+  alter vinputc pwl = [ 0 $&plus 1e-9 $&plus ]
+  alter vinputd pwl = [ 0 $&minus 1e-9 $&minus ]
+  tran 5p 2.6n
+  let qend = v(q)[length(v(q)) - 1]
+  set qstring = "$&qend"
+  set roundplot = $curplot
+  setplot const
+  destroy $roundplot
+  let qend = $qstring
+  if qend gt threshold
+    let high = middle
+  else
+    let low = middle
+  end
+end
+let offset_mv = 1e3*(low + high)/2
+let offset_clipped = (abs(offset_mv) gt 19.9)
+echo "offset_mv = $&offset_mv"
+echo "offset_clipped = $&offset_clipped"
+.endc
+.end
