@@ -1,4 +1,4 @@
-comparator bench: preamp gain, bandwidth, decisions, supply current, offset
+comparator bench: preamp gain, bandwidth, decisions, StrongARM resolve, offset
 * ---------------------------------------------------------------------------
 * comparator.sp  one comparator: figures and offset bisection
 * ---------------------------------------------------------------------------
@@ -73,10 +73,35 @@ rinputd sourced d 500
 xcomparator a b c d clk vbn q vddc 0 comparator
 cencoder q 0 10f  $ wire estimate, route to the encoder's input register
 
+* ---- StrongARM alone ------------------------------------------------------
+* its own clock and inputs, loaded as in the comparator; 1 mV differential
+* at the preamp's output common mode (set after the operating point),
+* +1 mV on even cycles and -1 mV on odd ones
+vclockalone clockalonesource 0 pulse(0 {vdd} {delay} {edge} {edge} {period/2-edge} {period})
+rclockalone clockalonesource clkalone 50
+vsacommon sacommon 0 {vcm_dec}
+vsainput sasource sacommon dc 0 pwl(0 0.5m
++ {delay+0.25*period} 0.5m {delay+0.25*period+edge} -0.5m
++ {delay+1.25*period} -0.5m {delay+1.25*period+edge} 0.5m
++ {delay+2.25*period} 0.5m {delay+2.25*period+edge} -0.5m
++ {delay+3.25*period} -0.5m {delay+3.25*period+edge} 0.5m
++ {delay+4.25*period} 0.5m {delay+4.25*period+edge} -0.5m
++ {delay+5.25*period} -0.5m {delay+5.25*period+edge} 0.5m
++ {delay+6.25*period} 0.5m {delay+6.25*period+edge} -0.5m)
+rsainp sasource sainp 50
+rsainn sacommon sainn 50
+xstrongarmalone sainp sainn clkalone saoutp saoutn vdd 0 strongarm
+xsrlatchalone saoutn saoutp saq saqb vdd 0 srlatch
+csaoutp saoutp 0 1f  $ wire estimate
+csaoutn saoutn 0 1f  $ wire estimate
+csaq    saq    0 2f  $ wire estimate
+csaqb   saqb   0 2f  $ wire estimate
+
 .control
 set num_threads=1
 save v(a) v(b) v(clk) v(q) v(vdd) v(xcomparator.preampp) v(xcomparator.preampn)
 + v(sourcea) i(vcomparator) v(xcomparator.xpreamp.tail1)
++ v(xcomparator.xpreamp.drainp) v(clkalone) v(saoutp) v(saoutn)
 
 * ---- operating point ------------------------------------------------------
 op
@@ -84,8 +109,11 @@ let half = v(vdd)/2
 set halfvdd = "$&half"
 let tail_vds = v(xcomparator.xpreamp.tail1)
 let preamp_cm = (v(xcomparator.preampp)+v(xcomparator.preampn))/2
+let cascode_vds = v(xcomparator.preampp) - v(xcomparator.xpreamp.drainp)
 echo "tail_vds_v = $&tail_vds"
+echo "cascode_vds_v = $&cascode_vds"
 echo "preamp_out_cm_v = $&preamp_cm"
+alter vsacommon dc = $&preamp_cm
 
 * ---- gain, bandwidth, input capacitance -----------------------------------
 * the ac stimulus is on pin a alone; b sits at ac ground behind its 500 ohm
@@ -169,6 +197,47 @@ echo "delay_fall_ps = $&delay_fall_ps"
 echo "resolve_ps = $&resolve_ps"
 echo "decision_errors = $&decision_errors"
 echo "i_comparator_ua = $&i_comparator_ua"
+
+* ---- StrongARM alone: resolve time ----------------------------------------
+* clkalone rising to the falling output at vdd/2, each cycle; the output
+* that must fall is read on a copy with its last point pulled low, so the
+* measure always finds an edge and a missing one reads as a late one
+let fallprobep = v(saoutp)
+let fallproben = v(saoutn)
+let fallprobep[last] = 0
+let fallproben[last] = 0
+let sa_resolve = 0
+let sa_errors = 0
+let k = 0
+while k lt 8
+  let tedge = start + k*period - 200e-12
+  let tsample = start + k*period + period/2 - 20e-12
+  let positive = (k - 2*floor(k/2)) eq 0
+  let saoutp_sample = -1
+  let saoutn_sample = -1
+  meas tran saoutp_sample find v(saoutp) at=$&tsample
+  meas tran saoutn_sample find v(saoutn) at=$&tsample
+  let sadelay = -1
+  if positive
+    let right = (saoutn_sample lt half) and (saoutp_sample gt half)
+    meas tran sadelay trig v(clkalone) val=$&half td=$&tedge rise=1 targ fallproben val=$&half td=$&tedge fall=1
+  else
+    let right = (saoutp_sample lt half) and (saoutn_sample gt half)
+    meas tran sadelay trig v(clkalone) val=$&half td=$&tedge rise=1 targ fallprobep val=$&half td=$&tedge fall=1
+  end
+  if (sadelay lt 0) or (sadelay gt period/2)
+    let sadelay = period/2
+    let right = 0
+  end
+  if right eq 0
+    let sa_errors = sa_errors + 1
+  end
+  let sa_resolve = max(sa_resolve, sadelay)
+  let k = k + 1
+end
+let sa_resolve_ps = sa_resolve*1e12
+echo "sa_resolve_ps = $&sa_resolve_ps"
+echo "sa_errors = $&sa_errors"
 
 * ---- offset bisection -----------------------------------------------------
 * one decision a round: hold a pair differential on both pairs, run one clock

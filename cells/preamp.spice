@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* preamp.spice  four-input resistively loaded preamplifier
+* preamp.spice  four-input cascoded, resistively loaded preamplifier
 * ---------------------------------------------------------------------------
 * ad as pd ps for nf fingers: drain nf/2 strips, source nf/2+1 strips,
 * each strip 0.29 um long
@@ -7,16 +7,17 @@
 .subckt preamp a b c d outp outn vbn vdd vss
 
 * ---- input pairs ----------------------------------------------------------
-* W*L = 5.6 um2 for 2.3 mV per pair at 5.46 mV um; L 0.35 keeps gm/Id near
-* 19 at 40 uA, where a shorter L loses its gain to gds
-xpair1a outn a tail1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
-xpair1b outp b tail1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
-xpair2c outn c tail2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
-xpair2d outp d tail2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
+* W*L = 5.4 um2 for 2.35 mV per pair at 5.46 mV um; L 0.3 keeps gm/Id near
+* 19 at 40 uA (tt). Their drain and overlap capacitance, about 12 fF each,
+* sits on the cascode sources instead of the outputs.
+xpair1a drainn a tail1 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.3 nf=4
++ ad=2.61 as=3.915 pd=19.16 ps=28.74
+xpair1b drainp b tail1 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.3 nf=4
++ ad=2.61 as=3.915 pd=19.16 ps=28.74
+xpair2c drainn c tail2 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.3 nf=4
++ ad=2.61 as=3.915 pd=19.16 ps=28.74
+xpair2d drainp d tail2 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.3 nf=4
++ ad=2.61 as=3.915 pd=19.16 ps=28.74
 
 * ---- tails ----------------------------------------------------------------
 * four tail units each, 80 uA from the 20 uA VBN diode (W=5 L=1)
@@ -25,11 +26,30 @@ xtail1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 xtail2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 
+* ---- cascodes -------------------------------------------------------------
+* gate on vdd, so no bias line: the input drains sit at vdd - V_GS, 0.73 V
+* at slow, which leaves the inputs 0.34 V of V_DS and puts their ceiling
+* about 0.3 V above the 1.13 V decision level. Small and lvt: one 1.5 um
+* drain strip on each output, and 0.28 V of V_DS at every corner. Their
+* V_T mismatch moves the bleed current: 0.5 mV sigma at the input.
+xcascoden outn vdd drainn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2
++ ad=0.435 as=0.87 pd=3.58 ps=7.16
+xcascodep outp vdd drainp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2
++ ad=0.435 as=0.87 pd=3.58 ps=7.16
+
+* ---- bleeds ---------------------------------------------------------------
+* 20 kohm (heads 409 ohm) from vdd to each cascode's source. It sees the
+* cascode's V_GS whatever the supply, and takes about 41 uA of each side's
+* 83 uA at every corner. The loads carry the other 41-44 uA, so 12.5 kohm
+* leaves the outputs at 1.02 V at slow. Its capacitance lands on a
+* low-impedance node.
+xbleedn vdd drainn vss sky130_fd_pr__res_high_po w=0.69 l=41.29
+xbleedp vdd drainp vss sky130_fd_pr__res_high_po w=0.69 l=41.29
+
 * ---- loads ----------------------------------------------------------------
-* 8.0 kohm each: heads 115 ohm + body 325 ohm/sq * (68.9 + 0.247) / 2.85;
-* 80 uA drops 0.64 V, which keeps the StrongARM's input near 0.87 V at slow;
-* the body area puts 10.5 fF on each output
-xloadp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=68.9
-xloadn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=68.9
+* 12.5 kohm each: heads 409 ohm + body 325 ohm/sq * (25.39 + 0.247) / 0.69;
+* w 0.69 puts 1.0 fF on each output, against 10.5 fF at w 2.85 for 8 kohm
+xloadp vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=25.39
+xloadn vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=25.39
 
 .ends preamp
