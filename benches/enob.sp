@@ -8,9 +8,9 @@ vshape shape 0 sin(0 {8*pow(10, -1/20)} {63/128*300e6} 0 0 10)
 .control
 .include $ROOT/benches/scale.inc
 save v(d0) v(d1) v(d2) v(d3) i(vsupply) v(vdd)
-tran 10p 470n
-meas tran supply_current avg i(vsupply) from=40n to=467n
-meas tran supply_volts avg v(vdd) from=40n to=467n
+tran 50p 460n
+meas tran supply_current avg i(vsupply) from=21n to=447.667n
+meas tran supply_volts avg v(vdd) from=21n to=447.667n
 let power_mw = -supply_current * supply_volts * 1000
 print power_mw
 set wr_singlescale

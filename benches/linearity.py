@@ -2,9 +2,17 @@
 # ---------------------------------------------------------------------------
 # linearity.py  clocked bisection of the 15 transitions
 # ---------------------------------------------------------------------------
-"""Time-multiplexed bisection on the whole converter: each round applies one probe
-level per transition, one a clock cycle, and reads the code at the outputs. The
-levels are in LSB of the corner's DC taps; DNL and INL are against the endpoint line."""
+"""Time-multiplexed bisection on the whole converter in one transient. Each clock
+cycle probes one transition at the middle of its bracket, round robin over the 15;
+the run pauses half a cycle before every sampling edge, reads the decision of the
+previous edge, narrows that transition's bracket and sets the next level. Levels
+are in LSB of the corner's DC taps. The decisions are replayed through
+measure.bisection, and DNL and INL are taken against the endpoint line.
+
+The decision of transition t is read at comparator t's latch output q<t+7>, not
+at D[3:0]: d_cosim's outputs keep their first value once a paused transient is
+resumed. For a DC input the thermometer has no bubble, so code >= t + 8 exactly
+when q<t+7> is high."""
 import os
 import re
 import subprocess
@@ -14,72 +22,105 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import bisection, codes, linearity, patterns  # noqa: E402
+from measure import bisection, linearity, patterns  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
-from measure.report import BITS, LATENCY, read_times  # noqa: E402
 
-ROUNDS = 10
-BRACKET = 1.5
+ROUNDS = 7
+BRACKET = 2.0
 THRESHOLDS = list(range(-7, 8))
+LEAD_IN = 2
+PERIOD_NS = patterns.PERIOD * 1e9
+FIRST_EDGE_NS = patterns.FIRST_EDGE * 1e9
 
 
-def deck(levels, range_mv):
-    """A run of the converter with one probe level per transition, in LSB."""
+def schedule():
+    """(cycle, transition index) of every probe."""
+    return [(LEAD_IN + step, step % len(THRESHOLDS)) for step in range(ROUNDS * len(THRESHOLDS))]
+
+
+def control():
+    probes = dict(schedule())
+    cycles = LEAD_IN + len(probes) + 1
+    pause = [FIRST_EDGE_NS + (cycle - 0.5) * PERIOD_NS for cycle in range(1, cycles)]
+    lines = [(ROOT / "benches/scale.inc").read_text(), "let half_vdd = 0.5 * v(vdd)", 'set half_vdd = "$&half_vdd"', "setplot const"]
+    lines += [f"let low{index} = {t - BRACKET}" for index, t in enumerate(THRESHOLDS)]
+    lines += [f"let high{index} = {t + BRACKET}" for index, t in enumerate(THRESHOLDS)]
+    lines += [f"let middle{index} = {t}" for index, t in enumerate(THRESHOLDS)]
+    lines += ["save " + " ".join(f"v(xadc.q{index})" for index in range(len(THRESHOLDS)))]
+    lines += [f"stop when time = {time:.4f}n" for time in pause]
+    lines += [f"tran 50p {pause[-1] + 0.1:.4f}n"]
+    for cycle in range(1, cycles):
+        sample = cycle - 1
+        if sample in probes:
+            index = probes[sample]
+            lines += ["let last = length(time) - 1",
+                      f"let above = v(xadc.q{index})[last] gt $half_vdd",
+                      "print above",
+                      f"let high{index} = above * middle{index} + (1 - above) * high{index}",
+                      f"let low{index} = above * low{index} + (1 - above) * middle{index}",
+                      f"let middle{index} = (low{index} + high{index}) / 2"]
+        if cycle in probes:
+            lines.append(f"alter vlevel dc = $&middle{probes[cycle]}")
+        elif cycle == LEAD_IN + len(probes):
+            lines.append("alter vlevel dc = 0")
+        lines.append("resume")
+    lines += ["print " + " ".join(f"low{index} high{index}" for index in range(len(THRESHOLDS)))]
+    return lines
+
+
+def deck(range_mv):
     fixture = (ROOT / "benches/converter.inc").read_text().replace("$ROOT", str(ROOT))
-    scale = (ROOT / "benches/scale.inc").read_text()
-    cycles = patterns.LEAD_IN + len(levels) + LATENCY + 2
-    stop = patterns.FIRST_EDGE + cycles * patterns.PERIOD
     return "\n".join([
-        "* linearity round",
+        "* linearity",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         fixture,
         f".param range_mv = {range_mv}",
-        patterns.pwl_source("vshape", "shape", patterns.pwl_points(levels)),
-        ".control",
-        scale,
-        "save v(d0) v(d1) v(d2) v(d3)",
-        f"tran 10p {stop * 1e9:.4f}n",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata codes.txt v(d0) v(d1) v(d2) v(d3)",
-        ".endc",
-        ".end", ""])
+        "* the level source's step, smoothed to a 100 ps edge",
+        "vlevel level 0 dc 0",
+        "rlevel level shape 1k",
+        "clevel shape 0 0.1p",
+        ".control", *control(), ".endc", ".end", ""])
 
 
-def run_round(folder, number, levels, range_mv, vdd):
-    path = folder / f"round{number}.sp"
-    path.write_text(deck(levels, range_mv))
-    table = folder / "codes.txt"
-    table.unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"round{number}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", done.stdout + done.stderr):
-        raise MeasureError(f"ngspice failed in round {number}; see {folder}/round{number}.log")
-    found = codes.sample_codes(codes.read_table(table), BITS, read_times(patterns.LEAD_IN, len(levels)), vdd)
-    lsb = re.search(r"(?m)^lsb_mv\s*=\s*(\S+)", done.stdout)
-    if not lsb:
-        raise MeasureError(f"round {number} printed no lsb_mv")
-    return found, float(lsb[1])
+def replay(text):
+    """Transition levels in LSB from the printed decisions, checked against ngspice's own brackets."""
+    decisions = [int(float(value)) for value in re.findall(r"(?m)^above\s*=\s*(\S+)", text)]
+    probes = schedule()
+    if len(decisions) != len(probes):
+        raise MeasureError(f"the run printed {len(decisions)} decisions for {len(probes)} probes")
+    search = bisection.Bisection([t - BRACKET for t in THRESHOLDS], [t + BRACKET for t in THRESHOLDS])
+    for start in range(0, len(probes), len(THRESHOLDS)):
+        search.update(decisions[start:start + len(THRESHOLDS)])
+    for index in range(len(THRESHOLDS)):
+        for name, mine in (("low", search.low[index]), ("high", search.high[index])):
+            found = re.search(rf"(?m)^{name}{index}\s*=\s*(\S+)", text)
+            if not found or abs(float(found[1]) - mine) > 1e-4:
+                raise MeasureError(f"ngspice's bracket {name}{index} does not match the replayed decisions")
+    return search.levels()
 
 
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
         range_mv = float(os.environ.get("SIGNOFF_RANGE_MV", "800"))
-        search = bisection.Bisection([t - BRACKET for t in THRESHOLDS], [t + BRACKET for t in THRESHOLDS])
-        for number in range(ROUNDS):
-            found, lsb_mv = run_round(folder, number, search.probes(), range_mv, vdd)
-            search.update([code >= t + 8 for code, t in zip(found, THRESHOLDS)])
-        levels = search.levels()
+        (folder / "linearity.sp").write_text(deck(range_mv))
+        done = subprocess.run(["ngspice", "-b", "linearity.sp"], cwd=folder, capture_output=True, text=True)
+        text = done.stdout + done.stderr
+        (folder / "linearity.log").write_text(text)
+        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", text):
+            raise MeasureError(f"ngspice failed; see {folder}/linearity.log")
+        lsb = re.search(r"(?m)^lsb_mv\s*=\s*(\S+)", text)
+        if not lsb:
+            raise MeasureError("the run printed no lsb_mv")
+        levels = replay(text)
         dnl, inl = linearity.dnl(levels), linearity.inl(levels)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"lsb_mv = {lsb_mv:.6g}")
+    print(f"lsb_mv = {float(lsb[1]):.6g}")
     for t, level in zip(THRESHOLDS, levels):
-        print(f"transition_{t + 7}_lsb = {level:.5f}")
+        print(f"transition_{t + 7}_lsb = {level:.4f}")
     print(f"dnl_max_lsb = {abs(linearity.worst(dnl)[0]):.5f}")
     print(f"inl_max_lsb = {abs(linearity.worst(inl)[0]):.5f}")
     return 0

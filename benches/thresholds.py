@@ -21,7 +21,7 @@ from measure import linearity  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 THRESHOLDS = list(range(-7, 8))
-ROUNDS = 12
+ROUNDS = 10
 BRACKET = 0.040
 STEP = 0.020
 SOURCE_OHMS = 500
@@ -67,28 +67,37 @@ def circuit(range_mv):
     return lines
 
 
+def read_times_ns():
+    """When each round's decision is read: 1.3 ns after the rising edge of clock cycle k."""
+    return [1 + k * PERIOD_NS + 1.3 for k in range(1, ROUNDS + 1)]
+
+
 def control():
+    """Two operating points for the taps, then one transient that pauses after each
+    round's decision, moves every comparator's probe to the middle of its bracket,
+    and resumes, so the comparators never restart from an operating point. Control
+    vectors share one name space with the nodes, so none is named like a node."""
     taps = " ".join(f"v({branch}{k})" for branch in "pn" for k in range(8))
     count = len(THRESHOLDS)
     lines = ["op", f"print {taps} v(inp) v(inn)",
              f"let v_dec = ({' + '.join(f'v({branch}{k})' for branch in 'pn' for k in range(8))}) / 16",
-             "let v_dec_v = v_dec", "print v_dec_v",
+             "let v_dec_v = v_dec", "print v_dec_v", 'set v_dec_text = "$&v_dec_v"',
              f"alter voffset dc = {STEP}", "op", f"print {taps} v(inp) v(inn)",
-             "alter voffset dc = 0", "alter vdecision dc = $&v_dec",
+             "alter voffset dc = 0", "alter vdecision dc = $v_dec_text",
              "setplot const"]
-    lines += [f"let low{index} = {-BRACKET}" for index in range(count)]
-    lines += [f"let high{index} = {BRACKET}" for index in range(count)]
-    lines += [f"repeat {ROUNDS}"]
+    lines += [f"let lower{index} = {-BRACKET}" for index in range(count)]
+    lines += [f"let upper{index} = {BRACKET}" for index in range(count)]
+    lines += [f"let probe{index} = 0" for index in range(count)]
+    lines += [f"stop when time = {time:.4f}n" for time in read_times_ns()]
+    lines += [f"tran 20p {read_times_ns()[-1] + 0.1:.4f}n", f"repeat {ROUNDS}", "let last = length(time) - 1"]
     for index in range(count):
-        lines += [f"let middle{index} = (low{index} + high{index}) / 2", f"alter vx{index} dc = $&middle{index}"]
-    lines += [f"tran 10p {1 + 1.25 * PERIOD_NS:.4f}n", "set run = $curplot", "let last = length(time) - 1"]
-    lines += [f"let above{index} = v(q{index})[last] gt 0.5 * v(vdd)[last]" for index in range(count)]
-    lines += ["setplot const"]
-    for index in range(count):
-        lines += [f"let high{index} = {{$run}}.above{index} * middle{index} + (1 - {{$run}}.above{index}) * high{index}",
-                  f"let low{index} = {{$run}}.above{index} * low{index} + (1 - {{$run}}.above{index}) * middle{index}"]
-    lines += ["destroy $run", "end"]
-    lines += [f"let offset{index} = (low{index} + high{index}) / 2" for index in range(count)]
+        lines += [f"let decided{index} = v(q{index})[last] gt 0.5 * v(vdd)[last]",
+                  f"let upper{index} = decided{index} * probe{index} + (1 - decided{index}) * upper{index}",
+                  f"let lower{index} = decided{index} * lower{index} + (1 - decided{index}) * probe{index}",
+                  f"let probe{index} = (lower{index} + upper{index}) / 2",
+                  f"alter vx{index} dc = $&probe{index}"]
+    lines += ["resume", "end"]
+    lines += [f"let offset{index} = (lower{index} + upper{index}) / 2" for index in range(count)]
     lines += ["print " + " ".join(f"offset{index}" for index in range(count))]
     return lines
 

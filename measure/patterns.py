@@ -12,7 +12,7 @@ FIRST_EDGE = 1e-9
 EDGE = 100e-12
 CODES = 16
 OVERDRIVE = 1.1 * CODES
-LEAD_IN = 4
+LEAD_IN = 2
 
 # ---- function pattern ----------------------------------------------------------
 

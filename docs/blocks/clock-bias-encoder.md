@@ -1,0 +1,162 @@
+# Clock buffer, bias mirror and encoder: design notes
+
+## 1. Bias mirror (cells/bias.spice)
+
+I_BIAS enters an nfet_01v8 diode of one tail unit (W=5 L=1). A second tail
+unit with its gate on the diode node sinks 20 uA from a pfet_01v8 diode of one
+source unit (W=6 L=0.7), which sets VBP. VBN is joined to the diode node by a
+res_high_po of w=2.85 l=20 (2.42 kohm at tt). It carries no current, so VBN
+equals the diode gate at DC. With the ~5 pF of the 30 tail gates it forms a
+pole near 13 MHz, which keeps the preamp tails' clock kick off the node that
+also sets VBP. The cell draws 40 uA (I_BIAS plus the VBP branch).
+
+The planned unit sizes work at slow (ss, 1.62 V, -40 C). The operating point is
+listed in the table below, from a scratch .op with the signoff model set.
+
+| quantity at slow | value |
+|---|---|
+| VBN (diode V_GS), V_th, V_dsat | 0.801 V, 0.666 V, 0.128 V |
+| VBP, source unit V_SG, V_th, V_dsat | 0.284 V, 1.336 V, 1.132 V, 0.205 V |
+| VBP mirror current (V_DS 0.284 V against 0.801 V on the diode) | 18.94 uA |
+
+The tail keeps saturation at V_DS 0.2 V but loses 7% to channel-length
+modulation against the diode. The source half keeps saturation at |V_DS|
+0.4 V (about twice V_dsat) and delivers 0.90 of 200 uA. Of that 10%, 5.3%
+comes from the VBP mirror, whose drain sits at VBP = 0.28 V while the diode's
+sits at 0.80 V, and the rest from the source's own lower |V_DS|. The ratios
+are kept as planned. Full scale follows I_seg, so this shows up
+as a per-corner full scale and not as an error against the endpoint line.
+Drawing each source half as nf=10 fingers of 6 um makes every finger one
+source unit.
+
+## 2. Clock buffer (cells/clkbuf.spice)
+
+Four inverters (so clki is in phase with clk) with a taper of about 3.2.
+clkd is one small inverter on the first stage's output, so the encoder's
+bridge never loads clki. The sizes are listed below (W in um, L = 0.15 um).
+
+| stage | nfet W / nf | pfet W / nf | drives |
+|---|---|---|---|
+| 1 | 2 / 1 | 5 / 1 | stage 2 and the clkd inverter |
+| 2 | 5 / 1 | 14 / 2 | stage 3 |
+| 3 | 16 / 2 | 48 / 4 | stage 4 |
+| 4 | 40 / 4 | 160 / 16 | clki: 15 StrongARM clock inputs (15 fF each) and 60 fF wire estimate |
+| clkd | 1 / 1 | 2.2 / 1 | 10 fF wire estimate and the encoder bridge |
+
+The last stage's p/n ratio is 4 because the rising edge of clki is the
+sampling edge. clki is one net on the schematic. The 5 ps skew budget between
+comparators can only be shown on a drawn tree, with matched spines from the
+last stage, so it is a layout item and is not measured here.
+
+In the bench each StrongARM clock input is modelled by a tail switch
+(nfet W=6.4) and four precharge devices (pfet W=6.4, nf=4). Their gate charge
+over a 0-1.8 V step is 15.1 fF at tt.
+
+## 3. Measured figures
+
+All figures below are schematic, from `signoff sim signoff/adc.toml BENCH
+--corner CORNER`.
+
+| figure | clock_bias tt | clock_bias slow | clock_bias fast | unit |
+|---|---|---|---|---|
+| clki_rise_ps (10-90%) | 39.1 | 46.6 | 37.8 | ps |
+| clki_fall_ps (90-10%) | 40.7 | 45.2 | 40.9 | ps |
+| clk_to_clki_ps (mean of both edges, from the clk pin) | 186.6 | 249.8 | 157.7 | ps |
+| clk_to_clkd_fall_ps | 98.2 | 137.5 | 77.5 | ps |
+| clkbuf_ua (300 MHz, with its loads) | 442 | 376 | 533 | uA |
+| vbn | 0.759 | 0.801 | 0.722 | V |
+| vbp | 0.559 | 0.284 | 0.828 | V |
+| tail_ua, V_DS 0.5 V (ratio to 80 uA) | 78.4 (0.979) | 78.6 (0.983) | 78.1 (0.976) | uA |
+| tail_headroom_ua, V_DS 0.2 V | 73.6 (0.920) | 74.5 (0.932) | 72.4 (0.905) | uA |
+| source_ua, V_SD 0.7 V (ratio to 200 uA) | 192.1 (0.960) | 184.9 (0.924) | 196.4 (0.982) | uA |
+| source_headroom_ua, V_SD 0.4 V | 187.2 (0.936) | 180.4 (0.902) | 191.0 (0.955) | uA |
+
+The encoder bench gives the same result at both corners it was run at.
+
+| figure | encoder_cosim tt | encoder_cosim slow |
+|---|---|---|
+| failures | 0 | 0 |
+| latency_cycles (from the falling-edge capture) | 2.546 | 2.546 |
+| latency_sample_cycles (from the sampling rising edge) | 3.046 | 3.046 |
+
+The 0.046 cycle (154 ps) over 2.5 and 3 is the bench's bridge and d_cosim
+delays (10 ps, 100 ps, half of a 50 ps output edge) and the clock edge.
+
+## 4. Encoder (rtl/encoder.sv)
+
+The thermometer word is captured on the falling clk edge, retimed on the next
+rising edge with no logic between, majority-corrected and turned into a
+one-hot word in one full cycle, and encoded to binary into the output register
+in the next. Every register has the asynchronous active-low reset. The code
+changes on the third rising clk edge after the comparators' sampling edge,
+2.5 cycles after the capture. In Yosys the encoder maps to 15 falling-edge
+and 34 rising-edge flip-flops with 79 gates.
+
+The code equals the number of ones after correction whenever the corrected
+word is a thermometer. A single bubble or sparkle always gives one. Two
+adjacent zeros inside the run of ones survive the 3-input majority, and the
+one-hot to binary stage then returns the OR of both transition positions.
+The encoder bench's reference model must use the same rule, or keep to
+single-bubble words.
+
+## 5. Co-simulation
+
+The library is built with Verilator through ngspice's vlnggen script:
+
+```
+make -C rtl
+```
+
+which runs, in build/rtl/,
+
+```
+HOME=build/rtl ngspice -- vlnggen --top-module encoder_cosim -Wall rtl/encoder_cosim.sv rtl/encoder.sv
+mv build/rtl/.so build/rtl/encoder_cosim.so
+```
+
+(with absolute paths). d_cosim numbers a vector's bits from the MSB, so the
+A-device's first input is rst_n, then clk, then therm[14] (comparator t = +7)
+down to therm[0] (t = -7), and its outputs are d3, d2, d1, d0. The top level
+uses these lines (qP7..qM7 are the SR latch outputs of comparators t = +7 down
+to t = -7):
+
+```
+.model encoder_model      d_cosim(simulation="$ROOT/build/rtl/encoder_cosim.so" delay=100p)
+.model encoder_bridge_in  adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
+.model encoder_bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=50p t_fall=50p)
+
+abridge_encoder_in  [rst_n clkd qP7 qP6 qP5 qP4 qP3 qP2 qP1 q0 qM1 qM2 qM3 qM4 qM5 qM6 qM7]
++                   [rst_n_d clk_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
++                   encoder_bridge_in
+aencoder            [rst_n_d clk_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
++                   [d3_d d2_d d1_d d0_d] encoder_model
+abridge_encoder_out [d3_d d2_d d1_d d0_d] [d3 d2 d1 d0] encoder_bridge_out
+```
+
+## 6. Design failures
+
+| what failed | cause | fix |
+|---|---|---|
+| vlnggen wrote its library as `.so` | the script takes the library name from a `.v` source and leaves it empty for `.sv` sources | the Makefile renames the one library it finds to build/rtl/encoder_cosim.so |
+| Verilator stopped with BADVLTPRAGMA on the wrapper | a `//` comment that begins with the word "Verilator" is read as a pragma | comment reworded |
+| scratch .op decks gave tail and source currents 6-7% away from the signoff runs | scratch decks ran without `set ngbehavior=hsa`, which signoff sets for SKY130 | every scratch folder gets a .spiceinit with that line |
+| clki rise 66 ps at slow (first cut, last stage 28/64 um) | under-sized pfet, and the first StrongARM load model held only 9.5 fF instead of 15 fF | load model resized to 15.1 fF (measured), chain resized to the table in section 2: 46.6 ps at slow |
+| tail_ua read 2272 uA in the first clock_bias run | the gate-load copies of the tails and sources shared the drain sources of the devices under test | load copies moved to their own drain sources |
+| a `let vbn = ...` in the bench's control block replaced the node vector vbn | ngspice control vectors and node voltages share one name space | figures are computed into vectors of other names |
+
+## 7. Open items
+
+- Clock skew between comparators is not measured: clki is one schematic net,
+  and the 5 ps budget waits for the drawn tree.
+- The StrongARM clock load in the bench is a stand-in of 15.1 fF (12.8 um of
+  gate). The current strongarm.spice puts 10 um of gate on clk (tail 6 um,
+  four 1 um precharge devices), so the stand-in is on the heavy side. The
+  bench should load clki with the real clock pins once that cell is final.
+- Encoder words with two adjacent bubbles are encoded as the OR of two
+  positions (section 4). The encoder bench's reference model must agree.
+- At slow the source halves deliver 0.90-0.92 of 200 uA and the tails
+  0.93-0.98 of 80 uA. This keeps the planned ratios but sets the
+  per-corner full scale.
+- clkd's falling edge (the encoder capture) comes 96 ps (tt) to 126 ps (slow)
+  before clki's, so the SR latch outputs must settle within 1.57 ns of the
+  rising clki edge at slow.
