@@ -15,14 +15,13 @@ resumed. For a DC input the thermometer has no bubble, so code >= t + 8 exactly
 when q<t+7> is high."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import bisection, linearity, patterns  # noqa: E402
+from measure import bisection, linearity, patterns, simulate  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 ROUNDS = 7
@@ -85,7 +84,10 @@ def deck(range_mv):
 
 def replay(text):
     """Transition levels in LSB from the printed decisions, checked against ngspice's own brackets."""
-    decisions = [int(float(value)) for value in re.findall(r"(?m)^above\s*=\s*(\S+)", text)]
+    try:
+        decisions = [int(float(value)) for value in re.findall(r"(?m)^above\s*=\s*(\S+)", text)]
+    except ValueError:
+        raise MeasureError("a printed decision is not a number") from None
     probes = schedule()
     if len(decisions) != len(probes):
         raise MeasureError(f"the run printed {len(decisions)} decisions for {len(probes)} probes")
@@ -95,7 +97,11 @@ def replay(text):
     for index in range(len(THRESHOLDS)):
         for name, mine in (("low", search.low[index]), ("high", search.high[index])):
             found = re.search(rf"(?m)^{name}{index}\s*=\s*(\S+)", text)
-            if not found or abs(float(found[1]) - mine) > 1e-4:
+            try:
+                agrees = found and abs(float(found[1]) - mine) <= 1e-4
+            except ValueError:
+                raise MeasureError(f"ngspice's bracket {name}{index} is not a number: {found[1]}") from None
+            if not agrees:
                 raise MeasureError(f"ngspice's bracket {name}{index} does not match the replayed decisions")
     return search.levels()
 
@@ -104,12 +110,7 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         range_mv = float(os.environ.get("SIGNOFF_RANGE_MV", "800"))
-        (folder / "linearity.sp").write_text(deck(range_mv))
-        done = subprocess.run(["ngspice", "-b", "linearity.sp"], cwd=folder, capture_output=True, text=True)
-        text = done.stdout + done.stderr
-        (folder / "linearity.log").write_text(text)
-        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", text):
-            raise MeasureError(f"ngspice failed; see {folder}/linearity.log")
+        text = simulate.run_deck(folder, "linearity", deck(range_mv))
         lsb = re.search(r"(?m)^lsb_mv\s*=\s*(\S+)", text)
         if not lsb:
             raise MeasureError("the run printed no lsb_mv")

@@ -10,14 +10,13 @@ differential input, which gives each threshold. The figure is the worst distance
 from the sample's own endpoint line."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import linearity  # noqa: E402
+from measure import linearity, simulate  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 THRESHOLDS = list(range(-7, 8))
@@ -141,12 +140,7 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         range_mv = float(os.environ.get("SIGNOFF_RANGE_MV", "400"))
-        (folder / "thresholds.sp").write_text(deck(range_mv))
-        done = subprocess.run(["ngspice", "-b", "thresholds.sp"], cwd=folder, capture_output=True, text=True)
-        text = done.stdout + done.stderr
-        (folder / "thresholds.log").write_text(text)
-        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", text):
-            raise MeasureError(f"ngspice failed; see {folder}/thresholds.log")
+        text = simulate.run_deck(folder, "thresholds", deck(range_mv))
         levels = thresholds(text)
         first, lsb = linearity.endpoint_line(levels)
         errors = linearity.inl(levels)

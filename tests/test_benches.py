@@ -1,0 +1,128 @@
+# ---------------------------------------------------------------------------
+# test_benches.py  known answers for the bisection benches' arithmetic
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+from measure import bisection, simulate
+from measure.errors import MeasureError
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import linearity as linearity_bench  # noqa: E402
+import thresholds as thresholds_bench  # noqa: E402
+
+STEP = 0.02
+GAIN = 0.95
+
+
+# ---- thresholds: taps plus offsets -----------------------------------------------
+
+def operating_points(shift=None):
+    """Log text of two operating points of ideal taps, V_d = 0 and V_d = 20 mV."""
+    lines = []
+    for vd in (0.0, 0.02):
+        for branch, sign in (("p", 1), ("n", -1)):
+            for k in range(8):
+                level = 0.9 + k * STEP + sign * GAIN * vd / 2 + (shift or {}).get(f"{branch}{k}", 0.0)
+                lines.append(f"v({branch}{k}) = {level:.9e}")
+        lines += [f"v(inp) = {0.2 + vd / 2:.9e}", f"v(inn) = {0.2 - vd / 2:.9e}"]
+    return lines
+
+
+def with_offsets(lines, offsets):
+    return "\n".join(lines + [f"offset{index} = {value:.9e}" for index, value in enumerate(offsets)])
+
+
+def test_ideal_taps_give_ideal_thresholds():
+    found = thresholds_bench.thresholds(with_offsets(operating_points(), [0.0] * 15))
+    assert found == pytest.approx([t * 2 * STEP / (2 * GAIN) for t in range(-7, 8)], abs=1e-9)
+
+
+def test_offset_raises_its_threshold():
+    offsets = [0.0] * 15
+    offsets[10] = 0.0019
+    found = thresholds_bench.thresholds(with_offsets(operating_points(), offsets))
+    ideal = 3 * 2 * STEP / (2 * GAIN)
+    assert found[10] == pytest.approx(ideal + 0.0019 / (2 * GAIN), abs=1e-9)
+    assert found[9] == pytest.approx(2 * 2 * STEP / (2 * GAIN), abs=1e-9)
+
+
+def test_a_high_p_tap_lowers_the_thresholds_that_use_it():
+    found = thresholds_bench.thresholds(with_offsets(operating_points({"p7": 0.001}), [0.0] * 15))
+    assert found[0] == pytest.approx(-7 * STEP / GAIN - 2 * 0.001 / (2 * GAIN), abs=1e-9)
+    assert found[1] == pytest.approx(-6 * STEP / GAIN - 0.001 / (2 * GAIN), abs=1e-9)
+    assert found[2] == pytest.approx(-5 * STEP / GAIN, abs=1e-9)
+
+
+def test_thresholds_refuse_missing_and_pinned_offsets():
+    with pytest.raises(MeasureError):
+        thresholds_bench.thresholds(with_offsets(operating_points(), [0.0] * 14))
+    pinned = [0.0] * 15
+    pinned[3] = thresholds_bench.BRACKET * (1 - 1 / 2 ** thresholds_bench.ROUNDS)
+    with pytest.raises(MeasureError):
+        thresholds_bench.thresholds(with_offsets(operating_points(), pinned))
+    with pytest.raises(MeasureError):
+        thresholds_bench.thresholds("\n".join(operating_points()[:20]))
+
+
+def test_tap_map_sums_to_fourteen():
+    for t in range(-7, 8):
+        a, b, c, d = thresholds_bench.tap_map(t)
+        assert (b - a, d - c, a + b + c + d) == (t, t, 14)
+
+
+# ---- linearity: decisions replayed -----------------------------------------------
+
+def printed_run(truth):
+    """The lines a linearity run prints for converter transitions at truth (LSB)."""
+    count = len(linearity_bench.THRESHOLDS)
+    search = bisection.Bisection([t - linearity_bench.BRACKET for t in linearity_bench.THRESHOLDS],
+                                 [t + linearity_bench.BRACKET for t in linearity_bench.THRESHOLDS])
+    lines = []
+    for _ in range(linearity_bench.ROUNDS):
+        above = [probe > level for probe, level in zip(search.probes(), truth)]
+        lines += [f"above = {float(value):.6e}" for value in above]
+        search.update(above)
+    lines += [f"low{index} = {search.low[index]:.9e}" for index in range(count)]
+    lines += [f"high{index} = {search.high[index]:.9e}" for index in range(count)]
+    return lines
+
+
+def test_replay_recovers_known_transitions():
+    truth = [t + 0.3 * ((t * 7) % 3 - 1) for t in linearity_bench.THRESHOLDS]
+    levels = linearity_bench.replay("\n".join(printed_run(truth)))
+    resolution = 2 * linearity_bench.BRACKET / 2 ** linearity_bench.ROUNDS
+    assert levels == pytest.approx(truth, abs=resolution)
+
+
+def test_replay_refuses_a_disagreeing_bracket_and_a_short_run():
+    lines = printed_run([float(t) + 0.1 for t in linearity_bench.THRESHOLDS])
+    bent = [f"low4 = {float(line.split()[-1]) + 0.5:.9e}" if line.startswith("low4 = ") else line for line in lines]
+    with pytest.raises(MeasureError):
+        linearity_bench.replay("\n".join(bent))
+    garbled = [line.replace("above = ", "above = x") if line.startswith("above = ") else line for line in lines]
+    with pytest.raises(MeasureError):
+        linearity_bench.replay("\n".join(garbled))
+    with pytest.raises(MeasureError):
+        linearity_bench.replay("\n".join(lines[1:]))
+
+
+def test_schedule_is_round_robin():
+    schedule = linearity_bench.schedule()
+    assert len(schedule) == linearity_bench.ROUNDS * 15
+    assert [index for _, index in schedule[:16]] == list(range(15)) + [0]
+    assert [cycle for cycle, _ in schedule] == list(range(linearity_bench.LEAD_IN, linearity_bench.LEAD_IN + len(schedule)))
+
+
+# ---- ngspice runs ----------------------------------------------------------------
+
+def test_a_failing_deck_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        simulate.run_deck(tmp_path, "broken", "* broken\nr1 a 0 1k\n.control\nlet x = nosuchvector\nprint x\n.endc\n.end\n")
+
+
+def test_a_good_deck_returns_its_log(tmp_path):
+    log = simulate.run_deck(tmp_path, "divider", "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    assert "v(b) = 5.0" in log

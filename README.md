@@ -26,24 +26,36 @@ delay.
 
 ## 1. Results
 
-The table gives the specification's rows with the best figure measured so
-far. Every figure comes from the schematic (no block is drawn yet), from the
-named bench of signoff/adc.toml at the named corner. Rows not yet met are on
-signoff/pending with their reasons.
+The table gives each row of the specification with its worst figure over the
+corners it names (tt; slow = ss, 1.62 V, -40 C, res high; fast = ff, 1.98 V,
+85 C, res low). Every figure comes from the schematic, since no block is drawn
+yet, from the named bench of signoff/adc.toml in one `signoff run` of
+this tree. Rows not met stand on signoff/pending with their reasons.
 
-| row | limit | figure | run | state |
-|---|---|---|---|---|
-| function_tt (code faults, tt) | 0 | 0 | function, tt, 800 mV | met |
-| function (code faults, every corner) | 0 | see signoff/pending | function, tt/slow/fast | pending |
-| enob | >= 3.5 bit | see signoff/pending | enob, 800 mV | pending |
-| power | <= 22 mW | see signoff/pending | enob, tt | pending |
-| dnl | <= 0.5 LSB | see signoff/pending | linearity, both ranges | pending |
-| inl | <= 0.5 LSB | see signoff/pending | linearity, both ranges | pending |
-| thresholds (20 samples) | <= 0.5 LSB | 0.58 LSB (2 samples, slow, -40 C) | thresholds, slow, 400 mV | missed |
-| bandwidth | >= 600 MHz | 479 MHz | refnet, tt, 800 mV | missed (schematic; not drawn) |
-| tap_step | <= 0.1 LSB | 0.015 LSB | refnet, tt, 800 mV | schematic only |
-| model_agreement | <= 0.1 LSB | none | no model yet | pending |
-| encoder rows | | none | no Icarus bench or flow yet | pending |
+| row | limit | worst figure | typical (tt) | bench, conditions | state |
+|---|---|---|---|---|---|
+| function_tt | 0 code faults | 0 | 0 | function, tt, 800 mV | met |
+| function | 0 code faults | 0 | 0 | function, 3 corners, 800 mV | met |
+| enob | >= 3.5 bit | 3.99 | 3.99 | enob, 3 corners, 147.7 MHz, -1 dBFS, 128 samples | met |
+| power | <= 22 mW | 17.2 | 17.2 | enob, tt, 1.8 V, 800 mV | met |
+| dnl | <= 0.5 LSB | 0.060 | 0.033 | linearity, 3 corners, both ranges | met |
+| inl | <= 0.5 LSB | 0.060 | 0.029 | linearity, 3 corners, both ranges | met |
+| thresholds | <= 0.5 LSB | 0.616 | | thresholds, slow, 400 mV, -40 and 85 C, 20 samples each | missed |
+| bandwidth | >= 600 MHz | 393 | 479 | refnet, 3 corners, both ranges | missed, schematic only |
+| bandwidth_1ghz (stretch) | >= 1000 MHz | 393 | 479 | refnet | missed |
+| tap_step | <= 0.1 LSB | 0.011 | 0.006 | refnet, 3 corners, 400 mV | met on the schematic; the extracted run waits for the layout |
+| model_agreement | <= 0.1 LSB | | | no model yet | pending |
+| model_enob_long (stretch) | >= 3.8 bit | | | no model yet | pending |
+| encoder_bench, encoder_reset | 0 | | | no Icarus bench yet | pending |
+| encoder_setup, encoder_hold, encoder_route | >= 0 ns, 0 | | | no flow script yet | pending |
+
+The DNL and INL figures carry the bisection's resolution of 1/32 LSB. The
+bisection reads each comparator's latch output inside the whole converter.
+ENOB follows IEEE Std 1241 (effective bits from the full-scale range). On this
+128-sample record an ideal 4-bit quantiser reads 3.88 to 4.12 bits, depending on
+the amplitude and phase of the sine, so the figure resolves about 0.1 bit. Full scale at
+800 mV nominal is 756 mV at tt, 785 mV at slow and 697 mV at fast
+(function, DC taps).
 
 ## 2. Use
 

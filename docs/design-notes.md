@@ -41,11 +41,38 @@ All figures here are schematic unless an entry says otherwise.
 |---|---|---|
 | scale step of the function bench stopped: "vector taps_p0 is not available" | each `op` opens a new plot, so vectors of the first operating point were gone at the second | values cross from one plot to the next as text (`set ... = "$&..."`) in benches/scale.inc |
 | a whole-converter run of 140 cycles took 20 min of CPU | the transient's default maximum step equals its print step (10 ps) | print step 50 ps: the same codes in 120 ns at 58% of the time; the LTE control still refines every edge |
+| the first linearity bisection read code 0 at every probe, so every transition ran to the edge of its bracket | d_cosim's outputs keep their first value once a paused transient is resumed, while the analog nodes go on | the bisection reads each comparator's latch output q<t+7>, which for a DC input equals code >= t + 8 |
+| one linearity run of ten separate rounds cost about 200 ns of simulation a round | each round restarted from an operating point and flushed the encoder's latency | one transient paused before every sampling edge, round robin over the 15 transitions, so a transition's next probe needs only its own last decision |
+| the thresholds bisection drove the comparators with 0.47 V and failed to converge | a control vector named high0 was shadowed by the circuit node high0 of the same name | control vectors renamed (lower, upper, probe, decided), none named like a node |
+| the thresholds bisection ran each round from a new operating point, about 6 min a sample | `tran` per round restarts with gmin stepping | one transient with `stop when` and `resume`; the probes are altered while it is paused: 1.2-1.5 min a sample |
+| ENOB on a 64-sample record read 4.02 bits at tt | an ideal 4-bit quantiser reads 3.84 to 4.14 bits on 64 samples, depending on the sine's phase | 128 samples (63 cycles), where the ideal reads 3.88 to 4.12 |
 
 ## 5. Rows not met
 
-The bandwidth row is missed on the schematic (479 MHz at tt/800, 439 MHz at
-slow/400, against 600 MHz). Each tap carries four preamp gates of about 48 fF
+### 5.1 Thresholds
+
+The thresholds row misses on the schematic: 6 of its 40 sample runs lie above
+0.5 LSB, the worst at 0.616 LSB (thresholds, slow, 400 mV, -40 and 85 C). The
+plan's sigma table took 5.86 mV um for the followers, the pfet_01v8 figure.
+The kit gives pfet_01v8_lvt 10.89 mV um, so a 101 um2 follower has 1.08 mV of
+V_SG sigma, not 0.58 mV. The comparators' offsets in the same runs are about
+5.5 mV rms on (a - b) + (c - d), about 3 mV referred to the input, against
+the 2.6 mV planned for the preamp. The attempts so far:
+
+1. First cut as described in docs/blocks (followers 224/0.45, preamp inputs
+   5.4 um2): worst 0.616 LSB, 6 of 40 runs above 0.5 LSB (thresholds, slow,
+   400 mV, 20 samples at each temperature).
+
+Closing the row means more area on the followers (their gate capacitance is
+on the input pin, but their well is on the tap chain's foot) and on the preamp
+inputs (their gates are the taps' main load), so it binds with the bandwidth
+row below.
+
+### 5.2 Bandwidth
+
+The bandwidth row is missed on the schematic: worst 393 MHz at slow/800, 479
+MHz at tt/800 and 439 MHz at slow/400 (refnet, every corner and range), against
+600 MHz. Each tap carries four preamp gates of about 48 fF
 at balance under equal and opposite drive, about 190 fF in all, where the
 plan allowed about 100 fF. With 1.24 kohm at slow/400 even a network with no
 capacitance of its own would reach only 675 MHz. The attempts so far:
@@ -54,6 +81,10 @@ capacitance of its own would reach only 675 MHz. The attempts so far:
    343 MHz at slow/400 (refnet bench, schematic).
 2. Follower L = 0.45 um, which keeps the preamp tails out of triode and so
    lowers their input capacitance: 479 MHz at tt/800, 439 MHz at slow/400.
-3. Cascoded preamp (input gate capacitance without Miller): 479 MHz at tt/800
-   (refnet bench, schematic); the remaining load is the gate-to-channel
-   capacitance of the 5.4 um2 inputs, which the mismatch budget sets.
+3. Cascoded preamp (second cut, docs/blocks/comparator.md), which takes the
+   Miller part off the input gates: 479 MHz at tt/800 and 393 MHz at slow/800
+   (refnet, schematic). The remaining load is the gate-to-channel capacitance
+   of the 5.4 um2 inputs, which the mismatch budget sets.
+
+Which preamp the second attempt's figures were taken with is not recorded, so
+attempts 2 and 3 may share a circuit; both are kept as measured.
