@@ -1,4 +1,7 @@
 enob: whole converter, coherent sine near Nyquist at -1 dBFS, 300 MS/s
+* ---------------------------------------------------------------------------
+* enob.sp  near-Nyquist ENOB and power of the converter
+* ---------------------------------------------------------------------------
 
 .include $ROOT/benches/converter.inc
 

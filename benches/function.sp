@@ -1,4 +1,7 @@
 function: whole converter, slow ramp then overdrive recovery, 300 MS/s
+* ---------------------------------------------------------------------------
+* function.sp  slow ramp and overdrive recovery of the converter
+* ---------------------------------------------------------------------------
 
 .include $ROOT/benches/converter.inc
 .include $ROOT/benches/function_pattern.inc

@@ -2,10 +2,10 @@
 eggshell-ladder design review
 ==============================
 
-The plan was reviewed before design work by reviewers who had no part in it
-and worked concrete cases through it. A second review of the plan and the
-specification added case S1. Each failing case below held for the plan as
-written. The state of each case's test is kept in docs/review.md.
+Each case below was found by working a concrete case through the plan before
+design work began (R1 to R10), or by a second reading of the plan and the
+specification (S1). Each held for the plan as written. The state of each
+case's test is kept in docs/review.md.
 
 .. list-table::
    :header-rows: 1

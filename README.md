@@ -59,9 +59,10 @@ the amplitude and phase of the sine, so the figure resolves about 0.1 bit. Full 
 
 ## 2. Use
 
-Two commands do all of the set-up and the work. `make` builds the encoder's
-co-simulation library and signs off every configuration in signoff/, and
-`make test` runs the measurement tests.
+Two commands do all of the set-up and the work. `make` installs the Python
+packages of requirements.txt where they are missing, builds the encoder's
+co-simulation library and signs off every configuration in signoff/. `make
+test` does the same set-up and runs the tests of the measurement code.
 
 ```
 make
@@ -72,9 +73,10 @@ make test
 `make thresholds-sweep` runs the thresholds row with 100 mismatch samples
 and records the result in docs/runs/.
 
-The project needs these tools on the path: ngspice with XSPICE and d_cosim,
-Verilator (through ngspice's vlnggen script), Python 3 with NumPy and pytest,
-the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command. The last
+The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim,
+Verilator (through ngspice's vlnggen script), Python 3, the SKY130 kit under
+PDK_ROOT, and `signoff`, the sign-off command. A whole `make` takes about 50
+minutes on 8 cores. The last
 line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure stands on signoff/pending.
 

@@ -90,7 +90,15 @@ clocked bisection, against that sample's own endpoint line (thresholds bench).
 | samples above 0.5 LSB | 3 of 20 | 3 of 20 | 0 |
 
 `make thresholds-sweep` runs the same row with 100 samples at each end and
-keeps its output in docs/runs/thresholds-sweep.txt.
+keeps its output in docs/runs/thresholds-sweep.txt. Its figures are below
+(schematic); the margin against 0.5 LSB is negative.
+
+| figure, 100 samples | -40 C | 85 C |
+|---|---|---|
+| mean of the worst threshold error (LSB) | 0.319 | 0.296 |
+| sigma of the worst threshold error (LSB) | 0.106 | 0.096 |
+| worst threshold error (LSB) | 0.632 | 0.599 |
+| samples above 0.5 LSB | 6 | 5 |
 
 ## 7. Reference network
 

@@ -61,7 +61,9 @@ the 2.6 mV planned for the preamp. The attempts so far:
 
 1. First cut as described in docs/blocks (followers 224/0.45, preamp inputs
    5.4 um2): worst 0.616 LSB, 6 of 40 runs above 0.5 LSB (thresholds, slow,
-   400 mV, 20 samples at each temperature).
+   400 mV, 20 samples at each temperature). With 100 samples at each end
+   (make thresholds-sweep): worst 0.632 LSB, 11 of 200 above 0.5 LSB, the
+   worst-of-15 error 0.32 +- 0.11 LSB at -40 C and 0.30 +- 0.10 LSB at 85 C.
 
 Closing the row means more area on the followers (their gate capacitance is
 on the input pin, but their well is on the tap chain's foot) and on the preamp

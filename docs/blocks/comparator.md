@@ -53,9 +53,9 @@ therefore about 0.85 V, not 0.62 V. It still leaves 0.25 V of margin below the
 With the kit's mismatch switched on in a copy of the slow deck, the bisection
 gave these offsets (pair differential, mV) for seeds 1 to 9: 1.43, 1.73, -0.19,
 -2.71, -2.50, -3.79, 4.32, 0.22, 0.17. Their rms is 2.4 mV, against about
-1.7 mV from the kit's coefficients by hand. The breakdown between the
+1.7 mV estimated from the kit's coefficients. The breakdown between the
 preamplifier, its loads and the StrongARM has not been run yet. Seed 7 was
-checked by hand: at a pair differential of 4.27 mV q stays 0, and at 4.37 mV
+checked in a separate run: at a pair differential of 4.27 mV q stays 0, and at 4.37 mV
 it goes to 1.
 
 ## 3. Offset bisection
@@ -179,7 +179,7 @@ name with a vector in the const plot (`qround` and `decisions` here).
 - The input capacitance is 33-35 fF per input, within the 40 fF budget.
 - At fast the gain is only 4.16 (res low, 85 C), so the StrongARM's offset
   counts most there.
-- The bench has been run once at each corner, and by hand with mismatch at
+- The bench has been run once at each corner, and in a copy of the deck with mismatch at
   slow. It has not been run with the sign-off tool's own mismatch samples.
 
 ## 6. Second cut
@@ -327,7 +327,7 @@ largest term after the inputs. A cascode of W/L 3/0.25 would bring it to
 With the kit's mismatch switched on in a copy of the slow deck, the
 bisection gave these offsets (pair differential, mV) for seeds 1 to 9: 0.17,
 3.38, -0.19, -1.15, -4.15, -3.03, 4.84, -1.17, 1.77. Their rms is 2.7 mV,
-against 2.5 mV by hand at slow and 2.4 mV for the first cut's nine seeds.
+against 2.5 mV estimated at slow and 2.4 mV for the first cut's nine seeds.
 Nine samples leave about 24% uncertainty on an rms. The same runs show 4-5
 decision errors and sa_resolve_ps = 1666 (a missing edge), because the
 bench's +-1 mV cases are smaller than the offset once mismatch is on. The
@@ -372,6 +372,6 @@ bench's pass criteria hold only for the nominal circuit.
   side's inputs carry its bleed current, so its cascode is nearly off, its
   output is at vdd and its source node rises from 0.73 to 0.95 V. The whole
   converter's overdrive pattern has not been run on this cut.
-- Scratch decks made by hand from the same model files give figures about
+- Scratch decks written from the same model files give figures about
   0.7% away from the sign-off tool's (gain 8.33 against 8.27 at tt). The
   cause was not found. Every figure in 6.3 is the tool's.

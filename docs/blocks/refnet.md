@@ -142,12 +142,11 @@ keeps the follower at the full segment current at the 400 mV range. The
 power is unchanged, B is still never opened, and only A's current crosses
 R_k, so the tap step halves as before. In a scratch run (follower L 0.35) the
 slow/400 bandwidth rose from 343 to 404 MHz, and the network's own tap-7 pole
-from 1.52 to 2.04 GHz. It is not in the cell, because the port conventions
-name VSS as the steering target.
+from 1.52 to 2.04 GHz. It is not in the cell yet, because the plan steers the B halves to VSS.
 
 ### 4.6 Notes for the top level and the bench
-- The top level adds 60 fF on VBP as a wire estimate, and refnet has its own
-  50 fF, so the VBP wire is counted twice.
+- The top level's 60 fF VBP wire estimate stands for the route from the bias
+  cell, and refnet's own 50 fF for the line along the source array.
 - The bench reads each source's vth and vdsat by device name. Once refnet has
   a layout the bench needs `--schematic`, or these lines must go.
 - `signoff sim` without `--at` runs both ranges at once. Use
