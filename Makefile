@@ -9,7 +9,7 @@ BENCH    ?= function
 CORNER   ?= tt
 SAMPLES  ?= 100
 
-.PHONY: all python rtl test patterns signoff sim thresholds-sweep clean
+.PHONY: all python rtl test patterns signoff sim thresholds-sweep plots clean
 
 all: signoff
 
@@ -46,6 +46,12 @@ thresholds-sweep: python rtl
 	    > docs/runs/thresholds-sweep.txt
 	-$(SIGNOFF) sim signoff/adc.toml thresholds --samples $(SAMPLES) 2>&1 \
 	    | tee -a docs/runs/thresholds-sweep.txt
+
+# Datasheet curves from the last whole sign-off run (build/signoff/adc).
+plots: python
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+	$(PYTHON) -m measure.plots build/signoff/adc/spec docs/plots
 
 clean:
 	$(MAKE) -C rtl clean

@@ -66,7 +66,20 @@ over the record, with the 20 uA bias included.
 | SINAD (dB) | 24.4 | 24.7 | 24.4 | |
 | power (mW) | 17.2 | 14.8 | 19.3 | <= 22 at tt |
 
+The spectrum of the tt record is shown below (docs/plots/spectrum_tt.png,
+drawn by `make plots` from the enob run at tt, schematic). Its spurs are the
+quantisation harmonics of a 4-bit converter.
+
+![Spectrum at tt](plots/spectrum_tt.png)
+
 ## 6. Static performance
+
+The slow ramp of the function bench at tt passes every code once per LSB,
+with no missing code, reversal or sparkle (docs/plots/ramp_tt.png, drawn by
+`make plots` from the function run at tt, schematic).
+
+![Ramp at tt](plots/ramp_tt.png)
+
 
 Transition levels are found by a clocked bisection at 300 MS/s on the whole
 converter, one transition a cycle, seven rounds from +-2 LSB (resolution
