@@ -109,7 +109,7 @@ def replay(text):
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        range_mv = float(os.environ.get("SIGNOFF_RANGE_MV", "800"))
+        range_mv = float(os.environ["SIGNOFF_RANGE_MV"])
         text = simulate.run_deck(folder, "linearity", deck(range_mv))
         lsb = re.search(r"(?m)^lsb_mv\s*=\s*(\S+)", text)
         if not lsb:

@@ -139,10 +139,10 @@ def thresholds(text):
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        range_mv = float(os.environ.get("SIGNOFF_RANGE_MV", "400"))
+        range_mv = float(os.environ["SIGNOFF_RANGE_MV"])
         text = simulate.run_deck(folder, "thresholds", deck(range_mv))
         levels = thresholds(text)
-        first, lsb = linearity.endpoint_line(levels)
+        _, lsb = linearity.endpoint_line(levels)
         errors = linearity.inl(levels)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
