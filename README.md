@@ -76,7 +76,7 @@ curves (docs/plots/) from the last whole run.
 
 The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim,
 Verilator (through ngspice's vlnggen script), Python 3, the SKY130 kit under
-PDK_ROOT, and `signoff`, the sign-off command. A whole `make` takes about 50
+PDK_ROOT, and `signoff`, the sign-off command. A whole `make` takes about 40
 minutes on 8 cores. The last
 line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure stands on signoff/pending.
