@@ -27,19 +27,18 @@ from measure.errors import MeasureError  # noqa: E402
 ROUNDS = 7
 BRACKET = 2.0
 THRESHOLDS = list(range(-7, 8))
-LEAD_IN = 2
 PERIOD_NS = patterns.PERIOD * 1e9
 FIRST_EDGE_NS = patterns.FIRST_EDGE * 1e9
 
 
 def schedule():
     """(cycle, transition index) of every probe."""
-    return [(LEAD_IN + step, step % len(THRESHOLDS)) for step in range(ROUNDS * len(THRESHOLDS))]
+    return [(patterns.LEAD_IN + step, step % len(THRESHOLDS)) for step in range(ROUNDS * len(THRESHOLDS))]
 
 
 def control():
     probes = dict(schedule())
-    cycles = LEAD_IN + len(probes) + 1
+    cycles = patterns.LEAD_IN + len(probes) + 1
     pause = [FIRST_EDGE_NS + (cycle - 0.5) * PERIOD_NS for cycle in range(1, cycles)]
     lines = [(ROOT / "benches/scale.inc").read_text(), "let half_vdd = 0.5 * v(vdd)", 'set half_vdd = "$&half_vdd"', "setplot const"]
     lines += [f"let low{index} = {t - BRACKET}" for index, t in enumerate(THRESHOLDS)]
@@ -60,7 +59,7 @@ def control():
                       f"let middle{index} = (low{index} + high{index}) / 2"]
         if cycle in probes:
             lines.append(f"alter vlevel dc = $&middle{probes[cycle]}")
-        elif cycle == LEAD_IN + len(probes):
+        elif cycle == patterns.LEAD_IN + len(probes):
             lines.append("alter vlevel dc = 0")
         lines.append("resume")
     lines += ["print " + " ".join(f"low{index} high{index}" for index in range(len(THRESHOLDS)))]

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import linearity, simulate  # noqa: E402
+from measure import linearity, patterns, simulate  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 THRESHOLDS = list(range(-7, 8))
@@ -24,7 +24,7 @@ ROUNDS = 10
 BRACKET = 0.040
 STEP = 0.020
 SOURCE_OHMS = 500
-PERIOD_NS = 1e9 / 300e6
+PERIOD_NS = patterns.PERIOD * 1e9
 
 
 def tap_map(t):
@@ -121,9 +121,9 @@ def thresholds(text):
     if any(len(pair) != 2 for pair in taps.values()):
         raise MeasureError("each tap needs one value at each of the two operating points")
     inputs = [p - n for p, n in zip(values(text, "v(inp)"), values(text, "v(inn)"))]
-    span = inputs[1] - inputs[0]
-    if len(inputs) != 2 or abs(span) < 1e-4:
+    if len(inputs) != 2 or abs(inputs[1] - inputs[0]) < 1e-4:
         raise MeasureError("the two operating points have no differential input between them")
+    span = inputs[1] - inputs[0]
     found = []
     for index, t in enumerate(THRESHOLDS):
         a, b, c, d = tap_map(t)

@@ -65,6 +65,9 @@ def test_thresholds_refuse_missing_and_pinned_offsets():
         thresholds_bench.thresholds(with_offsets(operating_points(), pinned))
     with pytest.raises(MeasureError):
         thresholds_bench.thresholds("\n".join(operating_points()[:20]))
+    one_input = [line for line in operating_points() if not line.startswith(("v(inp) = 2.1", "v(inn) = 1.9"))]
+    with pytest.raises(MeasureError):
+        thresholds_bench.thresholds(with_offsets(one_input, [0.0] * 15))
 
 
 def test_tap_map_sums_to_fourteen():
@@ -113,7 +116,7 @@ def test_schedule_is_round_robin():
     schedule = linearity_bench.schedule()
     assert len(schedule) == linearity_bench.ROUNDS * 15
     assert [index for _, index in schedule[:16]] == list(range(15)) + [0]
-    assert [cycle for cycle, _ in schedule] == list(range(linearity_bench.LEAD_IN, linearity_bench.LEAD_IN + len(schedule)))
+    assert [cycle for cycle, _ in schedule] == list(range(linearity_bench.patterns.LEAD_IN, linearity_bench.patterns.LEAD_IN + len(schedule)))
 
 
 # ---- ngspice runs ----------------------------------------------------------------
