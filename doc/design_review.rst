@@ -5,7 +5,7 @@ eggshell-ladder design review
 Each case below was found by working a concrete case through the plan before
 design work began (R1 to R10), or by a second reading of the plan and the
 specification (S1). Each held for the plan as written. The state of each
-case's test is kept in docs/review.md.
+case's test is kept in doc/review.md.
 
 .. list-table::
    :header-rows: 1

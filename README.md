@@ -71,8 +71,8 @@ make test
 
 `make sim BENCH=enob CORNER=slow` runs one bench at one corner,
 `make thresholds-sweep` runs the thresholds row with 100 mismatch samples
-and records the result in docs/runs/, and `make plots` draws the datasheet's
-curves (docs/plots/) from the last whole run.
+and records the result in doc/runs/, and `make plots` draws the datasheet's
+curves (doc/plots/) from the last whole run.
 
 The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim,
 Verilator (through ngspice's vlnggen script), Python 3, the SKY130 kit under
@@ -90,5 +90,5 @@ SIGNOFF OPEN means that every failure stands on signoff/pending.
 | benches/ | ngspice decks and the bisection commands |
 | measure/ | FFT, endpoint line, DNL/INL, bisection and code-fault counting, with tests in tests/ |
 | signoff/ | adc.toml, the locked limits and the pending list |
-| docs/ | datasheet, design notes, block notes, the review table, recorded sweeps and plots |
+| doc/ | datasheet, design notes, block notes, the review table, recorded sweeps and plots |
 | doc/ | the design review of the plan |

@@ -1,7 +1,7 @@
 # eggshell-ladder design notes
 
 Each entry is a failure met while designing, with its cause and its fix. The
-block notes in docs/blocks/ hold the sizing, the figures and the trade-offs.
+block notes in doc/blocks/ hold the sizing, the figures and the trade-offs.
 All figures here are schematic unless an entry says otherwise.
 
 ## 1. Reference network
@@ -59,7 +59,7 @@ V_SG sigma, not 0.58 mV. The comparators' offsets in the same runs are about
 5.5 mV rms on (a - b) + (c - d), about 3 mV referred to the input, against
 the 2.6 mV planned for the preamp. The attempts so far:
 
-1. First cut as described in docs/blocks (followers 224/0.45, preamp inputs
+1. First cut as described in doc/blocks (followers 224/0.45, preamp inputs
    5.4 um2): worst 0.616 LSB, 6 of 40 runs above 0.5 LSB (thresholds, slow,
    400 mV, 20 samples at each temperature). With 100 samples at each end
    (make thresholds-sweep): worst 0.632 LSB, 11 of 200 above 0.5 LSB, the
@@ -83,7 +83,7 @@ capacitance of its own would reach only 675 MHz. The attempts so far:
    343 MHz at slow/400 (refnet bench, schematic).
 2. Follower L = 0.45 um, which keeps the preamp tails out of triode and so
    lowers their input capacitance: 479 MHz at tt/800, 439 MHz at slow/400.
-3. Cascoded preamp (second cut, docs/blocks/comparator.md), which takes the
+3. Cascoded preamp (second cut, doc/blocks/comparator.md), which takes the
    Miller part off the input gates: 479 MHz at tt/800 and 393 MHz at slow/800
    (refnet, schematic). The remaining load is the gate-to-channel capacitance
    of the 5.4 um2 inputs, which the mismatch budget sets.

@@ -66,7 +66,7 @@ over the record, with the 20 uA bias included.
 | SINAD (dB) | 24.4 | 24.7 | 24.4 | |
 | power (mW) | 17.2 | 14.8 | 19.3 | <= 22 at tt |
 
-The spectrum of the tt record is shown below (docs/plots/spectrum_tt.png,
+The spectrum of the tt record is shown below (doc/plots/spectrum_tt.png,
 drawn by `make plots` from the enob run at tt, schematic). Its spurs are the
 quantisation harmonics of a 4-bit converter.
 
@@ -75,7 +75,7 @@ quantisation harmonics of a 4-bit converter.
 ## 6. Static performance
 
 The slow ramp of the function bench at tt passes every code once per LSB,
-with no missing code, reversal or sparkle (docs/plots/ramp_tt.png, drawn by
+with no missing code, reversal or sparkle (doc/plots/ramp_tt.png, drawn by
 `make plots` from the function run at tt, schematic).
 
 ![Ramp at tt](plots/ramp_tt.png)
@@ -103,7 +103,7 @@ clocked bisection, against that sample's own endpoint line (thresholds bench).
 | samples above 0.5 LSB | 3 of 20 | 3 of 20 | 0 |
 
 `make thresholds-sweep` runs the same row with 100 samples at each end and
-keeps its output in docs/runs/thresholds-sweep.txt. Its figures are below
+keeps its output in doc/runs/thresholds-sweep.txt. Its figures are below
 (schematic); the margin against 0.5 LSB is negative.
 
 | figure, 100 samples | -40 C | 85 C |
