@@ -7,17 +7,18 @@
 .subckt preamp a b c d outp outn vbn vdd vss
 
 * ---- input pairs ----------------------------------------------------------
-* W*L = 5.4 um2 for 2.35 mV per pair at 5.46 mV um; L 0.3 keeps gm/Id near
-* 19 at 40 uA (tt). Their drain and overlap capacitance, about 12 fF each,
-* sits on the cascode sources instead of the outputs.
-xpair1a drainn a tail1 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.3 nf=4
-+ ad=2.61 as=3.915 pd=19.16 ps=28.74
-xpair1b drainp b tail1 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.3 nf=4
-+ ad=2.61 as=3.915 pd=19.16 ps=28.74
-xpair2c drainn c tail2 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.3 nf=4
-+ ad=2.61 as=3.915 pd=19.16 ps=28.74
-xpair2d drainp d tail2 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.3 nf=4
-+ ad=2.61 as=3.915 pd=19.16 ps=28.74
+* W*L = 7.2 um2 for 2.03 mV per device at 5.46 mV um, 2.2 mV input-referred
+* for the comparator's two pairs; L 0.3 keeps gm/Id near 19 at 40 uA (tt).
+* Their drain and overlap capacitance sits on the cascode sources instead of
+* the outputs.
+xpair1a drainn a tail1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74
+xpair1b drainp b tail1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74
+xpair2c drainn c tail2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74
+xpair2d drainp d tail2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * ---- tails ----------------------------------------------------------------
 * four tail units each, 80 uA from the 20 uA VBN diode (W=5 L=1)
