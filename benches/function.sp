@@ -9,7 +9,7 @@ function: whole converter, slow ramp then overdrive recovery, 300 MS/s
 .control
 .include $ROOT/benches/scale.inc
 save v(d0) v(d1) v(d2) v(d3)
-tran 50p 460n
+tran 50p 365n
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(d0) v(d1) v(d2) v(d3)

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import linearity, patterns, simulate  # noqa: E402
+from measure import linearity, patterns, simulate, tapmap  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 THRESHOLDS = list(range(-7, 8))
@@ -28,12 +28,8 @@ PERIOD_NS = patterns.PERIOD * 1e9
 
 
 def tap_map(t):
-    """(a, b, c, d) of comparator t."""
-    if t % 2:
-        a, b = (7 - t) // 2, (7 + t) // 2
-        return a, b, a, b
-    a, b = (8 - t) // 2, (8 + t) // 2
-    return a, b, a - 1, b - 1
+    """(a, b, c, d) of comparator t, as wired in cells/bank.spice."""
+    return tapmap.bank_map()[t]
 
 
 def circuit(range_mv):

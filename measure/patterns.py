@@ -22,8 +22,10 @@ def expected_code(level):
     return min(CODES - 1, max(0, math.floor(level) + CODES // 2))
 
 
-def function_pattern(ramp_samples=64):
-    """(ramp levels, recovery levels), in LSB: a slow ramp over full scale, then overdrive recovery."""
+def function_pattern(ramp_samples=32):
+    """(ramp levels, recovery levels), in LSB: a slow ramp over full scale, then overdrive recovery.
+    32 ramp samples step 0.5 LSB, the narrowest code that the DNL limit allows, so a code
+    within that limit can't fall between two samples."""
     ramp = [-CODES / 2 + CODES * (index + 0.5) / ramp_samples for index in range(ramp_samples)]
     recovery = [OVERDRIVE * (1 if index % 2 else -1) for index in range(8)]
     for threshold in range(-CODES // 2 + 1, CODES // 2):

@@ -1,12 +1,13 @@
 # ---------------------------------------------------------------------------
 # test_benches.py  known answers for the bisection benches' arithmetic
 # ---------------------------------------------------------------------------
+import re
 import sys
 from pathlib import Path
 
 import pytest
 
-from measure import bisection, simulate
+from measure import bisection, simulate, tapmap
 from measure.errors import MeasureError
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -129,3 +130,41 @@ def test_a_failing_deck_fails(tmp_path):
 def test_a_good_deck_returns_its_log(tmp_path):
     log = simulate.run_deck(tmp_path, "divider", "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
     assert "v(b) = 5.0" in log
+
+
+# ---- tap map: one source -----------------------------------------------------------
+
+def refnet_bench_lists():
+    text = (Path(__file__).resolve().parents[1] / "benches" / "refnet.sp").read_text()
+    lists = {}
+    for name in ("tap_a", "tap_b", "tap_c", "tap_d"):
+        found = re.search(rf"(?m)^set {name}\s*=\s*\(([^)]*)\)", text)
+        assert found, f"benches/refnet.sp has no list {name}"
+        lists[name] = [int(value) for value in found[1].split()]
+    return lists
+
+
+def test_refnet_bench_uses_the_bank_tap_map():
+    bank = tapmap.bank_map()
+    lists = refnet_bench_lists()
+    for position, t in enumerate(range(-7, 8)):
+        assert tuple(lists[name][position] for name in ("tap_a", "tap_b", "tap_c", "tap_d")) == bank[t], t
+
+
+def test_bank_map_refuses_a_missing_or_miswired_comparator():
+    text = (Path(__file__).resolve().parents[1] / "cells" / "bank.spice").read_text()
+    with pytest.raises(MeasureError):
+        tapmap.read_bank("\n".join(line for line in text.splitlines() if not line.startswith("xcmp_p3 ")))
+    with pytest.raises(MeasureError):
+        tapmap.read_bank(text.replace("xcmp_p3 p2 n5", "xcmp_p3 n5 p2"))
+    with pytest.raises(MeasureError):
+        tapmap.read_bank(text + "\nxcmp_p3 p2 n5 p2 n5 clki vbn q10 vdd vss comparator\n")
+    with pytest.raises(MeasureError):
+        tapmap.bank_map("/nonexistent/bank.spice")
+
+
+def test_bank_map_reads_swapped_taps():
+    text = (Path(__file__).resolve().parents[1] / "cells" / "bank.spice").read_text()
+    swapped = tapmap.read_bank(text.replace("xcmp_p3 p2 n5 p2 n5", "xcmp_p3 p5 n2 p5 n2"))
+    assert swapped[3] == (5, 2, 5, 2)
+    assert tapmap.bank_map()[3] == (2, 5, 2, 5)

@@ -182,3 +182,10 @@ def test_pwl_holds_each_level_across_its_edge():
     for edge, level in zip(patterns.sample_times(2, first=1), [3.0, -2.0]):
         window = numpy.linspace(edge - 0.4 * patterns.PERIOD, edge + 0.4 * patterns.PERIOD, 9)
         assert list(numpy.interp(window, times, values)) == [level] * 9
+
+
+def test_function_ramp_steps_within_the_narrowest_allowed_code():
+    ramp, _ = patterns.function_pattern()
+    steps = [later - earlier for earlier, later in zip(ramp, ramp[1:])]
+    assert max(steps) <= 0.5 + 1e-12
+    assert ramp[0] < -7 and ramp[-1] > 7
