@@ -10,6 +10,7 @@ comparator bench: preamp gain, bandwidth, decisions, StrongARM resolve, offset
 
 .param range_mv = 800
 .param vcm_dec  = 1.10
+.param vdec_low = 0.60  $ lowest decision level: fast corner, 400 mV range
 .param period   = 3.333n
 .param edge     = 50p
 .param delay    = 1n
@@ -64,6 +65,9 @@ vinputd sourced common dc 0 pwl(0 -0.5m
 + {delay+4.25*period} -50m {delay+4.25*period+edge} 0.5m
 + {delay+5.25*period} 0.5m {delay+5.25*period+edge} 50m
 + {delay+6.25*period} 50m {delay+6.25*period+edge} -0.5m)
+* the two decision levels as node voltages, for the control section
+vdecnominal decnominal 0 {vcm_dec}
+vdeclow     declow     0 {vdec_low}
 rinputa sourcea a 500
 rinputb sourceb b 500
 rinputc sourcec c 500
@@ -102,18 +106,51 @@ set num_threads=1
 save v(a) v(b) v(clk) v(q) v(vdd) v(xcomparator.preampp) v(xcomparator.preampn)
 + v(sourcea) i(vcomparator) v(xcomparator.xpreamp.tail1)
 + v(xcomparator.xpreamp.drainp) v(clkalone) v(saoutp) v(saoutn)
++ v(decnominal) v(declow)
 
 * ---- operating point ------------------------------------------------------
 op
 let half = v(vdd)/2
 set halfvdd = "$&half"
 let tail_vds = v(xcomparator.xpreamp.tail1)
+let tail_vdsat = @m.xcomparator.xpreamp.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
+let input_vds = v(xcomparator.xpreamp.drainp) - v(xcomparator.xpreamp.tail1)
+let input_vdsat = @m.xcomparator.xpreamp.xpair1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let preamp_cm = (v(xcomparator.preampp)+v(xcomparator.preampn))/2
 let cascode_vds = v(xcomparator.preampp) - v(xcomparator.xpreamp.drainp)
+let cascode_vdsat = @m.xcomparator.xpreamp.xcascodep.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let tail_margin_mv = 1e3*(tail_vds - tail_vdsat)
+let input_margin_mv = 1e3*(input_vds - input_vdsat)
+let cascode_margin_mv = 1e3*(cascode_vds - cascode_vdsat)
+let vdec_nominal = v(decnominal)
+let vdec_low = v(declow)
+set nominaltext = "$&vdec_nominal"
+set lowtext = "$&vdec_low"
+echo "vdec_v = $&vdec_nominal"
 echo "tail_vds_v = $&tail_vds"
+echo "tail_vdsat_v = $&tail_vdsat"
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "input_margin_mv = $&input_margin_mv"
 echo "cascode_vds_v = $&cascode_vds"
+echo "cascode_margin_mv = $&cascode_margin_mv"
 echo "preamp_out_cm_v = $&preamp_cm"
 alter vsacommon dc = $&preamp_cm
+
+* ---- tail headroom at the lowest decision level --------------------------
+* the same preamp with all four pins at vdec_low; the margin is
+* V_DS - V_DSsat of the tail (>= 50 mV wanted at fast), then back to vcm_dec
+alter vcommon dc = $lowtext
+op
+let tail_vds_low = v(xcomparator.xpreamp.tail1)
+let tail_vdsat_low = @m.xcomparator.xpreamp.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_margin_low_mv = 1e3*(tail_vds_low - tail_vdsat_low)
+let tail_current_low_ua = 1e6*@m.xcomparator.xpreamp.xtail1.msky130_fd_pr__nfet_01v8[id]
+echo "vdec_low_v = $lowtext"
+echo "tail_vds_low_v = $&tail_vds_low"
+echo "tail_vdsat_low_v = $&tail_vdsat_low"
+echo "tail_margin_low_mv = $&tail_margin_low_mv"
+echo "tail_current_low_ua = $&tail_current_low_ua"
+alter vcommon dc = $nominaltext
 
 * ---- gain, bandwidth, input capacitance -----------------------------------
 * the ac stimulus is on pin a alone; b sits at ac ground behind its 500 ohm
