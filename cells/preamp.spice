@@ -4,6 +4,27 @@
 * ad as pd ps for nf fingers: drain nf/2 strips, source nf/2+1 strips,
 * each strip 0.29 um long
 
+* Offset by device class, slow (ss, 1.62 V, -40 C, res high), all four pins
+* at V_dec 1.13 V, pair gain G 10.46. Each term: DC sensitivity (.op, one
+* device moved at a time) times the kit's sigma for that device, summed over
+* the class, referred to the sum of the two pairs, then to the converter's
+* input through 1/(2 A_f), A_f 0.93.
+*
+*   class (count)            sigma a device           sens.   sum   input
+*   preamp inputs (4)        V_T 2.03 mV (5.46 mV um)  1       4.07  2.19 mV
+*   cascodes (2)             V_T 6.30 mV (5.46)        0.081   0.72  0.39
+*   loads (2)                body 0.51 %, head 7.6 %   3.1 mV  0.42  0.22
+*   bleeds (2)               body 0.39 %, head 7.6 %   1.8 mV  0.24  0.13
+*   tails (2)                V_T 0.75 mV (3.36)        0       0     0    (common mode)
+*   StrongARM inputs (2)     V_T 7.04 mV (5.46)        1/G     0.95  0.51
+*   StrongARM latch nfets    V_T 7.07 mV (3.36)        0.18/G  0.17  0.09
+*   latch pfets, precharge   V_T 19 mV (7.36)          <0.003/G       <0.01
+*   all but the inputs                                               0.70
+*   comparator                                                       2.30 mV
+* (load and bleed: output shift a device, from its body and its head drop.)
+* At fast (G 6.39) the same devices give 1.0 mV besides the inputs: the
+* StrongARM's share grows as 1/G.
+
 .subckt preamp a b c d outp outn vbn vdd vss
 
 * ---- input pairs ----------------------------------------------------------
@@ -21,7 +42,11 @@ xpair2d drainp d tail2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=4
 + ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * ---- tails ----------------------------------------------------------------
-* four tail units each, 80 uA from the 20 uA VBN diode (W=5 L=1)
+* four tail units each, 80 uA from the 20 uA VBN diode (W=5 L=1). Their
+* mismatch moves both sides alike (common mode). V_GS, and so V_DSsat
+* (0.19 V at fast), is the diode's: a wider tail on the same VBN only takes
+* more current. At fast and V_dec 0.60 V the tail node sits at 0.10 V, in
+* triode (56 uA, pair gain 5.1); +50 mV of margin needs V_dec >= 0.78 V.
 xtail1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 xtail2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2

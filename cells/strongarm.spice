@@ -5,11 +5,11 @@
 .subckt strongarm inp inn clk outp outn vdd vss
 
 * ---- input pair -----------------------------------------------------------
-* lvt at minimum L for a low V_T at the 1.0 V input common mode at slow.
+* lvt at minimum L for a low V_T at the 1.06 V input common mode at slow.
 * The gates load the preamp's outputs (0.9 fF each in precharge), so W
 * stays at 4; W 8 resolves 80 ps sooner at slow but takes 22% of the
-* preamp's bandwidth. 0.6 um2 gives 10 mV pair sigma, 0.8 mV at the
-* preamp's input with the gain of 6.4 at fast.
+* preamp's bandwidth. 0.6 um2: 7.04 mV a device, 9.96 mV for the pair, 0.51
+* mV at the converter's input behind the preamp's gain of 10.5 (slow).
 xinputp innern inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinputn innerp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
@@ -24,7 +24,9 @@ xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 
 * ---- cross-coupled inverters ----------------------------------------------
 * strong nfets, weak pfets: the falling side regenerates on the nfets,
-* and 2 um pfets load the latch nodes (510 ps at slow)
+* and 2 um pfets load the latch nodes (510 ps at slow). Offset at the
+* StrongARM's input: 0.18 of an nfet's V_T (7.07 mV), 1.8 mV for the pair;
+* pfets and precharge under 0.003 of theirs (clocked bisection, slow).
 xlatchnn latchn latchp innern vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlatchnp latchp latchn innerp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
