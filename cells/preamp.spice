@@ -46,7 +46,7 @@ xpair2d drainp d tail2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=4
 * mismatch moves both sides alike (common mode). V_GS, and so V_DSsat
 * (0.19 V at fast), is the diode's: a wider tail on the same VBN only takes
 * more current. At fast and V_dec 0.60 V the tail node sits at 0.10 V, in
-* triode (56 uA, pair gain 5.1); +50 mV of margin needs V_dec >= 0.78 V.
+* triode (56 uA, pair gain 4.2); +50 mV of margin needs V_dec >= 0.78 V.
 xtail1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 xtail2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
