@@ -4,6 +4,27 @@
 * ad as pd ps for nf fingers: drain nf/2 strips, source nf/2+1 strips,
 * each strip 0.29 um long
 
+* Offset by device class, slow (ss, 1.62 V, -40 C, res high), all four pins
+* at V_dec 1.13 V, pair gain G 10.46. Each term: DC sensitivity (.op, one
+* device moved at a time) times the kit's sigma for that device, summed over
+* the class, referred to the sum of the two pairs, then to the converter's
+* input through 1/(2 A_f), A_f 0.93.
+*
+*   class (count)            sigma a device           sens.   sum   input
+*   preamp inputs (4)        V_T 2.03 mV (5.46 mV um)  1       4.07  2.19 mV
+*   cascodes (2)             V_T 6.30 mV (5.46)        0.081   0.72  0.39
+*   loads (2)                body 0.51 %, head 7.6 %   3.1 mV  0.42  0.22
+*   bleeds (2)               body 0.39 %, head 7.6 %   1.8 mV  0.24  0.13
+*   tails (2)                V_T 0.75 mV (3.36)        0       0     0    (common mode)
+*   StrongARM inputs (2)     V_T 7.04 mV (5.46)        1/G     0.95  0.51
+*   StrongARM latch nfets    V_T 7.07 mV (3.36)        0.18/G  0.17  0.09
+*   latch pfets, precharge   V_T 19 mV (7.36)          <0.003/G       <0.01
+*   all but the inputs                                               0.70
+*   comparator                                                       2.30 mV
+* (load and bleed: output shift a device, from its body and its head drop.)
+* At fast (G 6.39) the same devices give 1.0 mV besides the inputs: the
+* StrongARM's share grows as 1/G.
+
 .subckt preamp a b c d outp outn vbn vdd vss
 
 * ---- input pairs ----------------------------------------------------------
@@ -21,36 +42,42 @@ xpair2d drainp d tail2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=4
 + ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * ---- tails ----------------------------------------------------------------
-* four tail units each, 80 uA from the 20 uA VBN diode (W=5 L=1)
+* four tail units each, 80 uA from the 20 uA VBN diode (W=5 L=1). Their
+* mismatch moves both sides alike (common mode). V_GS, and so V_DSsat
+* (0.19 V at fast), is the diode's: a wider tail on the same VBN only takes
+* more current. At fast and V_dec 0.60 V the tail node sits at 0.10 V, in
+* triode (56 uA, pair gain 4.2); +50 mV of margin needs V_dec >= 0.78 V.
 xtail1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 xtail2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * ---- cascodes -------------------------------------------------------------
-* gate on vdd, so no bias line: the input drains sit at vdd - V_GS, 0.73 V
-* at slow, which leaves the inputs 0.34 V of V_DS and puts their ceiling
-* about 0.3 V above the 1.13 V decision level. Small and lvt: one 1.5 um
-* drain strip on each output, and 0.28 V of V_DS at every corner. Their
-* V_T mismatch moves the bleed current: 0.5 mV sigma at the input.
-xcascoden outn vdd drainn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2
+* gate on vdd, so no bias line: the input drains sit at vdd - V_GS, 0.72 V
+* at slow, which leaves the inputs 0.30 V of V_DS at V_dec 1.13 V. Small and
+* lvt: one 1.5 um drain strip on each output. L 0.25 for sigma: a cascode's
+* V_T moves its source and so the bleed current (0.081 of its V_T at the
+* pair input, slow); 3/0.15 gave 0.50 mV at the converter's input, 3/0.25
+* gives 0.39 mV, at 2% less bandwidth (3/0.3 nf=2 -3%, 6/0.3 -17%).
+xcascoden outn vdd drainn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2
 + ad=0.435 as=0.87 pd=3.58 ps=7.16
-xcascodep outp vdd drainp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2
+xcascodep outp vdd drainp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2
 + ad=0.435 as=0.87 pd=3.58 ps=7.16
 
 * ---- bleeds ---------------------------------------------------------------
 * 20 kohm (heads 409 ohm) from vdd to each cascode's source. It sees the
 * cascode's V_GS whatever the supply, and takes about 41 uA of each side's
-* 83 uA at every corner. The loads carry the other 41-44 uA, so 12.5 kohm
-* leaves the outputs at 1.02 V at slow. Its capacitance lands on a
+* 83 uA at every corner. The loads carry the other 41-44 uA, so 11.7 kohm
+* leaves the outputs at 1.06 V at slow. Its capacitance lands on a
 * low-impedance node.
 xbleedn vdd drainn vss sky130_fd_pr__res_high_po w=0.69 l=41.29
 xbleedp vdd drainp vss sky130_fd_pr__res_high_po w=0.69 l=41.29
 
 * ---- loads ----------------------------------------------------------------
-* 12.5 kohm each: heads 409 ohm + body 325 ohm/sq * (25.39 + 0.247) / 0.69;
-* w 0.69 puts 1.0 fF on each output, against 10.5 fF at w 2.85 for 8 kohm
-xloadp vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=25.39
-xloadn vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=25.39
+* 11.7 kohm each: heads 409 ohm + body 325 ohm/sq * (23.7 + 0.247) / 0.69;
+* w 0.69 puts 1.0 fF on each output. Set so that gain at fast (6.39) and
+* bandwidth at slow (1.26 GHz) keep about the same margin, 6.5% and 5%.
+xloadp vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=23.7
+xloadn vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=23.7
 
 .ends preamp
