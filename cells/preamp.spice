@@ -42,15 +42,15 @@ xpair2d drainp d tail2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=4
 + ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * ---- tails ----------------------------------------------------------------
-* four tail units each, 80 uA from the 20 uA VBN diode (W=5 L=1). Their
-* mismatch moves both sides alike (common mode). V_GS, and so V_DSsat
-* (0.19 V at fast), is the diode's: a wider tail on the same VBN only takes
-* more current. At fast and V_dec 0.60 V the tail node sits at 0.10 V, in
-* triode (56 uA, pair gain 4.2); +50 mV of margin needs V_dec >= 0.78 V.
-xtail1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
-+ ad=2.9 as=5.8 pd=20.58 ps=41.16
-xtail2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
-+ ad=2.9 as=5.8 pd=20.58 ps=41.16
+* 4.25 units of the 40/0.5 VBN diode, 82 uA each (tt). The diode sits at
+* W/L 80 so that V_DSsat is 0.09 V at fast: the tail node is V_dec less the
+* inputs' V_GS, lowest at fast/400. Tail margin at fast: +23 mV at V_dec
+* 0.60 V, +62 mV at 0.65 V (5/1 diode: -76 and -41 mV). Their mismatch
+* moves both sides alike (common mode).
+xtail1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.5 nf=17
++ ad=26.1 as=26.1 pd=185.22 ps=185.22
+xtail2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.5 nf=17
++ ad=26.1 as=26.1 pd=185.22 ps=185.22
 
 * ---- cascodes -------------------------------------------------------------
 * gate on vdd, so no bias line: the input drains sit at vdd - V_GS, 0.72 V
