@@ -118,7 +118,7 @@ let input_vds = v(xcomparator.xpreamp.drainp) - v(xcomparator.xpreamp.tail1)
 let input_vdsat = @m.xcomparator.xpreamp.xpair1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let preamp_cm = (v(xcomparator.preampp)+v(xcomparator.preampn))/2
 let cascode_vds = v(xcomparator.preampp) - v(xcomparator.xpreamp.drainp)
-let cascode_vdsat = @m.xcomparator.xpreamp.xcascodep.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let cascode_vdsat = @m.xcomparator.xpreamp.xcascodep.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_margin_mv = 1e3*(tail_vds - tail_vdsat)
 let input_margin_mv = 1e3*(input_vds - input_vdsat)
 let cascode_margin_mv = 1e3*(cascode_vds - cascode_vdsat)

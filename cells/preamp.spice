@@ -12,16 +12,18 @@
 *
 *   class (count)            sigma a device           sens.   sum   input
 *   preamp inputs (4)        V_T 2.03 mV (5.46 mV um)  1       4.07  2.19 mV
-*   cascodes (2)             V_T 6.30 mV (5.46)        0.081   0.72  0.39
+*   cascodes (2)             V_T 3.88 mV (3.36)        0.081   0.44  0.24
 *   loads (2)                body 0.51 %, head 7.6 %   3.1 mV  0.42  0.22
 *   bleeds (2)               body 0.39 %, head 7.6 %   1.8 mV  0.24  0.13
 *   tails (2)                V_T 0.75 mV (3.36)        0       0     0    (common mode)
 *   StrongARM inputs (2)     V_T 7.04 mV (5.46)        1/G     0.95  0.51
 *   StrongARM latch nfets    V_T 7.07 mV (3.36)        0.18/G  0.17  0.09
 *   latch pfets, precharge   V_T 19 mV (7.36)          <0.003/G       <0.01
-*   all but the inputs                                               0.70
-*   comparator                                                       2.30 mV
-* (load and bleed: output shift a device, from its body and its head drop.)
+*   all but the inputs                                               0.63
+*   comparator                                                       2.28 mV
+* (load and bleed: output shift a device, from its body and its head drop.
+* Cascode sensitivity measured with the lvt cascode; the table takes it
+* over for the nfet_01v8 one.)
 * At fast (G 6.39) the same devices give 1.0 mV besides the inputs: the
 * StrongARM's share grows as 1/G.
 
@@ -53,15 +55,15 @@ xtail2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.5 nf=17
 + ad=26.1 as=26.1 pd=185.22 ps=185.22
 
 * ---- cascodes -------------------------------------------------------------
-* gate on vdd, so no bias line: the input drains sit at vdd - V_GS, 0.72 V
-* at slow, which leaves the inputs 0.30 V of V_DS at V_dec 1.13 V. Small and
-* lvt: one 1.5 um drain strip on each output. L 0.25 for sigma: a cascode's
-* V_T moves its source and so the bleed current (0.081 of its V_T at the
-* pair input, slow); 3/0.15 gave 0.50 mV at the converter's input, 3/0.25
-* gives 0.39 mV, at 2% less bandwidth (3/0.3 nf=2 -3%, 6/0.3 -17%).
-xcascoden outn vdd drainn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2
+* gate on vdd, so no bias line. Regular V_T, not lvt: with res high at ff
+* and 85 C the loads drop 0.67 V and an lvt cascode fell 7 mV into triode
+* (preamp 852 MHz); nfet_01v8 keeps 211 mV there and leaves the inputs
+* 113 mV at slow and V_dec 1.16 V. One 1.5 um drain strip on each output.
+* L 0.25 for sigma: a cascode's V_T moves its source and so the bleed
+* current (0.081 of its V_T at the pair input, measured on the lvt device).
+xcascoden outn vdd drainn vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=2
 + ad=0.435 as=0.87 pd=3.58 ps=7.16
-xcascodep outp vdd drainp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 nf=2
+xcascodep outp vdd drainp vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=2
 + ad=0.435 as=0.87 pd=3.58 ps=7.16
 
 * ---- bleeds ---------------------------------------------------------------
