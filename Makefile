@@ -8,8 +8,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH    ?= function
 CORNER   ?= tt
 SAMPLES  ?= 100
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all python rtl test patterns signoff sim thresholds-sweep plots clean
+.PHONY: all python rtl layout layout-plot test patterns signoff sim thresholds-sweep plots clean
 
 all: signoff
 
@@ -21,6 +23,19 @@ python:
 rtl:
 	$(MAKE) -C rtl
 
+# Drawn reference network: build/layout/refnet.gds from the Magic script.
+layout: build/layout/refnet.gds
+
+build/layout/refnet.gds: layout/refnet.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/refnet.tcl > build/layout/magic.log 2>&1 || \
+	    { tail -5 build/layout/magic.log; exit 1; }
+	grep "^R15 worst\|^refnet:" build/layout/magic.log
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/refnet.gds doc/plots/refnet_layout.png
+
 patterns:
 	$(PYTHON) -m measure.patterns function > benches/function_pattern.inc
 
@@ -29,7 +44,7 @@ test: python rtl
 	$(PYTHON) -m pytest -q tests
 
 # ---- sign-off ----------------------------------------------------------------
-signoff: python rtl
+signoff: python rtl layout
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
