@@ -31,7 +31,8 @@ build/layout/refnet.gds: layout/refnet.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/refnet.tcl > build/layout/magic.log 2>&1 || \
 	    { tail -5 build/layout/magic.log; exit 1; }
-	grep "^R15 worst\|^refnet:" build/layout/magic.log
+	grep "^R15 worst\|^refnet:" build/layout/magic.log || \
+	    { grep -i "error" build/layout/magic.log; exit 1; }
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/layout/refnet.gds doc/plots/refnet_layout.png

@@ -16,18 +16,18 @@
 # Taps leave on the left edge, p0 at the top, n7 at the bottom.
 #
 # ---- metal resistance in series with a tap (R15) ---------------------------
-# kit: met3/met4 0.047, met5 0.0285 ohm/sq (m4 || m5: 0.0177);
+# kit: met3/met4 0.047, met5 0.029 ohm/sq (m4 || m5: 0.0179);
 #      mcon 9.3, via1 4.5, via2 3.41, via3 3.41 ohm a cut
 # Sense lines carry no current; A and B reach the tap through their current
 # sources. What counts is follower source -> chain start:
 #   follower   two halves behind 2/g_m each: (R_track + 2 R_half) / 4
-#              R_track = 0.0177 span / W_track, W_track set from the span
-#              R_half  = strips and via1 + m3 drop (0.047 l / w) + vias
+#              R_track = 0.0179 span / W_track, W_track set from the span
+#              R_half  = strips (mcon, via1) + m3 drop (0.047 l / w) + vias
 #   start      m1 -> m4 stack over a whole head (via1, via2, via3 arrays)
 #   chain      m1 straps 2 um wide at 6.2 um pitch, the same in every unit:
 #              ~0.3 ohm a unit scales R_u by 0.3% and moves no step
-# The script prints each segment's sum (first cut: worst 0.71 ohm, under
-# 0.92 ohm, 1% of R_u).
+# The script prints each segment's sum. First cut: worst 0.87 ohm (p1, the
+# longest drops), under 0.92 ohm, 1% of R_u = 92 ohm.
 # ---------------------------------------------------------------------------
 
 # ---- sizes (follow cells/refnet.spice) --------------------------------------
@@ -53,7 +53,6 @@ set R_DUMMY 1       ;# dummy units at each row end
 set S_DUMMY 1       ;# dummy source halves at each array end
 
 # ---- wire widths (um) ------------------------------------------------------
-set FD_W   11.0 ;# follower source drop, a half (narrower where crowded)
 set RB_TRK 0.30 ;# ohm budget of a follower track, R_track / 4
 set W_SNS  0.6  ;# sense lines
 set W_SIG  1.0  ;# current lines fed by sources
@@ -296,7 +295,7 @@ set XR0 [expr {[rx 0] - $r_p / 2 - 0.5}]
 set XR1 [expr {[rx [expr {$r_cols - 1}]] + $r_p / 2 + 0.5}]
 
 # follower track widths (m4 + m5) from the span between the two halves
-set rho45 [expr {1.0 / (1.0 / 0.047 + 1.0 / 0.0285)}]
+set rho45 [expr {1.0 / (1.0 / 0.047 + 1.0 / 0.029)}]
 set wmax 0
 foreach s $segs {
     set i0 [lsearch $fslots $s]; set i1 [lsearch -start [expr {$i0+1}] $fslots $s]
@@ -316,15 +315,15 @@ track vdd [expr {$y + $W_PWR/2}] $W_PWR;   set y [expr {$y + $W_PWR + $GAP4}]
 track vbp [expr {$y + $W_PWR/2}] $W_PWR;   set y [expr {$y + $W_PWR + 2.0}]
 set y_src [expr {$y + $s_hh + 0.6}];       set y [expr {$y_src + $s_hh + 1.5}]
 set y_sw  [expr {$y + $sw_wf/2 + 1.0}];    set y [expr {$y_sw + $sw_wf/2 + 1.8}]
-# channel T: tap currents, RANGE, steering, sense lines
-foreach x $branches {for {set k 0} {$k < 8} {incr k} {
-    track tap_$x$k [expr {$y + $W_SIG/2}] $W_SIG; set y [expr {$y + $W_SIG + $GAP4}]
-}}
+# channel T, bottom up: RANGE, steering, tap currents, sense lines
 foreach n {range_b range} {
     track $n [expr {$y + $W_G/2 + 0.1}] [expr {$W_G + 0.2}]; set y [expr {$y + $W_G + 0.2 + $GAP4}]
 }
 foreach x $branches {for {set k 1} {$k < 8} {incr k} {
     track sf_$x$k [expr {$y + $W_SIG/2}] $W_SIG; set y [expr {$y + $W_SIG + $GAP4}]
+}}
+foreach x $branches {for {set k 0} {$k < 8} {incr k} {
+    track tap_$x$k [expr {$y + $W_SIG/2}] $W_SIG; set y [expr {$y + $W_SIG + $GAP4}]
 }}
 foreach x {n p} {for {set k 7} {$k >= 0} {incr k -1} {
     track sense_$x$k [expr {$y + 0.4}] 0.8; set y [expr {$y + 0.8 + $GAP4}]
@@ -335,9 +334,11 @@ set y [expr {$y + 1.5}]
 set r_pitch [expr {max(2 * $r_hh + 0.3, $wmax + $GAP5)}]
 set r_in  [expr {$R_L/2 + 0.05}]
 set r_out [expr {$R_L/2 + 1.95}]
+set w0 $wtrk([lindex $rrows end])
+set y [expr {$y + max($r_hh, $w0 / 2 - $R_L / 2 - 1.0 + 0.6)}]
 set i 0
 foreach s [lreverse $rrows] {
-    set yr($s) [expr {$y + $r_hh + $i * $r_pitch}]
+    set yr($s) [expr {$y + $i * $r_pitch}]
     track fol_$s [expr {$yr($s) + $R_L/2 + 1.0}] $wtrk($s) 1
     incr i
 }
@@ -423,14 +424,33 @@ rect nwell $nw_x0 [expr {$y_dec - $d_hh}] $nw_x1 [expr {$y_sw + $sw_wf/2 + 1.2}]
 set X_SPINE [expr {max($x_invn + 4.0, $XC + max($W_F, $W_S, $W_R, $W_D) / 2 + 3.0)}]
 
 # ---------------------------------------------------------------------------
-# wiring: least free lines first
+# wiring: least free lines first (chain heads, switches, followers)
 # ---------------------------------------------------------------------------
+# chain starts: a stack over the whole first head up to the follower track
+set hw3 [expr {$R_W/2 - 0.2}]
+foreach s $rrows {
+    set xc [rx $cstart($s)]
+    lassign [heads $s t] y0 y1
+    set yt1 [expr {$TY(fol_$s) + $TW(fol_$s)/2}]
+    line3 $xc [expr {2 * $hw3}] $y0 $yt1
+    stack 1 3 [expr {$xc - $hw3 + 0.1}] [expr {$y0 + 0.1}] [expr {$xc + $hw3 - 0.1}] [expr {$y1 - 0.1}]
+    land fol_$s $xc [expr {2 * $hw3}] $y0
+}
+# chain ends: a current line and a sense line down from the last head
+foreach s $rrows {
+    set k [string index $s 1]
+    set xc [rx $cend($s)]
+    lassign [heads $s [expr {$k % 2 ? "b" : "t"}]] y0 y1
+    drop tap_$s [expr {$xc - $hw3}] [expr {$xc + $hw3}] $W_SIG $y0 $y1 1
+    drop sense_$s [expr {$xc - $hw3}] [expr {$xc + $hw3}] $W_SNS $y0 $y1 1
+}
 # switches: gate and odd bar up to their tracks, sideways over the B half
+# or half of a neighbouring A slot (no switches there)
 foreach s $segs {
     if {$s in {p0 n0} && !$K0_SWITCHES} continue
     set k [string index $s 1]
     set cb [mid [dict get $S(${s}b) bars odd]]
-    set reach [expr {$s_hw - 0.6}]
+    set reach [expr {$s_hw + $s_pitch / 2 - 0.8}]   ;# up to half the neighbouring A slot
     foreach {sw net gnet side} [list t$s tap_$s range_b l s$s [expr {$k == 0 ? "tap_$s" : "sf_$s"}] range r] {
         set g $W($sw)
         set gs [dict get $g gates]
@@ -450,26 +470,9 @@ foreach s $segs {
         rect m2 [expr {min($xo - 0.3, [lindex $b 0])}] [lindex $b 1] [expr {max($xo + 0.3, [lindex $b 2])}] [lindex $b 3]
     }
 }
-# chain starts: a stack over the whole first head up to the follower track
-set hw3 [expr {$R_W/2 - 0.2}]
-foreach s $rrows {
-    set xc [rx $cstart($s)]
-    lassign [heads $s t] y0 y1
-    set yt1 [expr {$TY(fol_$s) + $TW(fol_$s)/2}]
-    line3 $xc [expr {2 * $hw3}] $y0 $yt1
-    stack 1 3 [expr {$xc - $hw3 + 0.1}] [expr {$y0 + 0.1}] [expr {$xc + $hw3 - 0.1}] [expr {$y1 - 0.1}]
-    land fol_$s $xc [expr {2 * $hw3}] $y0
-}
-# chain ends: a current line and a sense line down from the last head
-foreach s $rrows {
-    set k [string index $s 1]
-    set xc [rx $cend($s)]
-    lassign [heads $s [expr {$k % 2 ? "b" : "t"}]] y0 y1
-    drop tap_$s [expr {$xc - $hw3}] [expr {$xc + $hw3}] $W_SIG $y0 $y1 1
-    drop sense_$s [expr {$xc - $hw3}] [expr {$xc + $hw3}] $W_SNS $y0 $y1 1
-}
 # followers: source down as wide as room allows; drain and gate up
-set fdws [list $FD_W [expr {0.75 * $FD_W}] [expr {0.5 * $FD_W}] [expr {0.25 * $FD_W}] 1.0]
+set fwd [expr {2 * ($f_nf / 2.0 * [pitch $F_L $f_nf] + 0.57)}]
+set fdws [list [expr {$fwd - 1}] [expr {0.75 * ($fwd - 1)}] [expr {0.5 * ($fwd - 1)}] [expr {0.25 * ($fwd - 1)}] 1.0]
 foreach name [lsort [array names F]] {
     regexp {f_([pn]\d)_} $name -> s
     set g $F($name)
@@ -485,17 +488,6 @@ foreach name [lsort [array names F]] {
     set gs [dict get $g gates]
     set pin [expr {[string index $s 0] eq "p" ? "inp" : "inn"}]
     gdrop $g n $pin [expr {[lindex $gs 0] - 0.3}] [expr {[lindex $gs end] + 0.3}] $W_G
-}
-# joins beside the array: segment 0 (current and sense), steering lines
-set side [list [expr {$XR1 + 0.5}] [expr {$X_SPINE - 2.0}]]
-set sidel [list [expr {[fx 0] - $f_hw}] [expr {$XR0 - 0.5}]]
-foreach x $branches {
-    foreach {a b w} [list fol_${x}0 tap_${x}0 $W_SIG fol_${x}0 sense_${x}0 $W_SNS] {
-        if {[catch {link $a $b {*}$side $w}]} {link $a $b {*}$sidel $w}
-    }
-    for {set k 1} {$k < 8} {incr k} {
-        if {[catch {link fol_$x$k sf_$x$k {*}$side $W_SIG}]} {link fol_$x$k sf_$x$k {*}$sidel $W_SIG}
-    }
 }
 # source halves: A drain up to its tap, B drain up to its switch pair;
 # gate and vdd down
@@ -523,6 +515,17 @@ foreach s [lsort [array names S]] {
     set b [dict get $g bars even]
     drop vdd [lindex $b 0] [lindex $b 2] $W_SIG [lindex $b 1] [lindex $b 3] 2
     gdrop $g s vbp [expr {[lindex $gs 0] - 0.3}] [expr {[lindex $gs end] + 0.3}] $W_G
+}
+# joins beside the array: segment 0 (current and sense), steering lines
+set side [list [expr {$XR1 + 0.5}] [expr {$X_SPINE - 2.0}]]
+set sidel [list [expr {[fx 0] - $f_hw}] [expr {$XR0 - 0.5}]]
+foreach x $branches {
+    foreach {a b w} [list fol_${x}0 tap_${x}0 $W_SIG fol_${x}0 sense_${x}0 $W_SNS] {
+        if {[catch {link $a $b {*}$side $w}]} {link $a $b {*}$sidel $w}
+    }
+    for {set k 1} {$k < 8} {incr k} {
+        if {[catch {link fol_$x$k sf_$x$k {*}$side $W_SIG}]} {link fol_$x$k sf_$x$k {*}$sidel $W_SIG}
+    }
 }
 # decap: gate and body up
 set b [dict get $DC bars all]
@@ -591,10 +594,11 @@ foreach pin $order {
 # ---------------------------------------------------------------------------
 # R15: metal from follower sources to each chain start (ohm)
 # ---------------------------------------------------------------------------
-# half internals: odd strips in parallel, each via1 (0.32 um pitch) on half
-# its length and the m1 strip (0.23 um) spreading over that half
+# half internals: odd strips in parallel, each with mcon (0.36 um pitch) on
+# its length, via1 (0.32 um pitch) on half of it, and the m1 strip (0.23 um)
+# spreading over that half
 set n_odd [expr {$f_nf / 2}]
-set r_v1  [expr {4.5 / int(($f_wf / 2 - 0.35) / 0.32)}]
+set r_v1  [expr {4.5 / int(($f_wf / 2 - 0.35) / 0.32) + 9.3 / int($f_wf / 0.36)}]
 set r_m1  [expr {0.125 * ($f_wf / 2) / 0.23 / 3}]
 set r_int [expr {($r_v1 + $r_m1) / $n_odd}]
 # chain start stack: via1, via2, via3 arrays over one head
