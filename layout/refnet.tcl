@@ -277,8 +277,9 @@ for {set i 0} {$i < 16} {incr i} {
 }
 set sslots [concat [lrepeat $S_DUMMY dummy] $left [lreverse $right] [lrepeat $S_DUMMY dummy]]
 set s_pitch [expr {2 * $s_hw + 0.6}]
-# resistor rows, top down; every chain starts on column 1 except n1 (the
-# top row) on column 8, so no chain's lines cross another's start head
+# resistor rows, top down. Chains start on the first inner column, n1 (top
+# row) on the last, p1 is the bottom row: no chain's lines down to channel T
+# cross another chain's first head.
 set rrows {n1 n6 n7 p2 p3 p4 p5 p6 p7 n5 n4 n3 n2 p1}
 set r_cols [expr {8 + 2 * $R_DUMMY}]
 foreach s $rrows {set c0($s) [expr {$s eq "n1" ? $R_DUMMY + 7 : $R_DUMMY}]}
