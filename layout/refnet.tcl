@@ -34,7 +34,7 @@
 set F_W   224   ;# follower total W; two halves of F_NF/2 fingers
 set F_L   0.45
 set F_NF  28
-set R_W   5.73  ;# unit resistor, res_high_po_5p73
+set R_W   5.73  ;# unit resistor, res_high_po at a kit width (5.73, 2.85)
 set R_L   0.765
 set S_W   60    ;# source half (A or B)
 set S_L   0.7
@@ -277,12 +277,20 @@ for {set i 0} {$i < 16} {incr i} {
 }
 set sslots [concat [lrepeat $S_DUMMY dummy] $left [lreverse $right] [lrepeat $S_DUMMY dummy]]
 set s_pitch [expr {2 * $s_hw + 0.6}]
-# resistor rows, top down. Chains start on the first inner column, n1 (top
-# row) on the last, p1 is the bottom row: no chain's lines down to channel T
-# cross another chain's first head.
-set rrows {n1 n6 n7 p2 p3 p4 p5 p6 p7 n5 n4 n3 n2 p1}
-set r_cols [expr {8 + 2 * $R_DUMMY}]
-foreach s $rrows {set c0($s) [expr {$s eq "n1" ? $R_DUMMY + 7 : $R_DUMMY}]}
+# resistor rows, top down, one chain a row in 14 inner columns: p chains
+# run right from the first, n chains left from the last, so each column
+# holds one chain's end. p1 below every p row and n1 below every n row: no
+# line down to channel T crosses a chain's first head.
+set rrows {n7 n6 n5 n4 p7 p6 p5 p4 p3 p2 n3 n2 n1 p1}
+set r_cols [expr {14 + 2 * $R_DUMMY}]
+foreach s $rrows {
+    set k [string index $s 1]
+    if {[string index $s 0] eq "p"} {
+        set cstart($s) $R_DUMMY; set cend($s) [expr {$R_DUMMY + $k - 1}]
+    } else {
+        set cstart($s) [expr {$R_DUMMY + 13}]; set cend($s) [expr {$R_DUMMY + 14 - $k}]
+    }
+}
 
 set W_F [expr {[llength $fslots] * $f_pitch}]
 set W_S [expr {[llength $sslots] * $s_pitch}]
@@ -362,13 +370,14 @@ proc heads {s side} {
 set r_gx1 [expr {[rx [expr {$r_cols - 1}]] + $R_W/2 + 0.565}]
 foreach s $rrows {
     set k [string index $s 1]
-    place sky130_fd_pr__res_high_po_5p73 r_$s $XC $yr($s) w $R_W l $R_L nx $r_cols \
+    place sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $R_W]] r_$s $XC $yr($s) w $R_W l $R_L nx $r_cols \
         guard 1 viagl 100 viagr 100
-    set cl $c0($s); set ce [expr {$c0($s) + $k - 1}]
-    # serpentine: start on the top head of column cl
+    set cl [expr {min($cstart($s), $cend($s))}]; set ce [expr {max($cstart($s), $cend($s))}]
+    set dir [expr {$cend($s) >= $cstart($s) ? 1 : -1}]
+    # serpentine from the top head of the first unit
     for {set u 1} {$u < $k} {incr u} {
         lassign [heads $s [expr {$u % 2 ? "b" : "t"}]] y0 y1
-        set c [expr {$cl + $u - 1}]
+        set c [expr {min($cstart($s) + ($u - 1) * $dir, $cstart($s) + $u * $dir)}]
         rect m1 [expr {[rx $c] + $R_W/2 - 0.1}] $y0 [expr {[rx [expr {$c+1}]] - $R_W/2 + 0.1}] $y1
     }
     # dummies: their heads joined to the guard ring (vss) on each side
@@ -377,8 +386,6 @@ foreach s $rrows {
         if {$cl > 0} {rect m1 [expr {[rx 0] - $R_W/2 - 0.7}] $y0 [expr {[rx [expr {$cl-1}]] + $R_W/2 - 0.1}] $y1}
         if {$ce < $r_cols - 1} {rect m1 [expr {[rx [expr {$ce+1}]] - $R_W/2 + 0.1}] $y0 [expr {[rx [expr {$r_cols-1}]] + $R_W/2 + 0.7}] $y1}
     }
-    set cstart($s) $cl
-    set cend($s) $ce
 }
 
 # ---------------------------------------------------------------------------
