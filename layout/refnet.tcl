@@ -26,7 +26,7 @@
 #   start      m1 -> m4 stack over a whole head (via1, via2, via3 arrays)
 #   chain      m1 straps 2 um wide at 6.2 um pitch, the same in every unit:
 #              ~0.3 ohm a unit scales R_u by 0.3% and moves no step
-# The script prints each segment's sum. First cut: worst 0.87 ohm (p1, the
+# The script prints each segment's sum. First cut: worst 0.85 ohm (p7, the
 # longest drops), under 0.92 ohm, 1% of R_u = 92 ohm.
 # ---------------------------------------------------------------------------
 
@@ -54,11 +54,12 @@ set S_DUMMY 1       ;# dummy source halves at each array end
 
 # ---- wire widths (um) ------------------------------------------------------
 set RB_TRK 0.30 ;# ohm budget of a follower track, R_track / 4
-set W_SNS  0.6  ;# sense lines
+set W_SNS  0.6  ;# sense lines (m3) and tracks (m2)
 set W_SIG  1.0  ;# current lines fed by sources
 set W_G    0.6  ;# gates
 set W_PWR  3.0  ;# vdd, vbp, vss, inp, inn tracks
 set GAP4   0.8  ;# m4 track spacing
+set GAPT   1.4  ;# between tap tracks (coupling from tap to tap)
 set GAP5   1.7  ;# m5 track spacing
 set S3     0.4  ;# m3 line spacing
 
@@ -125,19 +126,24 @@ proc line3 {x w y0 y1} {
 }
 
 # ---- m4 tracks: y fixed first, x extent grows with what lands on them ------
-proc track {net y w {m5 0}} {
-    global TY TW TX T5
-    set TY($net) $y; set TW($net) $w; set TX($net) {}; set T5($net) $m5
+# kind: m4, m45 (m4 doubled by m5) or m2 (thin metal, little coupling)
+proc track {net y w {kind m4}} {
+    global TY TW TX TK
+    set TY($net) $y; set TW($net) $w; set TX($net) {}; set TK($net) $kind
 }
 proc reach {net x} {global TX; lappend TX($net) $x}
-# m3 -> m4 (and m5) where a line of width w at x meets a track
+# via where a line of width w at x meets a track
 proc land {net x w {ylo ""}} {
-    global TY TW T5
+    global TY TW TK
     set h [expr {$w/2 - 0.1}]
     set y0 [expr {$TY($net) - $TW($net)/2}]; set y1 [expr {$TY($net) + $TW($net)/2}]
     if {$ylo ne ""} {set y0 [expr {max($y0, $ylo)}]}
-    via via3 m3 m4 [expr {$x-$h}] [expr {$y0+0.1}] [expr {$x+$h}] [expr {$y1-0.1}]
-    if {$T5($net) && $w >= 1.0} {
+    if {$TK($net) eq "m2"} {
+        via via2 m2 m3 [expr {$x-$h}] [expr {$y0+0.1}] [expr {$x+$h}] [expr {$y1-0.1}]
+    } else {
+        via via3 m3 m4 [expr {$x-$h}] [expr {$y0+0.1}] [expr {$x+$h}] [expr {$y1-0.1}]
+    }
+    if {$TK($net) eq "m45" && $w >= 1.0} {
         set h5 [expr {max($w/2, 0.8)}]
         via via4 m4 m5 [expr {$x-$h5}] [expr {$y0+0.35}] [expr {$x+$h5}] [expr {$y1-0.35}] 0.31 0.31
     }
@@ -277,18 +283,20 @@ for {set i 0} {$i < 16} {incr i} {
 }
 set sslots [concat [lrepeat $S_DUMMY dummy] $left [lreverse $right] [lrepeat $S_DUMMY dummy]]
 set s_pitch [expr {2 * $s_hw + 0.6}]
-# resistor rows, top down, one chain a row in 14 inner columns: p chains
-# run right from the first, n chains left from the last, so each column
-# holds one chain's end. p1 below every p row and n1 below every n row: no
-# line down to channel T crosses a chain's first head.
-set rrows {n7 n6 n5 n4 p7 p6 p5 p4 p3 p2 n3 n2 n1 p1}
-set r_cols [expr {14 + 2 * $R_DUMMY}]
+# resistor rows, top down, one chain a row in 16 inner columns (a = the
+# first): p1 on a, other p chains run right from a+1, n chains left from
+# a+14, n1 on a+15. No line down to channel T crosses another chain's first
+# head, in any row order; taps 7 and 6 sit lowest, for the shortest lines.
+set rrows {n6 p6 n5 p5 n4 p4 p1 n1 p2 n2 p3 n3 p7 n7}
+set r_cols [expr {16 + 2 * $R_DUMMY}]
 foreach s $rrows {
     set k [string index $s 1]
-    if {[string index $s 0] eq "p"} {
-        set cstart($s) $R_DUMMY; set cend($s) [expr {$R_DUMMY + $k - 1}]
-    } else {
-        set cstart($s) [expr {$R_DUMMY + 13}]; set cend($s) [expr {$R_DUMMY + 14 - $k}]
+    set a $R_DUMMY
+    switch -glob $s {
+        p1 {set cstart($s) $a; set cend($s) $a}
+        n1 {set cstart($s) [expr {$a + 15}]; set cend($s) $cstart($s)}
+        p* {set cstart($s) [expr {$a + 1}]; set cend($s) [expr {$a + $k}]}
+        n* {set cstart($s) [expr {$a + 14}]; set cend($s) [expr {$a + 15 - $k}]}
     }
 }
 
@@ -332,10 +340,10 @@ foreach x $branches {for {set k 1} {$k < 8} {incr k} {
     track sf_$x$k [expr {$y + $W_SIG/2}] $W_SIG; set y [expr {$y + $W_SIG + $GAP4}]
 }}
 foreach x $branches {for {set k 0} {$k < 8} {incr k} {
-    track tap_$x$k [expr {$y + $W_SIG/2}] $W_SIG; set y [expr {$y + $W_SIG + $GAP4}]
+    track tap_$x$k [expr {$y + $W_SIG/2}] $W_SIG; set y [expr {$y + $W_SIG + $GAPT}]
 }}
 foreach x {n p} {for {set k 7} {$k >= 0} {incr k -1} {
-    track sense_$x$k [expr {$y + 0.4}] 0.8; set y [expr {$y + 0.8 + $GAP4}]
+    track sense_$x$k [expr {$y + $W_SNS/2}] $W_SNS m2; set y [expr {$y + $W_SNS + $GAPT}]
 }}
 # resistor rows: heads at y_row +- (R_L/2 .. R_L/2 + 2.02); each row's
 # follower track on its top heads
@@ -348,13 +356,13 @@ set y [expr {$y + max($r_hh, $w0 / 2 - $R_L / 2 - 1.0 + 0.6)}]
 set i 0
 foreach s [lreverse $rrows] {
     set yr($s) [expr {$y + $i * $r_pitch}]
-    track fol_$s [expr {$yr($s) + $R_L/2 + 1.0}] $wtrk($s) 1
+    track fol_$s [expr {$yr($s) + $R_L/2 + 1.0}] $wtrk($s) m45
     incr i
 }
 set y [expr {$yr([lindex $rrows 0]) + $R_L/2 + 1.0 + $wmax/2 + $GAP5}]
 # segment 0 tracks
 foreach s {p0 n0} {
-    track fol_$s [expr {$y + $wtrk($s)/2}] $wtrk($s) 1; set y [expr {$y + $wtrk($s) + $GAP5}]
+    track fol_$s [expr {$y + $wtrk($s)/2}] $wtrk($s) m45; set y [expr {$y + $wtrk($s) + $GAP5}]
 }
 set y_fol [expr {$y + 1.0 + $f_hh}];       set y [expr {$y_fol + $f_hh + 1.5}]
 foreach n {vss inp inn} {track $n [expr {$y + $W_PWR/2}] $W_PWR; set y [expr {$y + $W_PWR + $GAP4}]}
@@ -478,15 +486,21 @@ foreach s $segs {
         rect m2 [expr {min($xo - 0.3, [lindex $b 0])}] [lindex $b 1] [expr {max($xo + 0.3, [lindex $b 2])}] [lindex $b 3]
     }
 }
-# followers: source down as wide as room allows; drain and gate up
-set fwd [expr {2 * ($f_nf / 2.0 * [pitch $F_L $f_nf] + 0.57)}]
-set fdws [list [expr {$fwd - 1}] [expr {0.75 * ($fwd - 1)}] [expr {0.5 * ($fwd - 1)}] [expr {0.25 * ($fwd - 1)}] 1.0]
+# followers: source down in up to four parallel lines, as wide as the
+# lines crossing below leave room for; drain and gate up
+set fwd [expr {2 * ($f_nf / 2.0 * [pitch $F_L $f_nf] + 0.57) - 1}]
 foreach name [lsort [array names F]] {
     regexp {f_([pn]\d)_} $name -> s
-    set g $F($name)
-    set b [dict get $g bars odd]
-    lassign [drop fol_$s [expr {[lindex $b 0]+0.3}] [expr {[lindex $b 2]-0.3}] $fdws [lindex $b 1] [expr {[lindex $b 3] - 0.4}] 2] xd wd
-    set FDROP($name) [list $wd [expr {(([lindex $b 1] + [lindex $b 3]) / 2) - $TY(fol_$s)}]]
+    set b [dict get $F($name) bars odd]
+    set wsum 0
+    for {set n 0} {$n < 4 && $wsum < $fwd - 1} {incr n} {
+        set ws {}
+        for {set w [q [expr {$fwd - $wsum}]]} {$w >= 1.5} {set w [q [expr {$w - 0.5}]]} {lappend ws $w}
+        if {[catch {drop fol_$s [expr {[lindex $b 0]+0.3}] [expr {[lindex $b 2]-0.3}] $ws [lindex $b 1] [expr {[lindex $b 3] - 0.4}] 2} r]} break
+        set wsum [expr {$wsum + [lindex $r 1]}]
+    }
+    if {$wsum == 0} {error "no room for the source of $name"}
+    set FDROP($name) [list $wsum [expr {(([lindex $b 1] + [lindex $b 3]) / 2) - $TY(fol_$s)}]]
 }
 foreach name [lsort [array names F]] {
     regexp {f_([pn]\d)_} $name -> s
@@ -576,7 +590,7 @@ foreach s $rrows {
 }
 
 # ---------------------------------------------------------------------------
-# tracks and ports (on m4 at the left edge)
+# tracks and ports (at the left edge: taps on m2, the rest on m4)
 # ---------------------------------------------------------------------------
 set ports {inp inn vdd vss vbp range}
 foreach x $branches {for {set k 0} {$k < 8} {incr k} {lappend ports sense_$x$k}}
@@ -586,15 +600,15 @@ foreach net [array names TY] {
     set x0 [lindex $xs 0]; set x1 [lindex $xs end]
     if {$net in $ports} {set x0 0}
     set y0 [expr {$TY($net) - $TW($net)/2}]; set y1 [expr {$TY($net) + $TW($net)/2}]
-    rect m4 $x0 $y0 $x1 $y1
-    if {$T5($net)} {rect m5 $x0 $y0 $x1 $y1}
+    rect [expr {$TK($net) eq "m2" ? "m2" : "m4"}] $x0 $y0 $x1 $y1
+    if {$TK($net) eq "m45"} {rect m5 $x0 $y0 $x1 $y1}
 }
 set order {inp inn p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vbp range vdd vss}
 set i 1
 foreach pin $order {
     set net [expr {[regexp {^[pn]\d$} $pin] ? "sense_$pin" : $pin}]
     box values 0um [q [expr {$TY($net) - $TW($net)/2}]]um 1um [q [expr {$TY($net) + $TW($net)/2}]]um
-    label $pin c m4
+    label $pin c [expr {$TK($net) eq "m2" ? "m2" : "m4"}]
     port make $i
     incr i
 }
