@@ -25,6 +25,8 @@ ibias   vdd ibias 20u
 xbias   ibias vbn vbp vdd 0 bias
 
 vrange  range_source 0 {range_mv > 600 ? vdd : 0}
+* the range in volts, read by the control block (no current)
+vspan   span 0 {range_mv / 1000}
 rrange  range_source range 50
 
 * ---------------------------------------------------------------------------
@@ -34,6 +36,8 @@ xref  inp inn p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vbp range vdd 0 re
 xbank p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 clki vbn
 +     q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 vdd 0 bank
 cw_vbn vbn 0 150f  $ wire estimate, bias line along 16 preamps
+* wire loads and follower wells of the schematic refnet (dropped once drawn)
+.include $ROOT/benches/refnet_wires.inc
 
 * ---------------------------------------------------------------------------
 * clock: low through .op and .ac, 300 MHz in the transient
@@ -89,6 +93,16 @@ let step_err_max_lsb = vecmax(abs(steps - mean(steps))) / mean(steps)
 let v_dec = taps_mean
 print v_dec step_mean_mv step_err_max_lsb
 
+* preamp tails of comparator t = 0 at its own decision (V_d = 0)
+let tail1_vds = v(xbank.xcmp_0.xpreamp.tail1)
+let tail2_vds = v(xbank.xcmp_0.xpreamp.tail2)
+let tail1_vdsat = @m.xbank.xcmp_0.xpreamp.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
+let tail2_vdsat = @m.xbank.xcmp_0.xpreamp.xtail2.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_vds_mv = min(tail1_vds, tail2_vds) * 1000
+let tail_vdsat_mv = max(tail1_vdsat, tail2_vdsat) * 1000
+let tail_margin_mv = tail_vds_mv - tail_vdsat_mv
+print tail_vds_mv tail_vdsat_mv tail_margin_mv
+
 * values carried to the next operating point
 let sum_p = 0
 let sum_n = 0
@@ -117,7 +131,8 @@ end
 let follower_gain = ((sum_p - sum_n) / 8 - $spread_taps_0) / (v(inp) - v(inn) - $spread_pins_0)
 let lsb_mv = $step_0 / follower_gain * 1000
 let fs_mv = 16 * lsb_mv
-print follower_gain lsb_mv fs_mv
+let fs_error_pct = abs(fs_mv / (v(span) * 1000) - 1) * 100
+print follower_gain lsb_mv fs_mv fs_error_pct
 set lsb_held_mv = "$&lsb_mv"
 let amplitude = 0.5 * fs_mv / 1000 * 10^(-1/20)
 set amplitude = "$&amplitude"
@@ -138,6 +153,9 @@ set half_a = a
 set half_b = b
 set vth   = ".msky130_fd_pr__pfet_01v8[vth]"
 set vdsat = ".msky130_fd_pr__pfet_01v8[vdsat]"
+set id    = ".msky130_fd_pr__pfet_01v8[id]"
+set gmf   = ".msky130_fd_pr__pfet_01v8_lvt[gm]"
+set mv = _mv
 
 set bw_worst = 1e6
 set delay_max = -1e6
@@ -170,17 +188,45 @@ foreach t -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7
     let vov_n$b$half_b = vsg_source - abs(@m.xref.xsource_n$b$half_b$vth)
     print v_dec_t vds_p$a$half_a vds_p$a$half_b vov_p$a$half_a vov_p$a$half_b
     print vds_n$b$half_a vds_n$b$half_b vov_n$b$half_a vov_n$b$half_b
-    let margin = min(vds_p$a$half_a - abs(@m.xref.xsource_p$a$half_a$vdsat), vds_p$a$half_b - abs(@m.xref.xsource_p$a$half_b$vdsat))
-    let margin = min(margin, vds_n$b$half_a - abs(@m.xref.xsource_n$b$half_a$vdsat))
-    let margin = min(margin, vds_n$b$half_b - abs(@m.xref.xsource_n$b$half_b$vdsat))
+    let vdsm_p$a$half_a$mv = (vds_p$a$half_a - abs(@m.xref.xsource_p$a$half_a$vdsat)) * 1000
+    let vdsm_p$a$half_b$mv = (vds_p$a$half_b - abs(@m.xref.xsource_p$a$half_b$vdsat)) * 1000
+    let vdsm_n$b$half_a$mv = (vds_n$b$half_a - abs(@m.xref.xsource_n$b$half_a$vdsat)) * 1000
+    let vdsm_n$b$half_b$mv = (vds_n$b$half_b - abs(@m.xref.xsource_n$b$half_b$vdsat)) * 1000
+    print vdsm_p$a$half_a$mv vdsm_p$a$half_b$mv vdsm_n$b$half_a$mv vdsm_n$b$half_b$mv
+    let margin = min(vdsm_p$a$half_a$mv, vdsm_p$a$half_b$mv) / 1000
+    let margin = min(margin, vdsm_n$b$half_a$mv / 1000)
+    let margin = min(margin, vdsm_n$b$half_b$mv / 1000)
     let margin = min(margin, $margin_min)
     set margin_min = "$&margin"
+
+    * R of the deciding taps 6 and 7: k R_u from the chain's own drop and
+    * current, plus 1/g_m of the follower, at this operating point
+    let wide = v(span)
+    if $a > 5
+      let i_chain = abs(@m.xref.xsource_p$a$half_a$id)
+      if wide > 0.6
+        let i_chain = i_chain + abs(@m.xref.xsource_p$a$half_b$id)
+      end
+      let r_this = (v(p$a) - v(xref.follower_p$a)) / i_chain + 1 / @m.xref.xfollower_p$a$gmf
+      set r_p$a = "$&r_this"
+    end
+    if $b > 5
+      let i_chain = abs(@m.xref.xsource_n$b$half_a$id)
+      if wide > 0.6
+        let i_chain = i_chain + abs(@m.xref.xsource_n$b$half_b$id)
+      end
+      let r_this = (v(n$b) - v(xref.follower_n$b)) / i_chain + 1 / @m.xref.xfollower_n$b$gmf
+      set r_n$b = "$&r_this"
+    end
   end
 
   * -3 dB of each input tap, each against its own pin
   ac dec 20 1e6 2e10
   let bw_t = 1e6
+  set tap_index = 0
   foreach tap p$a p$c n$b n$d
+    let tap_index = $tap_index + 1
+    set tap_index = "$&tap_index"
     if $tap = p$a
       let gain = mag(v($tap) / v(inp))
     end
@@ -201,6 +247,15 @@ foreach t -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7
       set failed = 1
     else
       let bw_t = min(bw_t, tap_corner_hz / 1e6)
+      * P_a (first) and N_b (third) at odd t are at their own decision
+      if $odd[$position] = 1
+        if $tap_index = 1
+          set f_p$a = "$&tap_corner_hz"
+        end
+        if $tap_index = 3
+          set f_n$b = "$&tap_corner_hz"
+        end
+      end
     end
   end
   let bw_$name$mhz = bw_t
@@ -221,6 +276,24 @@ foreach t -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7
 end
 
 let vds_margin_min_mv = $margin_min * 1000
+
+* R and C of taps 6 and 7 at their own decision: R = k R_u + 1/g_m,f from
+* the .op, C = 1 / (2 pi f_-3dB R), the lumped C that the measured pole implies
+if $failed = 0
+  let r_p6_ohm = $r_p6
+  let r_p7_ohm = $r_p7
+  let r_n6_ohm = $r_n6
+  let r_n7_ohm = $r_n7
+  let c_p6_ff = 1e15 / (2 * pi * $f_p6 * $r_p6)
+  let c_p7_ff = 1e15 / (2 * pi * $f_p7 * $r_p7)
+  let c_n6_ff = 1e15 / (2 * pi * $f_n6 * $r_n6)
+  let c_n7_ff = 1e15 / (2 * pi * $f_n7 * $r_n7)
+  let r_tap6_ohm = max(r_p6_ohm, r_n6_ohm)
+  let r_tap7_ohm = max(r_p7_ohm, r_n7_ohm)
+  let c_tap6_ff = max(c_p6_ff, c_n6_ff)
+  let c_tap7_ff = max(c_p7_ff, c_n7_ff)
+  print r_tap6_ohm c_tap6_ff r_tap7_ohm c_tap7_ff
+end
 let delay_spread_ps = $delay_max - $delay_min
 let bw_worst_mhz = $bw_worst
 print vds_margin_min_mv delay_spread_ps
@@ -237,9 +310,15 @@ alter vdiff dc = 0
 alter vamp dc = $amplitude
 save v(vbp) v(p7) v(n7) v(inp) v(inn)
 tran 10p 20n
+let vbp_max = -1e3
+let vbp_min = 1e3
 meas tran vbp_max max v(vbp) from=10n to=20n
 meas tran vbp_min min v(vbp) from=10n to=20n
-let vbp_ripple_mv = (vbp_max - vbp_min) * 1000
-print vbp_ripple_mv
+if vbp_max < -100 or vbp_min > 100
+  echo "vbp_ripple_mv not printed: a measure failed"
+else
+  let vbp_ripple_mv = (vbp_max - vbp_min) * 1000
+  print vbp_ripple_mv
+end
 .endc
 .end

@@ -4,6 +4,7 @@
 * Comparator t = -7..+7 decides (P_a - N_b) + (P_c - N_d) > 0, with b - a = t and
 * a + b + c + d = 14, so every comparator sees the same mean tap index (3.5) and
 * every input sits at the same level at its own threshold. q<t+7> is its output.
+* Taps 0 and 7 carry three preamp inputs, taps 1..6 four; no dummy gates.
 
 .subckt bank p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 clki vbn
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 vdd vss
@@ -25,11 +26,4 @@ xcmp_p5 p1 n6 p1 n6 clki vbn q12 vdd vss comparator
 xcmp_p6 p1 n7 p0 n6 clki vbn q13 vdd vss comparator
 xcmp_p7 p0 n7 p0 n7 clki vbn q14 vdd vss comparator
 
-* ---- tap load dummies ------------------------------------------------------
-* Taps 0 and 7 carry three comparator inputs and taps 1..6 four. One more
-* preamp gives P0, P7, N0, N7 their fourth gate. Its pairs are wired as t = -7
-* and t = +7, so each pair is balanced where its taps' own comparators decide.
-xdummy p7 n0 p0 n7 dummy_outp dummy_outn vbn vdd vss preamp
-cw_dummy_outp dummy_outp vss 20f  $ wire estimate, stands for the latch input
-cw_dummy_outn dummy_outn vss 20f  $ wire estimate, stands for the latch input
 .ends bank
