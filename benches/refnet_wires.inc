@@ -25,20 +25,20 @@ cw_n5       n5           0 12f  $ tap to its comparators
 cw_n6       n6           0 12f  $ tap to its comparators
 cw_n7       n7           0 12f  $ tap to its comparators
 
-* follower n-wells: two halves of 896/0.45, 1240 um2, 277 um
-xwell_p0 0 p0 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
-xwell_p1 0 xref.follower_p1 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
-xwell_p2 0 xref.follower_p2 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
-xwell_p3 0 xref.follower_p3 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
-xwell_p4 0 xref.follower_p4 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
-xwell_p5 0 xref.follower_p5 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
-xwell_p6 0 xref.follower_p6 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
-xwell_p7 0 xref.follower_p7 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
-xwell_n0 0 n0 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
-xwell_n1 0 xref.follower_n1 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
-xwell_n2 0 xref.follower_n2 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
-xwell_n3 0 xref.follower_n3 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
-xwell_n4 0 xref.follower_n4 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
-xwell_n5 0 xref.follower_n5 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
-xwell_n6 0 xref.follower_n6 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
-xwell_n7 0 xref.follower_n7 sky130_fd_pr__model__parasitic__diode_pd2nw area=1240 perim=277
+* follower n-wells: two halves of 490/0.49, 730 um2, 175 um
+xwell_p0 0 p0 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175
+xwell_p1 0 xref.follower_p1 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175
+xwell_p2 0 xref.follower_p2 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175
+xwell_p3 0 xref.follower_p3 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175
+xwell_p4 0 xref.follower_p4 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175
+xwell_p5 0 xref.follower_p5 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175
+xwell_p6 0 xref.follower_p6 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175
+xwell_p7 0 xref.follower_p7 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175
+xwell_n0 0 n0 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175
+xwell_n1 0 xref.follower_n1 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175
+xwell_n2 0 xref.follower_n2 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175
+xwell_n3 0 xref.follower_n3 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175
+xwell_n4 0 xref.follower_n4 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175
+xwell_n5 0 xref.follower_n5 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175
+xwell_n6 0 xref.follower_n6 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175
+xwell_n7 0 xref.follower_n7 sky130_fd_pr__model__parasitic__diode_pd2nw area=730 perim=175

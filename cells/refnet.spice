@@ -7,46 +7,52 @@
 * ---------------------------------------------------------------------------
 * segment   I_seg = 2 x 256 uA at tt/800 (source halves 164/1.2 at the bias
 *           unit's V_SG); 16 x 512 uA = 8.2 mA, 14.7 mW of the 21.3 mW ceiling
-* follower  896/0.45 at 512 uA: V_SG 0.44 V tt, 0.65 V slow, 1/g_m 123 ohm
-*           slow (g_m/I 16); body on source, so RANGE leaves I_f unchanged
+* follower  490/0.49 at 512 uA: V_SG 0.52 V tt, 0.72 V slow, 0.34 V fast;
+*           1/g_m 140 ohm slow (g_m/I 14); body on source, and B steered into
+*           the source, so RANGE leaves I_f, g_m and V_SG unchanged.
+*           896/0.45 (4x) gave 0.26 V at fast: V_dec 0.53 V at fast/400 and
+*           57 mV on the t = 0 preamp tail; 490/0.49 lifts that by 79 mV
 * R_u       3 bars 5.73/3.58 in parallel, 276 ohm each with 59 ohm of heads:
 *           92 ohm tt, 102 ohm slow; one 92 ohm bar would need l 0.34 < 0.5
-* full      FS = 16 I R_u / A_f = 16 x 47.1 mV / 0.942 = 800 mV at tt/800,
-* scale     401 mV at tt/400 (B's V_SD differs by range); slow +9%, res TC
-* V_dec     V_CM + V_SG + 3.5 steps: tt/800 0.81 V, slow/400 0.95 V
-* headroom  slow/800, P7 at its decision: V_SD(A) 0.59 V, V_SD(B) 0.47 V
-*           after the 10/0.35 switch (0.12 V at 256 uA), V_dsat 0.19 V
-* tap 6/7   R = k R_u + 1/g_m,f at slow: 6 x 102 + 123 = 0.73 kohm,
-*           7 x 102 + 123 = 0.84 kohm (budget 0.78 and 0.98)
-*           C_p at slow/800: A and B drains, switch on, steering off: ~115 fF
-*           (ctest); network alone with wells, bars, wire: 230 fF effective
-*           at tap 6 (0.94 GHz); four preamp gates at balance add ~270 fF
-*           (differential drive, about 66 fF a gate): tap 6 at 0.34-0.43 GHz.
-*           The gates alone behind 0.73 kohm allow 0.81 GHz, so 680 MHz
-*           needs C_p + wells + bars <= 50 fF: out of reach at 512 uA.
+* full      FS = 16 I R_u / A_f = 16 x 47.0 mV / 0.951 = 791 mV at tt/800,
+* scale     FS at 400 mV follows from I_A alone (B's V_SD differs by range);
+*           slow +9% (res_high_po TC), fast -12%
+* V_dec     V_CM + V_SG + 3.5 steps: tt/800 0.88 V, slow/800 1.10 V
+* headroom  slow/800, P7 at its decision: the 10/0.35 switch drops 0.12 V
+*           at 256 uA, B keeps ~0.11 V over V_dsat (0.19 V)
+* tap 6/7   R = k R_u + 1/g_m,f at slow: 6 x 102 + 140 = 0.75 kohm,
+*           7 x 102 + 140 = 0.85 kohm (budget 0.78 and 0.98)
+*           C_p, drains and switches alone (AC current into the tap):
+*           112-115 fF at 800 mV (B and its switch on), 54-59 fF at 400 mV.
+*           Network alone with wells, bars and wire: ~230 fF effective at
+*           tap 6 (0.94 GHz, slow/800); four preamp gates at balance add
+*           ~270 fF (differential drive, ~66 fF a gate): tap 6 at 0.34-0.45
+*           GHz. The gates alone behind 0.75 kohm allow 0.8 GHz, so 680 MHz
+*           would need C_p + wells + bars <= 50 fF: out of reach at 512 uA.
 * VBP       source gates ~35 pF + 60 pF decap: clipping B halves at
-*           slow/800 kick VBP by 0.42 mV p-p (0.73 mV with 15 pF)
+*           slow/800 kick VBP by 0.44 mV p-p (0.77 mV with 15 pF)
 *
 * sigma at slow/400 (LSB 27.4 mV, A_f 0.95), input-referred, mV
 * comparator t decides (P_a - N_b) + (P_c - N_d) > 0; odd t: one pair twice
 * per device     sigma                    coeff. on its tap      t=+-7  +-5   +-1  even
-* follower       9.79/sqrt(403) = 0.49 mV  1                     0.72  0.72  0.72  0.51
-* source A       5.86/sqrt(197) = 0.42 mV  (1/g_m,f + k R_u) I_A  0.89  0.81  0.72  0.51-0.60
+* follower       9.79/sqrt(240) = 0.63 mV  1                     0.94  0.94  0.94  0.66
+* source A       5.86/sqrt(197) = 0.42 mV  (1/g_m,f + k R_u) I_A  0.91  0.83  0.74  0.53-0.62
 *                x g_m/I 9.3 = 0.39 % of I_A
-* source B       0.39 % of I_B (steered)   1/g_m,f I_B           0.18  0.18  0.18  0.13
+* source B       0.39 % of I_B (steered)   1/g_m,f I_B           0.21  0.21  0.21  0.15
 * unit R_u       0.45 ohm (3 bars; MC of   I_A per unit, k units 0.32  0.32  0.32  0.23
 *                one 306 ohm bar: 2.34)
-* switches       steering 13.9/sqrt(3.5)   g_ds,B/g_m,f          0.02  0.02  0.02  0.01
+* switches       steering 13.9/sqrt(3.5)   g_ds,B/g_m,f          0.02  0.02  0.02  0.02
 *                = 7.4 mV x g_ds,B 14 uS; tap switch off at 400 mV
-* refnet, raw                                                    1.20  1.15  1.08  0.77-0.83
-* refnet, against the sample's endpoint line (T(+-7) pinned)     0     1.55  1.38  0.78-1.26
-* checked: 24 kit-mismatch samples of refnet alone, endpoint line: 0.74-1.58
-* mV by t, within 15% of the column above. Raw, they add a gain error from
+* refnet, raw                                                    1.36  1.31  1.26  0.89-0.95
+* refnet, against the sample's endpoint line (T(+-7) pinned)     0     1.77  1.59  0.88-1.44
+* checked: 24 kit-mismatch samples of refnet alone, endpoint line: 0.86-1.79
+* mV by t, within 15% of the line above. Raw, they add a gain error from
 * the bias cell (one VBP for all halves): 7.5 mV at t=+-7, which the endpoint
 * line removes.
-* with 2.2 mV of preamp inputs: raw 2.33-2.51, endpoint 2.93-3.30 mV
-* (0.12 LSB at t=+-5); refnet's aim of 0.9 mV is missed by source A and
-* the follower: L 1.5 halves give ~1.05 mV at -16% tap bandwidth
+* with 2.2 mV of preamp inputs: raw 2.37-2.59, endpoint 3.00-3.41 mV
+* (0.12 LSB at t=+-5). refnet's aim of 0.9 mV is missed by the follower
+* (held at 2.4x for the fast headroom) and source A (L 1.5 halves: 0.73
+* mV at t=+-7, at -16% tap bandwidth)
 
 .subckt refnet inp inn p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vbp range vdd vss
 
@@ -64,10 +70,11 @@ xdecap        vdd         vbp      vdd         vdd         sky130_fd_pr__pfet_01
 * ===== P branch, follower gates on inp =====
 
 * ---- segment 0 ----
-* follower: 403 um2 in the 9.79 mV um bin (L 0.45, 8 um fingers):
-* 0.49 mV; L 0.45 keeps V_SG up at fast for the preamp tails
+* follower: 240 um2 in the 9.79 mV um bin (L 0.49, 8.75 um fingers):
+* 0.63 mV; not wider, and L at the bin's top, for V_SG at fast (0.34 V,
+* preamp tails); 1/g_m 140 ohm at slow
 xfollower_p0  vss         inp      p0          p0          sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 * source halves: L 1.2 for matching (0.39% of I at the bias unit's V_ov;
 * sigma of I goes as 1/L), W for 256 uA a half at tt (FS 800 mV)
 xsource_p0a   p0          vbp      vdd         vdd         sky130_fd_pr__pfet_01v8
@@ -85,7 +92,7 @@ xsteer_p0     p0          range    half_p0     vdd         sky130_fd_pr__pfet_01
 
 * ---- segment 1 ----
 xfollower_p1  vss         inp      follower_p1 follower_p1 sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 * R_u 92 ohm: three 5.73/3.58 bars of 276 ohm in parallel (59 ohm
 * heads each); one 92 ohm bar needs l 0.34 < 0.5, three cut the head
 * mismatch to 0.45 ohm a unit
@@ -103,7 +110,7 @@ xsteer_p1     follower_p1 range    half_p1     vdd         sky130_fd_pr__pfet_01
 
 * ---- segment 2 ----
 xfollower_p2  vss         inp      follower_p2 follower_p2 sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 xres_p2_1a  follower_p2  chain_p2_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_p2_1b  follower_p2  chain_p2_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_p2_1c  follower_p2  chain_p2_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
@@ -121,7 +128,7 @@ xsteer_p2     follower_p2 range    half_p2     vdd         sky130_fd_pr__pfet_01
 
 * ---- segment 3 ----
 xfollower_p3  vss         inp      follower_p3 follower_p3 sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 xres_p3_1a  follower_p3  chain_p3_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_p3_1b  follower_p3  chain_p3_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_p3_1c  follower_p3  chain_p3_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
@@ -142,7 +149,7 @@ xsteer_p3     follower_p3 range    half_p3     vdd         sky130_fd_pr__pfet_01
 
 * ---- segment 4 ----
 xfollower_p4  vss         inp      follower_p4 follower_p4 sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 xres_p4_1a  follower_p4  chain_p4_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_p4_1b  follower_p4  chain_p4_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_p4_1c  follower_p4  chain_p4_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
@@ -166,7 +173,7 @@ xsteer_p4     follower_p4 range    half_p4     vdd         sky130_fd_pr__pfet_01
 
 * ---- segment 5 ----
 xfollower_p5  vss         inp      follower_p5 follower_p5 sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 xres_p5_1a  follower_p5  chain_p5_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_p5_1b  follower_p5  chain_p5_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_p5_1c  follower_p5  chain_p5_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
@@ -193,7 +200,7 @@ xsteer_p5     follower_p5 range    half_p5     vdd         sky130_fd_pr__pfet_01
 
 * ---- segment 6 ----
 xfollower_p6  vss         inp      follower_p6 follower_p6 sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 xres_p6_1a  follower_p6  chain_p6_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_p6_1b  follower_p6  chain_p6_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_p6_1c  follower_p6  chain_p6_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
@@ -223,7 +230,7 @@ xsteer_p6     follower_p6 range    half_p6     vdd         sky130_fd_pr__pfet_01
 
 * ---- segment 7 ----
 xfollower_p7  vss         inp      follower_p7 follower_p7 sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 xres_p7_1a  follower_p7  chain_p7_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_p7_1b  follower_p7  chain_p7_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_p7_1c  follower_p7  chain_p7_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
@@ -258,10 +265,11 @@ xsteer_p7     follower_p7 range    half_p7     vdd         sky130_fd_pr__pfet_01
 * ===== N branch, follower gates on inn =====
 
 * ---- segment 0 ----
-* follower: 403 um2 in the 9.79 mV um bin (L 0.45, 8 um fingers):
-* 0.49 mV; L 0.45 keeps V_SG up at fast for the preamp tails
+* follower: 240 um2 in the 9.79 mV um bin (L 0.49, 8.75 um fingers):
+* 0.63 mV; not wider, and L at the bin's top, for V_SG at fast (0.34 V,
+* preamp tails); 1/g_m 140 ohm at slow
 xfollower_n0  vss         inn      n0          n0          sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 * source halves: L 1.2 for matching (0.39% of I at the bias unit's V_ov;
 * sigma of I goes as 1/L), W for 256 uA a half at tt (FS 800 mV)
 xsource_n0a   n0          vbp      vdd         vdd         sky130_fd_pr__pfet_01v8
@@ -279,7 +287,7 @@ xsteer_n0     n0          range    half_n0     vdd         sky130_fd_pr__pfet_01
 
 * ---- segment 1 ----
 xfollower_n1  vss         inn      follower_n1 follower_n1 sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 * R_u 92 ohm: three 5.73/3.58 bars of 276 ohm in parallel (59 ohm
 * heads each); one 92 ohm bar needs l 0.34 < 0.5, three cut the head
 * mismatch to 0.45 ohm a unit
@@ -297,7 +305,7 @@ xsteer_n1     follower_n1 range    half_n1     vdd         sky130_fd_pr__pfet_01
 
 * ---- segment 2 ----
 xfollower_n2  vss         inn      follower_n2 follower_n2 sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 xres_n2_1a  follower_n2  chain_n2_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_n2_1b  follower_n2  chain_n2_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_n2_1c  follower_n2  chain_n2_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
@@ -315,7 +323,7 @@ xsteer_n2     follower_n2 range    half_n2     vdd         sky130_fd_pr__pfet_01
 
 * ---- segment 3 ----
 xfollower_n3  vss         inn      follower_n3 follower_n3 sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 xres_n3_1a  follower_n3  chain_n3_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_n3_1b  follower_n3  chain_n3_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_n3_1c  follower_n3  chain_n3_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
@@ -336,7 +344,7 @@ xsteer_n3     follower_n3 range    half_n3     vdd         sky130_fd_pr__pfet_01
 
 * ---- segment 4 ----
 xfollower_n4  vss         inn      follower_n4 follower_n4 sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 xres_n4_1a  follower_n4  chain_n4_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_n4_1b  follower_n4  chain_n4_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_n4_1c  follower_n4  chain_n4_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
@@ -360,7 +368,7 @@ xsteer_n4     follower_n4 range    half_n4     vdd         sky130_fd_pr__pfet_01
 
 * ---- segment 5 ----
 xfollower_n5  vss         inn      follower_n5 follower_n5 sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 xres_n5_1a  follower_n5  chain_n5_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_n5_1b  follower_n5  chain_n5_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_n5_1c  follower_n5  chain_n5_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
@@ -387,7 +395,7 @@ xsteer_n5     follower_n5 range    half_n5     vdd         sky130_fd_pr__pfet_01
 
 * ---- segment 6 ----
 xfollower_n6  vss         inn      follower_n6 follower_n6 sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 xres_n6_1a  follower_n6  chain_n6_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_n6_1b  follower_n6  chain_n6_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_n6_1c  follower_n6  chain_n6_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
@@ -417,7 +425,7 @@ xsteer_n6     follower_n6 range    half_n6     vdd         sky130_fd_pr__pfet_01
 
 * ---- segment 7 ----
 xfollower_n7  vss         inn      follower_n7 follower_n7 sky130_fd_pr__pfet_01v8_lvt
-+ w=896 l=0.45 nf=112 ad=129.92 as=132.24 pd=928.48 ps=945.06
++ w=490 l=0.49 nf=56 ad=71.05 as=73.587 pd=506.24 ps=524.32
 xres_n7_1a  follower_n7  chain_n7_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_n7_1b  follower_n7  chain_n7_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
 xres_n7_1c  follower_n7  chain_n7_1   vss sky130_fd_pr__res_high_po w=5.73 l=3.58
