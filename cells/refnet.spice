@@ -19,7 +19,7 @@
 *           slow +9% (res_high_po TC), fast -12%
 * V_dec     V_CM + V_SG + 3.5 steps: tt/800 0.88 V, slow/800 1.10 V
 * headroom  slow/800, P7 at its decision: the 10/0.35 switch drops 0.12 V
-*           at 256 uA, B keeps ~0.11 V over V_dsat (0.19 V)
+*           at 256 uA, B keeps 0.136 V over V_dsat (0.19 V)
 * tap 6/7   R = k R_u + 1/g_m,f at slow: 6 x 102 + 140 = 0.75 kohm,
 *           7 x 102 + 140 = 0.85 kohm (budget 0.78 and 0.98)
 *           C_p, drains and switches alone (AC current into the tap):
@@ -29,8 +29,8 @@
 *           ~270 fF (differential drive, ~66 fF a gate): tap 6 at 0.34-0.45
 *           GHz. The gates alone behind 0.75 kohm allow 0.8 GHz, so 680 MHz
 *           would need C_p + wells + bars <= 50 fF: out of reach at 512 uA.
-* VBP       source gates ~35 pF + 60 pF decap: clipping B halves at
-*           slow/800 kick VBP by 0.44 mV p-p (0.77 mV with 15 pF)
+* VBP       source gates ~35 pF + 105 pF decap: clipping B halves at
+*           slow/800 kick VBP by 0.43 mV p-p (0.62 mV with 60 pF)
 *
 * sigma at slow/400 (LSB 27.4 mV, A_f 0.95), input-referred, mV
 * comparator t decides (P_a - N_b) + (P_c - N_d) > 0; odd t: one pair twice
@@ -62,10 +62,10 @@ xinv_p        range_b     range    vdd         vdd         sky130_fd_pr__pfet_01
 xinv_n        range_b     range    vss         vss         sky130_fd_pr__nfet_01v8
 + w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- VBP decoupling: inverted pfet, 60 pF (7200 um2) with ~35 pF of source
-* gates: 0.42 mV ripple at slow/800 where the clipping B halves kick VBP ----
+* ---- VBP decoupling: inverted pfet, 105 pF (12600 um2) beside ~35 pF of
+* source gates: 0.43 mV at slow/800, where clipping B halves kick VBP ----
 xdecap        vdd         vbp      vdd         vdd         sky130_fd_pr__pfet_01v8
-+ w=2400 l=3 nf=240 ad=348 as=350.9 pd=2469.6 ps=2490.18
++ w=4200 l=3 nf=420 ad=609 as=611.9 pd=4321.8 ps=4342.38
 
 * ===== P branch, follower gates on inp =====
 
@@ -82,7 +82,7 @@ xsource_p0a   p0          vbp      vdd         vdd         sky130_fd_pr__pfet_01
 xsource_p0b   half_p0     vbp      vdd         vdd         sky130_fd_pr__pfet_01v8
 + w=164 l=1.2 nf=24 ad=23.78 as=25.762 pd=170.96 ps=185.21
 * tap switch: B to the tap at 800 mV; drops 0.12 V at slow, B keeps
-* 0.17 V over V_dsat; 20 um would put ~40 fF more on the tap
+* 0.136 V over V_dsat; 20 um would put ~40 fF more on the tap
 xswitch_p0    p0          range_b  half_p0     vdd         sky130_fd_pr__pfet_01v8_lvt
 + w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * steering switch: B into the follower's source at 400 mV (for K=0 the
@@ -277,7 +277,7 @@ xsource_n0a   n0          vbp      vdd         vdd         sky130_fd_pr__pfet_01
 xsource_n0b   half_n0     vbp      vdd         vdd         sky130_fd_pr__pfet_01v8
 + w=164 l=1.2 nf=24 ad=23.78 as=25.762 pd=170.96 ps=185.21
 * tap switch: B to the tap at 800 mV; drops 0.12 V at slow, B keeps
-* 0.17 V over V_dsat; 20 um would put ~40 fF more on the tap
+* 0.136 V over V_dsat; 20 um would put ~40 fF more on the tap
 xswitch_n0    n0          range_b  half_n0     vdd         sky130_fd_pr__pfet_01v8_lvt
 + w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * steering switch: B into the follower's source at 400 mV (for K=0 the
