@@ -44,8 +44,6 @@ xref  inp inn p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vbp range vdd 0 re
 xbank p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 clki vbn
 +     q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 vdd 0 bank
 cw_vbn vbn 0 150f  $ wire estimate, bias line along 16 preamps
-* wire loads and follower wells of the schematic refnet (dropped once drawn)
-.include $ROOT/benches/refnet_wires.inc
 
 * ---------------------------------------------------------------------------
 * clock: 300 MHz, 50 ps edges through 50 ohm, mid rising edge at 1 ns + n T

@@ -36,8 +36,59 @@ xref  inp inn p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vbp range vdd 0 re
 xbank p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 clki vbn
 +     q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 vdd 0 bank
 cw_vbn vbn 0 150f  $ wire estimate, bias line along 16 preamps
-* wire loads and follower wells of the schematic refnet (dropped once drawn)
-.include $ROOT/benches/refnet_wires.inc
+
+* ---------------------------------------------------------------------------
+* probes
+* ---------------------------------------------------------------------------
+* The extracted refnet's devices carry no names, so each source half's V_T
+* and V_DSsat are read off a copy held at the same gate and drain voltage
+* by controlled sources, which load nothing. The copy's size follows
+* xsource_p0a in cells/refnet.spice (a test compares them).
+.subckt half_replica drain_sense vbp_sense vdd
+edrain drain 0 drain_sense 0 1
+egate  gate  0 vbp_sense   0 1
+xhalf  drain gate vdd vdd sky130_fd_pr__pfet_01v8
++ w=164 l=1.2 nf=24 ad=23.78 as=25.762 pd=170.96 ps=185.21
+.ends half_replica
+
+xrep_p0a p0 vbp vdd half_replica
+xrep_p1a p1 vbp vdd half_replica
+xrep_p2a p2 vbp vdd half_replica
+xrep_p3a p3 vbp vdd half_replica
+xrep_p4a p4 vbp vdd half_replica
+xrep_p5a p5 vbp vdd half_replica
+xrep_p6a p6 vbp vdd half_replica
+xrep_p7a p7 vbp vdd half_replica
+xrep_n0a n0 vbp vdd half_replica
+xrep_n1a n1 vbp vdd half_replica
+xrep_n2a n2 vbp vdd half_replica
+xrep_n3a n3 vbp vdd half_replica
+xrep_n4a n4 vbp vdd half_replica
+xrep_n5a n5 vbp vdd half_replica
+xrep_n6a n6 vbp vdd half_replica
+xrep_n7a n7 vbp vdd half_replica
+xrep_p0b xref.half_p0 vbp vdd half_replica
+xrep_p1b xref.half_p1 vbp vdd half_replica
+xrep_p2b xref.half_p2 vbp vdd half_replica
+xrep_p3b xref.half_p3 vbp vdd half_replica
+xrep_p4b xref.half_p4 vbp vdd half_replica
+xrep_p5b xref.half_p5 vbp vdd half_replica
+xrep_p6b xref.half_p6 vbp vdd half_replica
+xrep_p7b xref.half_p7 vbp vdd half_replica
+xrep_n0b xref.half_n0 vbp vdd half_replica
+xrep_n1b xref.half_n1 vbp vdd half_replica
+xrep_n2b xref.half_n2 vbp vdd half_replica
+xrep_n3b xref.half_n3 vbp vdd half_replica
+xrep_n4b xref.half_n4 vbp vdd half_replica
+xrep_n5b xref.half_n5 vbp vdd half_replica
+xrep_n6b xref.half_n6 vbp vdd half_replica
+xrep_n7b xref.half_n7 vbp vdd half_replica
+
+* test currents out of taps 6 and 7: the tap's DC resistance
+itest_p6 p6 0 dc 0
+itest_p7 p7 0 dc 0
+itest_n6 n6 0 dc 0
+itest_n7 n7 0 dc 0
 
 * ---------------------------------------------------------------------------
 * clock: low through .op and .ac, 300 MHz in the transient
@@ -151,10 +202,8 @@ set mhz = _mhz
 set ps = _ps
 set half_a = a
 set half_b = b
-set vth   = ".msky130_fd_pr__pfet_01v8[vth]"
-set vdsat = ".msky130_fd_pr__pfet_01v8[vdsat]"
-set id    = ".msky130_fd_pr__pfet_01v8[id]"
-set gmf   = ".msky130_fd_pr__pfet_01v8_lvt[gm]"
+set vth   = ".xhalf.msky130_fd_pr__pfet_01v8[vth]"
+set vdsat = ".xhalf.msky130_fd_pr__pfet_01v8[vdsat]"
 set mv = _mv
 
 set bw_worst = 1e6
@@ -182,16 +231,16 @@ foreach t -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7
     let vds_p$a$half_b = v(vdd) - v(xref.half_p$a)
     let vds_n$b$half_a = v(vdd) - v(n$b)
     let vds_n$b$half_b = v(vdd) - v(xref.half_n$b)
-    let vov_p$a$half_a = vsg_source - abs(@m.xref.xsource_p$a$half_a$vth)
-    let vov_p$a$half_b = vsg_source - abs(@m.xref.xsource_p$a$half_b$vth)
-    let vov_n$b$half_a = vsg_source - abs(@m.xref.xsource_n$b$half_a$vth)
-    let vov_n$b$half_b = vsg_source - abs(@m.xref.xsource_n$b$half_b$vth)
+    let vov_p$a$half_a = vsg_source - abs(@m.xrep_p$a$half_a$vth)
+    let vov_p$a$half_b = vsg_source - abs(@m.xrep_p$a$half_b$vth)
+    let vov_n$b$half_a = vsg_source - abs(@m.xrep_n$b$half_a$vth)
+    let vov_n$b$half_b = vsg_source - abs(@m.xrep_n$b$half_b$vth)
     print v_dec_t vds_p$a$half_a vds_p$a$half_b vov_p$a$half_a vov_p$a$half_b
     print vds_n$b$half_a vds_n$b$half_b vov_n$b$half_a vov_n$b$half_b
-    let vdsm_p$a$half_a$mv = (vds_p$a$half_a - abs(@m.xref.xsource_p$a$half_a$vdsat)) * 1000
-    let vdsm_p$a$half_b$mv = (vds_p$a$half_b - abs(@m.xref.xsource_p$a$half_b$vdsat)) * 1000
-    let vdsm_n$b$half_a$mv = (vds_n$b$half_a - abs(@m.xref.xsource_n$b$half_a$vdsat)) * 1000
-    let vdsm_n$b$half_b$mv = (vds_n$b$half_b - abs(@m.xref.xsource_n$b$half_b$vdsat)) * 1000
+    let vdsm_p$a$half_a$mv = (vds_p$a$half_a - abs(@m.xrep_p$a$half_a$vdsat)) * 1000
+    let vdsm_p$a$half_b$mv = (vds_p$a$half_b - abs(@m.xrep_p$a$half_b$vdsat)) * 1000
+    let vdsm_n$b$half_a$mv = (vds_n$b$half_a - abs(@m.xrep_n$b$half_a$vdsat)) * 1000
+    let vdsm_n$b$half_b$mv = (vds_n$b$half_b - abs(@m.xrep_n$b$half_b$vdsat)) * 1000
     print vdsm_p$a$half_a$mv vdsm_p$a$half_b$mv vdsm_n$b$half_a$mv vdsm_n$b$half_b$mv
     let margin = min(vdsm_p$a$half_a$mv, vdsm_p$a$half_b$mv) / 1000
     let margin = min(margin, vdsm_n$b$half_a$mv / 1000)
@@ -199,29 +248,29 @@ foreach t -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7
     let margin = min(margin, $margin_min)
     set margin_min = "$&margin"
 
-    * R of the deciding taps 6 and 7: k R_u from the chain's own drop and
-    * current, plus 1/g_m of the follower, at this operating point
-    let wide = v(span)
+    * R of the deciding taps 6 and 7: 10 uA drawn out of the tap
+    let level_p = v(p$a)
+    let level_n = v(n$b)
+    set level_p_text = "$&level_p"
+    set level_n_text = "$&level_n"
     if $a > 5
-      let i_chain = abs(@m.xref.xsource_p$a$half_a$id)
-      if wide > 0.6
-        let i_chain = i_chain + abs(@m.xref.xsource_p$a$half_b$id)
-      end
-      let r_this = (v(p$a) - v(xref.follower_p$a)) / i_chain + 1 / @m.xref.xfollower_p$a$gmf
+      alter itest_p$a dc = 10u
+      op
+      let r_this = ($level_p_text - v(p$a)) / 10u
       set r_p$a = "$&r_this"
+      alter itest_p$a dc = 0
     end
     if $b > 5
-      let i_chain = abs(@m.xref.xsource_n$b$half_a$id)
-      if wide > 0.6
-        let i_chain = i_chain + abs(@m.xref.xsource_n$b$half_b$id)
-      end
-      let r_this = (v(n$b) - v(xref.follower_n$b)) / i_chain + 1 / @m.xref.xfollower_n$b$gmf
+      alter itest_n$b dc = 10u
+      op
+      let r_this = ($level_n_text - v(n$b)) / 10u
       set r_n$b = "$&r_this"
+      alter itest_n$b dc = 0
     end
   end
 
   * -3 dB of each input tap, each against its own pin
-  ac dec 20 1e6 2e10
+  ac dec 20 1e6 1e11
   let bw_t = 1e6
   set tap_index = 0
   foreach tap p$a p$c n$b n$d
@@ -242,9 +291,16 @@ foreach t -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7
     let corner_gain = gain[0] / sqrt(2)
     let tap_corner_hz = -1
     meas ac tap_corner_hz when gain=$&corner_gain fall=1
+    * a tap that never falls 3 dB inside the sweep (tap 0, where the
+    * follower's C_gs carries the input straight through) is above it
+    let top_gain = gain[length(gain) - 1]
     if tap_corner_hz < 0
-      echo "measure failed: -3 dB of $tap for comparator $name"
-      set failed = 1
+      if top_gain > corner_gain
+        echo "note: $tap stays within 3 dB up to 100 GHz for comparator $name"
+      else
+        echo "measure failed: -3 dB of $tap for comparator $name"
+        set failed = 1
+      end
     else
       let bw_t = min(bw_t, tap_corner_hz / 1e6)
       * P_a (first) and N_b (third) at odd t are at their own decision
@@ -277,8 +333,9 @@ end
 
 let vds_margin_min_mv = $margin_min * 1000
 
-* R and C of taps 6 and 7 at their own decision: R = k R_u + 1/g_m,f from
-* the .op, C = 1 / (2 pi f_-3dB R), the lumped C that the measured pole implies
+* R and C of taps 6 and 7 at their own decision: R is the tap's DC
+* resistance (k R_u + 1/g_m,f against the sources' output resistance),
+* C = 1 / (2 pi f_-3dB R), the lumped C that the measured pole implies
 if $failed = 0
   let r_p6_ohm = $r_p6
   let r_p7_ohm = $r_p7

@@ -9,18 +9,18 @@
 .subckt bias ibias vbn vbp vdd vss
 
 * ---- VBN: I_BIAS into one tail unit ------------------------------------------
-* tail unit, W/L 40/0.5 near weak inversion at 20 uA: the preamp tails
-* keep saturation down to V_DS 0.09 V at fast
+* tail unit, W/L 80/0.5 near weak inversion at 20 uA: the preamp tails
+* keep saturation down to V_DS 0.07 V at fast
 xdiode  ibias ibias vss vss sky130_fd_pr__nfet_01v8
-+       w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
++       w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* about 2.4 kohm: with ~22 pF of tail gates, a 3 MHz pole
+* about 2.4 kohm: with ~44 pF of tail gates, a 1.5 MHz pole
 xfilter ibias vbn vss sky130_fd_pr__res_high_po w=2.85 l=20
 
 * ---- VBP: one tail unit into one source unit ---------------------------------
 * same unit as the diode, so the VBP branch carries I_BIAS
 xmirror vbp   ibias vss vss sky130_fd_pr__nfet_01v8
-+       w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
++       w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * source unit, W/L 6/0.7: V_ov ~0.28 V at 20 uA
 xsource vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8

@@ -44,15 +44,15 @@ xpair2d drainp d tail2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=4
 + ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * ---- tails ----------------------------------------------------------------
-* 4.25 units of the 40/0.5 VBN diode, 82 uA each (tt). The diode sits at
-* W/L 80 so that V_DSsat is 0.09 V at fast: the tail node is V_dec less the
-* inputs' V_GS, lowest at fast/400. Tail margin at fast: +23 mV at V_dec
-* 0.60 V, +62 mV at 0.65 V (5/1 diode: -76 and -41 mV). Their mismatch
-* moves both sides alike (common mode).
-xtail1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.5 nf=17
-+ ad=26.1 as=26.1 pd=185.22 ps=185.22
-xtail2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.5 nf=17
-+ ad=26.1 as=26.1 pd=185.22 ps=185.22
+* 4.25 units of the 80/0.5 VBN diode, 82 uA each (tt). The diode sits at
+* W/L 160, near weak inversion, so that V_DSsat is about 0.07 V at fast:
+* the tail node is V_dec less the inputs' V_GS, lowest at fast/400 (V_dec
+* 0.615 V, tail margin +41 mV; W/L 80: +24 mV; 5/1: -76 mV at 0.60 V).
+* Their mismatch moves both sides alike (common mode).
+xtail1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=340 l=0.5 nf=34
++ ad=49.3 as=52.2 pd=349.86 ps=370.44
+xtail2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=340 l=0.5 nf=34
++ ad=49.3 as=52.2 pd=349.86 ps=370.44
 
 * ---- cascodes -------------------------------------------------------------
 * gate on vdd, so no bias line. Regular V_T, not lvt: with res high at ff

@@ -168,3 +168,27 @@ def test_bank_map_reads_swapped_taps():
     swapped = tapmap.read_bank(text.replace("xcmp_p3 p2 n5 p2 n5", "xcmp_p3 p5 n2 p5 n2"))
     assert swapped[3] == (5, 2, 5, 2)
     assert tapmap.bank_map()[3] == (2, 5, 2, 5)
+
+
+# ---- refnet bench: the source-half copy follows the cell ----------------------------
+
+def device_sizes(text, instance):
+    found = re.search(rf"(?mi)^{instance}\s[^\n]*(?:\n\+[^\n]*)*", text)
+    assert found, f"no instance {instance}"
+    return dict(re.findall(r"(\w+)=([\d.eE+-]+)", found[0]))
+
+
+def test_refnet_bench_half_copy_has_the_cell_size():
+    root = Path(__file__).resolve().parents[1]
+    cell = (root / "cells" / "refnet.spice").read_text()
+    bench = (root / "benches" / "refnet.sp").read_text()
+    copy = device_sizes(bench, "xhalf")
+    for branch in "pn":
+        for k in range(8):
+            for half in "ab":
+                assert device_sizes(cell, f"xsource_{branch}{k}{half}") == copy, f"{branch}{k}{half}"
+
+
+def test_device_sizes_reads_continuation_lines():
+    text = "xsource_p0a p0 vbp vdd vdd sky130_fd_pr__pfet_01v8\n+ w=164 l=1.2 nf=24\n* note\nxother a b c"
+    assert device_sizes(text, "xsource_p0a") == {"w": "164", "l": "1.2", "nf": "24"}
