@@ -9,9 +9,11 @@
 # m5 doubling the follower tracks.
 #
 # Floorplan, bottom to top:
-#   decap | vdd, vbp | 34 source halves | switch pairs over the B halves
+#   decap rows | vdd, vbp | 34 source halves, each three stacked devices
+#   | switch pairs over the B halves
 #   | channel T (taps, steering, RANGE, sense lines) | resistor array, one
-#   row a chain, each follower track over its chain's first head | segment
+#   row a chain, a unit three bars side by side, each follower track over
+#   its chain's first head | segment
 #   0 tracks | 32 follower halves | vss, inp, inn
 # Taps leave on the left edge, p0 at the top, n7 at the bottom.
 #
@@ -23,31 +25,36 @@
 #   follower   two halves behind 2/g_m each: (R_track + 2 R_half) / 4
 #              R_track = 0.0179 span / W_track, W_track set from the span
 #              R_half  = strips (mcon, via1) + m3 drop (0.047 l / w) + vias
-#   start      m1 -> m4 stack over a whole head (via1, via2, via3 arrays)
-#   chain      m1 straps 2 um wide at 6.2 um pitch, the same in every unit:
-#              ~0.3 ohm a unit scales R_u by 0.3% and moves no step
-# The script prints each segment's sum. First cut: worst 0.85 ohm (p7, the
-# longest drops), under 0.92 ohm, 1% of R_u = 92 ohm.
+#   start      m1 -> m4 stack over the middle bar's head (via1, via2, via3
+#              arrays), m1 heads joining the three bars
+#   chain      m1 heads 1.9 um tall across a unit's three bars (6.2 um a
+#              hop, ~0.4 ohm), the same in every unit: scales R_u by ~0.4%
+#              and moves no step
+# The script prints each segment's sum. Worst 0.80 ohm (n3, narrow drops
+# over the array), under 0.92 ohm, 1% of R_u = 92 ohm.
 # ---------------------------------------------------------------------------
 
 # ---- sizes (follow cells/refnet.spice) --------------------------------------
-set F_W   224   ;# follower total W; two halves of F_NF/2 fingers
-set F_L   0.45
-set F_NF  28
-set R_W   5.73  ;# unit resistor, res_high_po at a kit width (5.73, 2.85)
-set R_L   0.765
-set S_W   60    ;# source half (A or B)
-set S_L   0.7
-set S_NF  10
+set F_W   490   ;# follower total W; two halves of F_NF/2 fingers
+set F_L   0.49
+set F_NF  56
+set R_W   5.73  ;# unit resistor bar, res_high_po at a kit width (5.73, 2.85)
+set R_L   3.58
+set R_BARS 3    ;# bars in parallel a unit, side by side in one row
+set S_W   164   ;# source half (A or B)
+set S_L   1.2
+set S_NF  24
+set S_STACK 3   ;# devices a half, stacked in its slot (S_NF/S_STACK fingers)
 set SW_W  10    ;# tap switch and steering switch
 set SW_L  0.35
 set SW_NF 2
 set IP_W  4     ;# RANGE inverter
 set IN_W  2
 set I_L   0.15
-set D_W   600   ;# VBP decoupling
+set D_W   4200  ;# VBP decoupling
 set D_L   3
-set D_NF  60
+set D_NF  420
+set D_ROWS 3    ;# decap rows, one device a row (D_NF/D_ROWS fingers)
 set K0_SWITCHES 1   ;# 0: segment 0's B half wired straight to its tap
 set R_DUMMY 1       ;# dummy units at each row end
 set S_DUMMY 1       ;# dummy source halves at each array end
@@ -143,8 +150,10 @@ proc land {net x w {ylo ""}} {
     } else {
         via via3 m3 m4 [expr {$x-$h}] [expr {$y0+0.1}] [expr {$x+$h}] [expr {$y1-0.1}]
     }
-    if {$TK($net) eq "m45" && $w >= 1.0} {
-        set h5 [expr {max($w/2, 0.8)}]
+    # via4 only under lines 1.5 um and wider, inside their edges (cut
+    # spacing 0.8 to a neighbouring line's)
+    if {$TK($net) eq "m45" && $w >= 1.5} {
+        set h5 [expr {$w/2}]
         via via4 m4 m5 [expr {$x-$h5}] [expr {$y0+0.35}] [expr {$x+$h5}] [expr {$y1-0.35}] 0.31 0.31
     }
     reach $net [expr {$x-$w/2-0.8}]; reach $net [expr {$x+$w/2+0.8}]
@@ -258,10 +267,14 @@ set d_wf  [expr {double($D_W) / $D_NF}]
 # cell half widths and heights (guard ring, n-well surround 0.265)
 set f_hw  [expr {$f_nf / 2.0 * [pitch $F_L $f_nf] + 0.835}]
 set f_hh  [expr {$f_wf / 2 + 1.1}]
-set s_hw  [expr {$S_NF / 2.0 * [pitch $S_L $S_NF] + 0.835}]
+set s_nf  [expr {$S_NF / $S_STACK}]
+set s_hw  [expr {$s_nf / 2.0 * [pitch $S_L $s_nf] + 0.835}]
 set s_hh  [expr {$s_wf / 2 + 1.1}]
-set d_hw  [expr {$D_NF / 2.0 * [pitch $D_L $D_NF] + 0.835}]
+set s_vp  [expr {2 * $s_hh + 1.2}]   ;# pitch of the stacked devices
+set d_nf  [expr {$D_NF / $D_ROWS}]
+set d_hw  [expr {$d_nf / 2.0 * [pitch $D_L $d_nf] + 0.835}]
 set d_hh  [expr {$d_wf / 2 + 1.1}]
+set d_vp  [expr {2 * $d_hh + 1.2}]
 set sw_hw [expr {$SW_NF / 2.0 * [pitch $SW_L $SW_NF] + 0.5}]
 set r_p   [expr {$R_W + 0.48}]
 set r_hh  [expr {$R_L / 2 + 2.86}]
@@ -288,10 +301,10 @@ set s_pitch [expr {2 * $s_hw + 0.6}]
 # a+14, n1 on a+15. No line down to channel T crosses another chain's first
 # head, in any row order; taps 7 and 6 sit lowest, for the shortest lines.
 set rrows {n6 p6 n5 p5 n4 p4 p1 n1 p2 n2 p3 n3 p7 n7}
-set r_cols [expr {16 + 2 * $R_DUMMY}]
+set r_cols [expr {16 * $R_BARS + 2 * $R_DUMMY}]
 foreach s $rrows {
     set k [string index $s 1]
-    set a $R_DUMMY
+    set a 0
     switch -glob $s {
         p1 {set cstart($s) $a; set cend($s) $a}
         n1 {set cstart($s) [expr {$a + 15}]; set cend($s) $cstart($s)}
@@ -308,6 +321,10 @@ set XC  [expr {8.0 + max($W_F, $W_S, $W_R, $W_D) / 2 + 2}]
 proc fx {i} {global XC f_pitch fslots; expr {$XC + ($i - ([llength $fslots] - 1) / 2.0) * $f_pitch}}
 proc sx {i} {global XC s_pitch sslots; expr {$XC + ($i - ([llength $sslots] - 1) / 2.0) * $s_pitch}}
 proc rx {c} {global XC r_p r_cols; expr {$XC + ($c - ($r_cols - 1) / 2.0) * $r_p}}
+# bar j of inner unit u; the unit's left and right bar edges
+proc ub {u j} {global R_DUMMY R_BARS; expr {$R_DUMMY + $u * $R_BARS + $j}}
+proc ul {u} {global R_W; expr {[rx [ub $u 0]] - $R_W / 2}}
+proc ur {u} {global R_W R_BARS; expr {[rx [ub $u [expr {$R_BARS - 1}]]] + $R_W / 2}}
 set XR0 [expr {[rx 0] - $r_p / 2 - 0.5}]
 set XR1 [expr {[rx [expr {$r_cols - 1}]] + $r_p / 2 + 0.5}]
 
@@ -326,11 +343,13 @@ foreach s $segs {
 # ---------------------------------------------------------------------------
 load refnet -silent
 set y 2.0
-set y_dec [expr {$y + $d_hh}];             set y [expr {$y_dec + $d_hh + 1.5}]
+set y_dec [expr {$y + $d_hh + ($D_ROWS - 1) * $d_vp / 2.0}]
+set y [expr {$y_dec + ($D_ROWS - 1) * $d_vp / 2.0 + $d_hh + 1.5}]
 # channel B
 track vdd [expr {$y + $W_PWR/2}] $W_PWR;   set y [expr {$y + $W_PWR + $GAP4}]
 track vbp [expr {$y + $W_PWR/2}] $W_PWR;   set y [expr {$y + $W_PWR + 2.0}]
-set y_src [expr {$y + $s_hh + 0.6}];       set y [expr {$y_src + $s_hh + 1.5}]
+set y_src [expr {$y + $s_hh + 0.6 + ($S_STACK - 1) * $s_vp / 2.0}]
+set y [expr {$y_src + ($S_STACK - 1) * $s_vp / 2.0 + $s_hh + 1.5}]
 set y_sw  [expr {$y + $sw_wf/2 + 1.0}];    set y [expr {$y_sw + $sw_wf/2 + 1.8}]
 # channel T, bottom up: RANGE, steering, tap currents, sense lines
 foreach n {range_b range} {
@@ -380,13 +399,22 @@ foreach s $rrows {
     set k [string index $s 1]
     place sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $R_W]] r_$s $XC $yr($s) w $R_W l $R_L nx $r_cols \
         guard 1 viagl 100 viagr 100
-    set cl [expr {min($cstart($s), $cend($s))}]; set ce [expr {max($cstart($s), $cend($s))}]
+    set cl [ub [expr {min($cstart($s), $cend($s))}] 0]
+    set ce [ub [expr {max($cstart($s), $cend($s))}] [expr {$R_BARS - 1}]]
     set dir [expr {$cend($s) >= $cstart($s) ? 1 : -1}]
-    # serpentine from the top head of the first unit
+    # a unit's bars in parallel: heads joined at both ends
+    for {set u 0} {$u < $k} {incr u} {
+        set c [expr {$cstart($s) + $u * $dir}]
+        foreach side {t b} {
+            lassign [heads $s $side] y0 y1
+            rect m1 [expr {[ul $c] - 0.1}] $y0 [expr {[ur $c] + 0.1}] $y1
+        }
+    }
+    # serpentine from the top heads of the first unit
     for {set u 1} {$u < $k} {incr u} {
         lassign [heads $s [expr {$u % 2 ? "b" : "t"}]] y0 y1
         set c [expr {min($cstart($s) + ($u - 1) * $dir, $cstart($s) + $u * $dir)}]
-        rect m1 [expr {[rx $c] + $R_W/2 - 0.1}] $y0 [expr {[rx [expr {$c+1}]] - $R_W/2 + 0.1}] $y1
+        rect m1 [expr {[ur $c] - 0.1}] $y0 [expr {[ul [expr {$c+1}]] + 0.1}] $y1
     }
     # dummies: their heads joined to the guard ring (vss) on each side
     foreach side {t b} {
@@ -407,23 +435,33 @@ foreach s $fslots {
     incr i
 }
 # source halves: gate and vdd down, drain up; dummies all on vdd
+# each half S_STACK devices in its slot, top one first
 set i 0
 foreach s $sslots {
-    if {$s eq "dummy"} {
-        set S(dummy$i) [mos sky130_fd_pr__pfet_01v8 sd$i [sx $i] $y_src $s_wf $S_L $S_NF 1 s odd all all]
-    } else {
-        set S($s) [mos sky130_fd_pr__pfet_01v8 s_$s [sx $i] $y_src $s_wf $S_L $S_NF 1 s odd split even]
+    set key [expr {$s eq "dummy" ? "dummy$i" : $s}]
+    set S($key) {}
+    for {set j 0} {$j < $S_STACK} {incr j} {
+        set yj [expr {$y_src + (($S_STACK - 1) / 2.0 - $j) * $s_vp}]
+        if {$s eq "dummy"} {
+            lappend S($key) [mos sky130_fd_pr__pfet_01v8 sd${i}_$j [sx $i] $yj $s_wf $S_L $s_nf 1 s odd all all]
+        } else {
+            lappend S($key) [mos sky130_fd_pr__pfet_01v8 s_${s}_$j [sx $i] $yj $s_wf $S_L $s_nf 1 s odd split even]
+        }
     }
     incr i
 }
-# decap: gate up to vbp, everything else vdd
-set DC [mos sky130_fd_pr__pfet_01v8 decap $XC $y_dec $d_wf $D_L $D_NF 1 n odd all all]
+# decap: D_ROWS devices, gate up to vbp, everything else vdd
+set DC {}
+for {set j 0} {$j < $D_ROWS} {incr j} {
+    set yj [expr {$y_dec + (($D_ROWS - 1) / 2.0 - $j) * $d_vp}]
+    lappend DC [mos sky130_fd_pr__pfet_01v8 decap_$j $XC $yj $d_wf $D_L $d_nf 1 n odd all all]
+}
 # switch pairs over each B half: tap switch left, steering switch right;
 # their even bars (half) drawn as one
 set swd [expr {$sw_hw + 1.2}]
 foreach s $segs {
     if {$s in {p0 n0} && !$K0_SWITCHES} continue
-    set cb [mid [dict get $S(${s}b) bars odd]]
+    set cb [mid [dict get [lindex $S(${s}b) 0] bars odd]]
     set W(t$s) [mos sky130_fd_pr__pfet_01v8_lvt w_t$s [expr {$cb - $swd}] $y_sw $sw_wf $SW_L $SW_NF 0 n odd]
     set W(s$s) [mos sky130_fd_pr__pfet_01v8_lvt w_s$s [expr {$cb + $swd}] $y_sw $sw_wf $SW_L $SW_NF 0 n odd]
     set b0 [dict get $W(t$s) bars even]; set b1 [dict get $W(s$s) bars even]
@@ -436,7 +474,7 @@ set nw_x1 [expr {$x_inv + 3.0}]
 set x_invn [expr {$nw_x1 + 4.0}]
 set IP [mos sky130_fd_pr__pfet_01v8 inv_p $x_inv $y_sw $IP_W $I_L 1 0 n odd]
 set IN [mos sky130_fd_pr__nfet_01v8 inv_n $x_invn $y_sw $IN_W $I_L 1 1 n odd split even]
-rect nwell $nw_x0 [expr {$y_dec - $d_hh}] $nw_x1 [expr {$y_sw + $sw_wf/2 + 1.2}]
+rect nwell $nw_x0 [expr {$y_dec - ($D_ROWS - 1) * $d_vp / 2.0 - $d_hh}] $nw_x1 [expr {$y_sw + $sw_wf/2 + 1.2}]
 set X_SPINE [expr {max($x_invn + 4.0, $XC + max($W_F, $W_S, $W_R, $W_D) / 2 + 3.0)}]
 
 # ---------------------------------------------------------------------------
@@ -445,27 +483,28 @@ set X_SPINE [expr {max($x_invn + 4.0, $XC + max($W_F, $W_S, $W_R, $W_D) / 2 + 3.
 # chain starts: a stack over the whole first head up to the follower track
 set hw3 [expr {$R_W/2 - 0.2}]
 foreach s $rrows {
-    set xc [rx $cstart($s)]
+  foreach j [list [expr {$R_BARS / 2}]] {
+    set xc [rx [ub $cstart($s) $j]]
     lassign [heads $s t] y0 y1
     set yt1 [expr {$TY(fol_$s) + $TW(fol_$s)/2}]
     line3 $xc [expr {2 * $hw3}] $y0 $yt1
     stack 1 3 [expr {$xc - $hw3 + 0.1}] [expr {$y0 + 0.1}] [expr {$xc + $hw3 - 0.1}] [expr {$y1 - 0.1}]
     land fol_$s $xc [expr {2 * $hw3}] $y0
+  }
 }
 # chain ends: a current line and a sense line down from the last head
 foreach s $rrows {
     set k [string index $s 1]
-    set xc [rx $cend($s)]
     lassign [heads $s [expr {$k % 2 ? "b" : "t"}]] y0 y1
-    drop tap_$s [expr {$xc - $hw3}] [expr {$xc + $hw3}] $W_SIG $y0 $y1 1
-    drop sense_$s [expr {$xc - $hw3}] [expr {$xc + $hw3}] $W_SNS $y0 $y1 1
+    drop tap_$s [expr {[ul $cend($s)] + 0.3}] [expr {[ur $cend($s)] - 0.3}] $W_SIG $y0 $y1 1
+    drop sense_$s [expr {[ul $cend($s)] + 0.3}] [expr {[ur $cend($s)] - 0.3}] $W_SNS $y0 $y1 1
 }
 # switches: gate and odd bar up to their tracks, sideways over the B half
 # or half of a neighbouring A slot (no switches there)
 foreach s $segs {
     if {$s in {p0 n0} && !$K0_SWITCHES} continue
     set k [string index $s 1]
-    set cb [mid [dict get $S(${s}b) bars odd]]
+    set cb [mid [dict get [lindex $S(${s}b) 0] bars odd]]
     set reach [expr {$s_hw + $s_pitch / 2 - 0.8}]   ;# up to half the neighbouring A slot
     foreach {sw net gnet side} [list t$s tap_$s range_b l s$s [expr {$k == 0 ? "tap_$s" : "sf_$s"}] range r] {
         set g $W($sw)
@@ -514,7 +553,7 @@ foreach name [lsort [array names F]] {
 # source halves: A drain up to its tap, B drain up to its switch pair;
 # gate and vdd down
 foreach s [lsort [array names S]] {
-    set g $S($s)
+  foreach g $S($s) {
     set gs [dict get $g gates]
     if {[string match dummy* $s]} {
         set b [dict get $g bars all]
@@ -524,19 +563,31 @@ foreach s [lsort [array names S]] {
     }
     set seg [string range $s 0 1]
     set b [dict get $g bars odd]
-    if {[string index $s 2] eq "a" || ($seg in {p0 n0} && !$K0_SWITCHES)} {
-        drop tap_$seg [lindex $b 0] [lindex $b 2] $W_SIG [lindex $b 1] [lindex $b 3] 2
-    } else {
+    # drains: one line from the lowest device up, via2 on every bar it
+    # crosses (shortest tap metal)
+    if {$g eq [lindex $S($s) end]} {
+      if {[string index $s 2] eq "a" || ($seg in {p0 n0} && !$K0_SWITCHES)} {
+        set xh [lindex [drop tap_$seg [lindex $b 0] [lindex $b 2] $W_SIG [lindex $b 1] [lindex $b 3] 2] 0]
+        set hv [expr {$W_SIG/2 - 0.1}]
+      } else {
         set e [dict get $W(t$seg) bars even]
-        set cb [mid $b]
-        set xh [pickx [expr {$cb - 0.8}] [expr {$cb + 0.8}] 0.8 [lindex $b 1] [lindex $e 3]]
+        set e1 [dict get $W(s$seg) bars even]
+        set xh [pickx [expr {max([lindex $b 0], [lindex $e 0]) + 0.1}] [expr {min([lindex $b 2], [lindex $e1 2]) - 0.1}] 0.8 [lindex $b 1] [lindex $e 3]]
+        if {$xh eq ""} {error "no room for the drain of $s"}
         line3 $xh 0.8 [lindex $b 1] [lindex $e 3]
+        set hv 0.3
         via via2 m2 m3 [expr {$xh-0.3}] [expr {[lindex $b 1]+0.1}] [expr {$xh+0.3}] [expr {[lindex $b 3]-0.1}]
         via via2 m2 m3 [expr {$xh-0.3}] [expr {[lindex $e 1]+0.1}] [expr {$xh+0.3}] [expr {[lindex $e 3]-0.1}]
+      }
+      foreach gu [lrange $S($s) 0 end-1] {
+        set bu [dict get $gu bars odd]
+        via via2 m2 m3 [expr {$xh-$hv}] [expr {[lindex $bu 1]+0.1}] [expr {$xh+$hv}] [expr {[lindex $bu 3]-0.1}]
+      }
     }
     set b [dict get $g bars even]
     drop vdd [lindex $b 0] [lindex $b 2] $W_SIG [lindex $b 1] [lindex $b 3] 2
     gdrop $g s vbp [expr {[lindex $gs 0] - 0.3}] [expr {[lindex $gs end] + 0.3}] $W_G
+  }
 }
 # joins beside the array: segment 0 (current and sense), steering lines
 set side [list [expr {$XR1 + 0.5}] [expr {$X_SPINE - 2.0}]]
@@ -550,17 +601,19 @@ foreach x $branches {
     }
 }
 # decap: gate and body up
-set b [dict get $DC bars all]
-set gs [dict get $DC gates]
+foreach DCj $DC {
+set b [dict get $DCj bars all]
+set gs [dict get $DCj gates]
 foreach f {0.25 0.75} {
     set xm [expr {[lindex $b 0] + $f * ([lindex $b 2] - [lindex $b 0])}]
     drop vdd [expr {$xm - 5}] [expr {$xm + 5}] $W_SIG [lindex $b 1] [lindex $b 3] 2
     # on the first gate near xm with a free column
-    set i0 [expr {int(($xm - [lindex $gs 0]) / [dict get $DC p] + 0.5)}]
+    set i0 [expr {int(($xm - [lindex $gs 0]) / [dict get $DCj p] + 0.5)}]
     foreach di {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6} {
         set xg [lindex $gs [expr {$i0 + $di}]]
-        if {![catch {gdrop $DC n vbp [expr {$xg - 0.3}] [expr {$xg + 0.3}] $W_G}]} break
+        if {![catch {gdrop $DCj n vbp [expr {$xg - 0.3}] [expr {$xg + 0.3}] $W_G}]} break
     }
+}
 }
 # inverter: pfet vdd down, outputs and gates up; nfet source to the spine
 foreach {g sup} [list $IP vdd $IN vss] {
