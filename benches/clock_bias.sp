@@ -51,30 +51,30 @@ ibias vdd ibias 20u
 xbias ibias vbn vbp vdd 0 bias
 
 * tail and source half under test, drains held at their operating points:
-* tail 0.5 V and source 0.7 V below VDD near a decision, then 0.2 V and 0.4 V,
-* the least headroom they get at slow
+* tail 0.5 V and source 0.7 V below VDD near a decision, then 0.1 V (the
+* tail at fast/400) and 0.4 V (a source half at slow/800)
 vtail_drain       tail_drain       0 0.5
-vtail_low_drain   tail_low_drain   0 0.2
+vtail_low_drain   tail_low_drain   0 0.1
 vsource_drain     source_drain     0 {vdd - 0.7}
 vsource_low_drain source_low_drain 0 {vdd - 0.4}
 
 xtail       tail_drain       vbn vss_tail vss_tail sky130_fd_pr__nfet_01v8
-+           w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
++           w=340 l=0.5 nf=34 ad=49.3 as=52.2 pd=349.86 ps=370.44
 xtail_low   tail_low_drain   vbn vss_tail vss_tail sky130_fd_pr__nfet_01v8
-+           w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
++           w=340 l=0.5 nf=34 ad=49.3 as=52.2 pd=349.86 ps=370.44
 xsource     source_drain     vbp vdd vdd sky130_fd_pr__pfet_01v8
-+           w=60 l=0.7 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
++           w=164 l=1.2 nf=24 ad=23.78 as=25.762 pd=170.96 ps=185.21
 xsource_low source_low_drain vbp vdd vdd sky130_fd_pr__pfet_01v8
-+           w=60 l=0.7 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
++           w=164 l=1.2 nf=24 ad=23.78 as=25.762 pd=170.96 ps=185.21
 vtail_ground vss_tail 0 0
 
 * remaining tail and source gates, as load only
 vrest_tail   rest_tail_drain   0 0.5
 vrest_source rest_source_drain 0 {vdd - 0.7}
 xtail_rest   rest_tail_drain   vbn 0   0   sky130_fd_pr__nfet_01v8
-+            w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 m=28
++            w=340 l=0.5 nf=34 ad=49.3 as=52.2 pd=349.86 ps=370.44 m=28
 xsource_rest rest_source_drain vbp vdd vdd sky130_fd_pr__pfet_01v8
-+            w=60 l=0.7 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 m=30
++            w=164 l=1.2 nf=24 ad=23.78 as=25.762 pd=170.96 ps=185.21 m=30
 
 .tran 1p {8*period} 0 2p
 
@@ -130,10 +130,10 @@ let tail_ua = -i(vtail_drain)[last]*1e6
 let tail_headroom_ua = -i(vtail_low_drain)[last]*1e6
 let source_ua = i(vsource_drain)[last]*1e6
 let source_headroom_ua = i(vsource_low_drain)[last]*1e6
-let tail_ratio = tail_ua/80
-let tail_headroom_ratio = tail_headroom_ua/80
-let source_ratio = source_ua/200
-let source_headroom_ratio = source_headroom_ua/200
+let tail_ratio = tail_ua/85
+let tail_headroom_ratio = tail_headroom_ua/85
+let source_ratio = source_ua/256
+let source_headroom_ratio = source_headroom_ua/256
 echo "vbn = $&bias_n"
 echo "vbp = $&bias_p"
 echo "tail_ua = $&tail_ua"

@@ -192,3 +192,12 @@ def test_refnet_bench_half_copy_has_the_cell_size():
 def test_device_sizes_reads_continuation_lines():
     text = "xsource_p0a p0 vbp vdd vdd sky130_fd_pr__pfet_01v8\n+ w=164 l=1.2 nf=24\n* note\nxother a b c"
     assert device_sizes(text, "xsource_p0a") == {"w": "164", "l": "1.2", "nf": "24"}
+
+
+def test_clock_bias_bench_devices_follow_the_cells():
+    root = Path(__file__).resolve().parents[1]
+    bench = (root / "benches" / "clock_bias.sp").read_text()
+    preamp = (root / "cells" / "preamp.spice").read_text()
+    refnet = (root / "cells" / "refnet.spice").read_text()
+    assert device_sizes(bench, r"xtail\s+tail_drain") == device_sizes(preamp, "xtail1")
+    assert device_sizes(bench, "xsource") == device_sizes(refnet, "xsource_p0a")

@@ -2,7 +2,8 @@
 
 Each entry is a failure met while designing, with its cause and its fix. The
 block notes in doc/blocks/ hold the sizing, the figures and the trade-offs.
-All figures here are schematic unless an entry says otherwise.
+All figures here are schematic unless an entry says otherwise. Entries from
+the second allocation name the run that made each figure.
 
 ## 1. Reference network
 
@@ -13,6 +14,17 @@ All figures here are schematic unless an entry says otherwise.
 | follower V_SG 0.24 V at fast, t = 0 preamp tail at 95 mV (triode) | pfet_01v8_lvt at L = 0.35 um runs near weak inversion when hot and fast | follower L = 0.45 um at the same W*L: V_SG 0.36 V, tail node 184 mV |
 | VBP ripple 0.43 mV at slow/800 (limit 0.5 mV) | with the higher V_dec, P7 and its B half clip harder on the input's peak | VBP decoupling doubled to about 15 pF: 0.30 mV |
 | bench stopped in its control block | `let` vectors are lost when the next analysis opens a new plot; max() with one argument does not exist | running figures kept in shell variables; vecmax |
+| R_u of 92 ohm could not be one bar | at w = 5.73 um it needs l = 0.34 um, under the kit's 0.5 um, and a 5.73/0.5 bar is 101 ohm with 1.75 ohm sigma, mostly head mismatch (6.3%/sqrt(w) of about 59 ohm) | three parallel 5.73/3.58 bars a unit, 276 ohm each: 92 ohm at tt, 0.45 ohm sigma a unit |
+| resistor heads missing from the mismatch budget | the kit's head term dominates short bars | three-bar units, in the sigma table of cells/refnet.spice |
+| full scale 4.3% low with 120/1.0 source halves | current fell short of W/L scaling (channel-length modulation, V_T against L) | W set from the run: 164/1.2 halves, 791 mV at tt/800; after the bias unit moved to 80/0.5, 800.0 mV (refnet, tt, schematic) |
+| a 20 um tap switch put about 40 fF on the tap | the channel of an on switch sits on the tap | 10/0.35 switch, B keeps 136 mV of V_SD margin at slow/800 |
+| VBP ripple 0.77 mV at slow/800 with 15 pF | larger halves clipping into triode kick more charge into VBP | 60 pF, then 105 pF once the followers raised V_dec at slow: 0.40 mV (refnet, slow/800, schematic) |
+| V_SG 0.26 V at fast with 896/0.45 followers (4x), t = 0 tail V_DS 57 mV at fast/400 | a wider follower runs nearer weak inversion when hot | 490/0.49 (2.4x the first cut, L at the top of the 9.79 mV um bin): V_SG 0.34 V at fast |
+| preamp gates load each tap with about 66 fF, not 35 fF | with equal and opposite drive at balance the tail does not bootstrap the gate | none within the threshold budget: the bandwidth row gives way (5.2) |
+| a failed vbp_ripple measure kept its old value | ngspice keeps a measure's last value on failure | sentinels and a check; no figure is printed after a failed measure |
+| the refnet bench stopped on the extracted network: "no such device m.xref.xsource_p7a" | extracted devices are renumbered, so probes of refnet's devices fail | V_T and V_DSsat read off copies of a source half held at each half's gate and drain voltage by controlled sources (a test ties the copy's size to the cell); tap resistance from a 10 uA test current |
+| tap 0's -3 dB was not found below 100 GHz at fast/400 | tap 0 is the follower's source, and the follower's C_gs carries the input straight through, so the response never falls 3 dB | the deck checks the top of the sweep and counts such a tap as above it; a response that did fall with no crossing still prints no figure |
+| the refnet bench on the extraction spent minutes in gmin stepping | Magic extracts each finger as a device: 2,898 devices against about 250 in the schematic | layout/merge_parallel.py merges parallel fingers into one device per schematic device and sums parallel capacitors: 3.5 min at tt/800, as on the schematic |
 
 ## 2. Comparator
 
@@ -24,6 +36,11 @@ All figures here are schematic unless an entry says otherwise.
 | cascodes without bleeds collapsed at 12 kohm | outputs at 0.51 V at slow, cascodes and inputs in triode | the bleeds carry half of each side's current |
 | nfet_01v8_lvt 4/0.15 with nf = 2 stopped ngspice at fast | BSIM4 parameter check fails for 2 um fingers of that bin | cascode 3/0.15, nf = 2 |
 | StrongARM alone took 668 ps for 1 mV at slow (budget 500 ps) | large tail and latch pfets | 2 um tail, 1 um latch pfets, skewed output buffers: 460 ps |
+| preamp bandwidth 1188 MHz at slow after the inputs went to 24/0.3 | the larger input drains load the cascode sources | loads 11.7 kohm, cascodes at L 0.25: 1263 MHz at slow, gain 6.39 at fast |
+| cascode V_T the largest offset term after the inputs (0.50 mV) | its V_T moves its source and so the bleed current into the load | cascode L 0.25, then nfet_01v8 (3.36 mV um): 0.24 mV |
+| preamp tail in triode at fast with V_dec 0.60 V (-76 mV of V_DS - V_DSsat) | a wider tail on the same 5/1 VBN diode only takes more current; V_DSsat is the diode's | VBN unit 40/0.5, then 80/0.5 (W/L 160, tails 4.25 units): +41 mV at fast/400 (V_dec 0.615 V); +50 mV not reached, on the pending list |
+| lvt cascode 7 mV into triode, preamp 852 MHz, at ff/1.98 V/85 C with res and cap high (a crossed corner) | high res_high_po raises the loads' drop and lowers the bleed current together | cascode on nfet_01v8 (higher V_T): 211 mV of margin there, inputs keep 113 mV at slow and V_dec 1.16 V; rows cascode_margin and input_margin |
+| the comparator bench stopped with "no assignment found" at fast | the new decision-level nodes were not in the save list | nodes added to save |
 
 ## 3. Clock, bias and encoder
 
@@ -47,46 +64,100 @@ All figures here are schematic unless an entry says otherwise.
 | the thresholds bisection ran each round from a new operating point, about 6 min a sample | `tran` per round restarts with gmin stepping | one transient with `stop when` and `resume`; the probes are altered while it is paused: 1.2-1.5 min a sample |
 | ENOB on a 64-sample record read 4.02 bits at tt | an ideal 4-bit quantiser reads 3.84 to 4.14 bits on 64 samples, depending on the sine's phase | 128 samples (63 cycles), where the ideal reads 3.88 to 4.12 |
 
-## 5. Rows not met
+## 5. Rows not met, and their attempts
 
 ### 5.1 Thresholds
 
-The thresholds row misses on the schematic: 6 of its 40 sample runs lie above
-0.5 LSB, the worst at 0.616 LSB (thresholds, slow, 400 mV, -40 and 85 C). The
-plan's sigma table took 5.86 mV um for the followers, the pfet_01v8 figure.
-The kit gives pfet_01v8_lvt 10.89 mV um, so a 101 um2 follower has 1.08 mV of
-V_SG sigma, not 0.58 mV. The comparators' offsets in the same runs are about
-5.5 mV rms on (a - b) + (c - d), about 3 mV referred to the input, against
-the 2.6 mV planned for the preamp. The attempts so far:
+The first cut missed the thresholds row: 6 of its 40 sample runs lay above
+0.5 LSB, the worst at 0.616 LSB. Its sigma table took 5.86 mV um for the
+followers, the pfet_01v8 figure, where pfet_01v8_lvt has 9.79 to 13.89 mV um
+by bin, and its comparators came out near 3 mV input-referred.
 
-1. First cut as described in doc/blocks (followers 224/0.45, preamp inputs
-   5.4 um2): worst 0.616 LSB, 6 of 40 runs above 0.5 LSB (thresholds, slow,
-   400 mV, 20 samples at each temperature). With 100 samples at each end
-   (make thresholds-sweep): worst 0.632 LSB, 11 of 200 above 0.5 LSB, the
-   worst-of-15 error 0.32 +- 0.11 LSB at -40 C and 0.30 +- 0.10 LSB at 85 C.
+1. First cut (followers 224/0.45, preamp inputs 5.4 um2): worst 0.616 LSB, 6
+   of 40 runs above 0.5 LSB (thresholds, slow, 400 mV, 20 samples at each
+   temperature, schematic). With 100 samples at each end (make
+   thresholds-sweep): worst 0.632 LSB, 11 of 200 above 0.5 LSB.
+2. Second allocation, sized from the breakdown by device class (the tables in
+   cells/preamp.spice and cells/refnet.spice): preamp inputs 24/0.3 (7.2
+   um2, 2.19 mV input-referred), cascodes on nfet_01v8, followers 490/0.49
+   in the 9.79 mV um bin, source halves 164/1.2, three-bar resistor units.
+   Predicted raw sigma 2.4-2.6 mV, 3.0-3.4 mV against the endpoint line.
+   Worst 0.382 LSB, 0 of 40 runs above 0.5 LSB (`signoff sim
+   signoff/adc.toml thresholds --schematic -j 4`, slow, 400 mV, 20 samples at
+   -40 and 85 C, schematic): met. The CI figure on the extracted refnet and
+   the 100-sample sweep are in the datasheet.
 
-Closing the row means more area on the followers (their gate capacitance is
-on the input pin, but their well is on the tap chain's foot) and on the preamp
-inputs (their gates are the taps' main load), so it binds with the bandwidth
-row below.
+refnet's own share (1.26-1.36 mV raw at slow/400) is over the 0.9 mV aim:
+the followers were held at 2.4x the first cut for the preamp tails' headroom
+at fast (5.3), and longer source halves cost tap bandwidth.
 
 ### 5.2 Bandwidth
 
-The bandwidth row is missed on the schematic: worst 393 MHz at slow/800, 479
-MHz at tt/800 and 439 MHz at slow/400 (refnet, every corner and range), against
-600 MHz. Each tap carries four preamp gates of about 48 fF
-at balance under equal and opposite drive, about 190 fF in all, where the
-plan allowed about 100 fF. With 1.24 kohm at slow/400 even a network with no
-capacitance of its own would reach only 675 MHz. The attempts so far:
+The bandwidth row is out of reach with preamp inputs sized for the thresholds
+row. Under equal and opposite drive at balance each preamp gate loads its tap
+with about 66 fF, so taps 1 to 6 carry about 270 fF of gates alone. Behind the
+0.75 kohm of tap 6 at slow (6 R_u + 1/g_m,f), the gates alone allow about
+0.8 GHz, and the 680 MHz schematic target would leave 50 fF for the source
+drains, switches, wells, resistor bars and wire, which measure about 230 fF on
+the schematic at 512 uA a segment. The drawing adds 126-200 fF of tap wiring.
+Lowering the gate load means smaller preamp inputs, which the thresholds row
+forbids (their 2.19 mV is most of its budget), and lowering R means more
+current, which the power row and the drains' capacitance forbid. So the row
+gives way to thresholds and stays on the pending list with its best figure.
+The attempts, all with the refnet bench:
 
 1. First cut (follower L = 0.35 um, first-cut preamp): 467 MHz at tt/800,
-   343 MHz at slow/400 (refnet bench, schematic).
-2. Follower L = 0.45 um, which keeps the preamp tails out of triode and so
-   lowers their input capacitance: 479 MHz at tt/800, 439 MHz at slow/400.
-3. Cascoded preamp (second cut, doc/blocks/comparator.md), which takes the
-   Miller part off the input gates: 479 MHz at tt/800 and 393 MHz at slow/800
-   (refnet, schematic). The remaining load is the gate-to-channel capacitance
-   of the 5.4 um2 inputs, which the mismatch budget sets.
+   343 MHz at slow/400 (schematic).
+2. Follower L = 0.45 um: 479 MHz at tt/800, 439 MHz at slow/400 (schematic).
+3. Cascoded preamp, which takes the Miller part off the input gates: 479 MHz
+   at tt/800, 393 MHz at slow/800 (schematic). Attempts 2 and 3 may share a
+   preamp; both are kept as measured.
+4. Second allocation, first try: halves 120/1.0, followers 896/0.45, units
+   of two 5.73/1.96 bars, tap switch 20/0.35: 415 MHz at tt/800, 350 at
+   slow/800, 451 at slow/400 (scratch decks with the sign-off corner header,
+   schematic with wire estimates).
+5. Tap switch 10/0.35, halves 126/1.0: 437, 367 and 451 MHz (same runs).
+6. Halves 157/1.2, three-bar units: 409, 342 and 430 MHz (same runs).
+7. Halves 164/1.2, followers 896/0.45, 60 pF decoupling: 407 MHz at tt/800,
+   342 at slow/800, 429 at slow/400 (`signoff sim signoff/adc.toml refnet`,
+   schematic with wire estimates).
+8. Followers 490/0.49, 105 pF decoupling (the cell as built): 403 MHz at
+   tt/800 and 316 at slow/800 (schematic with wire estimates); with the
+   preamp tails on the 80/0.5 unit, 355 MHz at tt/800 and 322 at slow/800
+   (schematic, no wire estimates), and 246 MHz at tt/800 on the extracted
+   refnet (`signoff sim signoff/adc.toml refnet --corner tt --at
+   range_mv=800`). The whole run's figures are in the datasheet.
 
-Which preamp the second attempt's figures were taken with is not recorded, so
-attempts 2 and 3 may share a circuit; both are kept as measured.
+### 5.3 Preamp tail headroom at fast/400
+
+The review asks the t = 0 comparator's tail to keep V_DS >= V_DSsat + 50 mV
+at fast/400, where V_dec is lowest. The tail node sits at V_dec less the
+inputs' V_GS, about 0.09 V at V_dec 0.615 V.
+
+1. First cut, 5/1 VBN diode, 20/1 tails: -76 mV at V_dec 0.60 V (comparator,
+   fast, `--at vdec_low=0.60`, schematic).
+2. VBN unit 40/0.5 (W/L 80), tails 170/0.5: +21 mV at 0.60 V, +62 mV at 0.65
+   V (same bench); +24 mV at fast/400 in the refnet bench (schematic).
+3. VBN unit 80/0.5 (W/L 160), tails 340/0.5: +41 mV at 0.615 V, the V_dec of
+   fast/400 (same bench). A wider unit gains less each time, since V_DSsat near weak
+   inversion falls toward a few kT/q; lower input V_GS needs a wider input
+   pair, whose gates load the taps (5.2). The item stays on the pending list.
+   The comparator still decides at 0.60 V at fast (0 decision errors, gain
+   6.5 at 1.10 V).
+
+## 6. Layout of refnet
+
+| failure | cause | fix |
+|---|---|---|
+| LVS shorted range to vss | the inverter nfet's gate m1 ran across its own guard ring | the gate line leaves straight up from the gate |
+| DRC m1.6 (minimum area) | the generator's separate gate pads on the 0.35 um switches | both pad rows joined in m1 |
+| DRC m2.3ab | the gate via stack's m2 sat 0.2 um from a source-drain bar wider than 3 um, which needs 0.28 um | stack moved above the pad row |
+| R15 at 1.8-3.0 ohm in the first floorplan | one resistor row under a track channel; about 110 um of m3 from each chain start | one row a chain, each follower track (m4 with m5) over its chain's first head, chain start a straight via stack: 0.85 ohm worst |
+| LVS shorted follower_p1 to p1 | the chain-start via3 covered the whole track height and reached the same unit's far end | landing limited to the head |
+| DRC m1.2 | a 0.13 um notch between the guard tie and the dummy heads | tie height computed from the unit length |
+| no room for an m3 line as the sizes grew | fixed wiring order and slot widths | lowest free column, switch lines allowed over half of the neighbouring A slot, K = 1 chains in their own columns |
+| DRC m4 spacing at the larger sizes | the bottom resistor row's track overlapped the tap channel | that row raised by half its track width |
+| the taps bench voided its run on a failed-op check | `$curplot eq const` was read as a vector name | the check is `length(v(p0)) > 0` |
+| no room for follower f_n2_l's source lines with three-bar units | chain-start stacks over all three bars blocked the lines crossing the array | stack on the middle bar only (0.18 ohm, inside R15) |
+| KLayout via4.2 spacing (0.725 um against 0.8 um), not flagged by Magic | a narrow link line's via4 area grown to 1.6 um beside a wide follower line's via4 | via4 only under lines 1.5 um or wider, kept inside their edges |
+| tap wiring 126-200 fF a tap at the second allocation (75-125 fF at the first cut) | 32 follower halves in one row set the block's 812 um width and lengthen the tap lines to the left edge | not fixed: stacking each follower half as two devices would halve the width; the bandwidth row is out of reach on the gate load alone (5.2) |
