@@ -67,6 +67,7 @@ set W_G    0.6  ;# gates
 set W_PWR  3.0  ;# vdd, vbp, vss, inp, inn tracks
 set GAP4   0.8  ;# m4 track spacing
 set GAPT   1.4  ;# between tap tracks (coupling from tap to tap)
+set GAPX   5.0  ;# between the P and N groups (they move apart)
 set GAP5   1.7  ;# m5 track spacing
 set S3     0.4  ;# m3 line spacing
 
@@ -355,13 +356,17 @@ set y_sw  [expr {$y + $sw_wf/2 + 1.0}];    set y [expr {$y_sw + $sw_wf/2 + 1.8}]
 foreach n {range_b range} {
     track $n [expr {$y + $W_G/2 + 0.1}] [expr {$W_G + 0.2}]; set y [expr {$y + $W_G + 0.2 + $GAP4}]
 }
-foreach x $branches {for {set k 1} {$k < 8} {incr k} {
+# P and N groups apart (GAPX) where they meet: sf_p7 under tap_p0,
+# tap_p7 | tap_n0, sense_n0 | sense_p7
+foreach x {n p} {for {set k 1} {$k < 8} {incr k} {
     track sf_$x$k [expr {$y + $W_SIG/2}] $W_SIG; set y [expr {$y + $W_SIG + $GAP4}]
 }}
 foreach x $branches {for {set k 0} {$k < 8} {incr k} {
+    if {"$x$k" eq "n0"} {set y [expr {$y - $GAPT + $GAPX}]}
     track tap_$x$k [expr {$y + $W_SIG/2}] $W_SIG; set y [expr {$y + $W_SIG + $GAPT}]
 }}
 foreach x {n p} {for {set k 7} {$k >= 0} {incr k -1} {
+    if {"$x$k" eq "p7"} {set y [expr {$y - $GAPT + $GAPX}]}
     track sense_$x$k [expr {$y + $W_SNS/2}] $W_SNS m2; set y [expr {$y + $W_SNS + $GAPT}]
 }}
 # resistor rows: heads at y_row +- (R_L/2 .. R_L/2 + 2.02); each row's
