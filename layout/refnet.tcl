@@ -58,11 +58,13 @@ set D_ROWS 3    ;# decap rows, one device a row (D_NF/D_ROWS fingers)
 set K0_SWITCHES 1   ;# 0: segment 0's B half wired straight to its tap
 set R_DUMMY 1       ;# dummy units at each row end
 set S_DUMMY 1       ;# dummy source halves at each array end
+set S_BAR   0.6     ;# m2 drain and source bars of a source half (um tall)
 
 # ---- wire widths (um) ------------------------------------------------------
 set RB_TRK 0.30 ;# ohm budget of a follower track, R_track / 4
 set W_SNS  0.6  ;# sense lines (m3) and tracks (m2)
 set W_SIG  1.0  ;# current lines fed by sources
+set W_TAP  0.6  ;# tap tracks (A and B currents, outside R15)
 set W_G    0.6  ;# gates
 set W_PWR  3.0  ;# vdd, vbp, vss, inp, inn tracks
 set GAP4   0.8  ;# m4 track spacing
@@ -194,7 +196,7 @@ proc link {a b xlo xhi w} {
 # Draws the m2 bars: hi is the strip set of the upper half ("even" or
 # "odd"), mode "all" one bar on every strip; tie: the bar that also takes
 # the guard ring (body). gside n|s: the side the gate is wired from.
-proc mos {dev name cx cy wf l nf guard gside hi {mode split} {tie ""}} {
+proc mos {dev name cx cy wf l nf guard gside hi {mode split} {tie ""} {bh 0}} {
     set p [expr {max($l, $nf > 1 ? 0.185 : $l) + 0.29}]
     set gpc [expr {[string match *pfet* $dev] ? 0.32 : 0.275}]
     place $dev $name $cx $cy w $wf l $l nf $nf guard $guard topc 1 botc 1 \
@@ -218,7 +220,9 @@ proc mos {dev name cx cy wf l nf guard gside hi {mode split} {tie ""}} {
         set parts [list [list all $bot $top]]
     } else {
         set lo [expr {$hi eq "even" ? "odd" : "even"}]
-        set parts [list [list $hi [expr {$cy + 0.15}] $top] [list $lo $bot [expr {$cy - 0.15}]]]
+        # bars bh tall at the outer ends (less overlap of the other strips)
+        set ym [expr {$bh > 0 ? $wf/2 - $bh : 0.15}]
+        set parts [list [list $hi [expr {$cy + $ym}] $top] [list $lo $bot [expr {$cy - $ym}]]]
     }
     foreach part $parts {
         lassign $part kind y0 y1
@@ -363,7 +367,7 @@ foreach x {n p} {for {set k 1} {$k < 8} {incr k} {
 }}
 foreach x $branches {for {set k 0} {$k < 8} {incr k} {
     if {"$x$k" eq "n0"} {set y [expr {$y - $GAPT + $GAPX}]}
-    track tap_$x$k [expr {$y + $W_SIG/2}] $W_SIG; set y [expr {$y + $W_SIG + $GAPT}]
+    track tap_$x$k [expr {$y + $W_TAP/2}] $W_TAP; set y [expr {$y + $W_TAP + $GAPT}]
 }}
 foreach x {n p} {for {set k 7} {$k >= 0} {incr k -1} {
     if {"$x$k" eq "p7"} {set y [expr {$y - $GAPT + $GAPX}]}
@@ -450,7 +454,7 @@ foreach s $sslots {
         if {$s eq "dummy"} {
             lappend S($key) [mos sky130_fd_pr__pfet_01v8 sd${i}_$j [sx $i] $yj $s_wf $S_L $s_nf 1 s odd all all]
         } else {
-            lappend S($key) [mos sky130_fd_pr__pfet_01v8 s_${s}_$j [sx $i] $yj $s_wf $S_L $s_nf 1 s odd split even]
+            lappend S($key) [mos sky130_fd_pr__pfet_01v8 s_${s}_$j [sx $i] $yj $s_wf $S_L $s_nf 1 s odd split even $S_BAR]
         }
     }
     incr i
@@ -611,7 +615,7 @@ set b [dict get $DCj bars all]
 set gs [dict get $DCj gates]
 foreach f {0.25 0.75} {
     set xm [expr {[lindex $b 0] + $f * ([lindex $b 2] - [lindex $b 0])}]
-    drop vdd [expr {$xm - 5}] [expr {$xm + 5}] $W_SIG [lindex $b 1] [lindex $b 3] 2
+    drop vdd [expr {$xm - 12}] [expr {$xm + 12}] $W_SIG [lindex $b 1] [lindex $b 3] 2
     # on the first gate near xm with a free column
     set i0 [expr {int(($xm - [lindex $gs 0]) / [dict get $DCj p] + 0.5)}]
     foreach di {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6} {
