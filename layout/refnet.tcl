@@ -360,18 +360,17 @@ set y_sw  [expr {$y + $sw_wf/2 + 1.0}];    set y [expr {$y_sw + $sw_wf/2 + 1.8}]
 foreach n {range_b range} {
     track $n [expr {$y + $W_G/2 + 0.1}] [expr {$W_G + 0.2}]; set y [expr {$y + $W_G + 0.2 + $GAP4}]
 }
-# P and N groups apart (GAPX) where they meet: sf_p7 under tap_p0,
-# tap_p7 | tap_n0, sense_n0 | sense_p7
-foreach x {n p} {for {set k 1} {$k < 8} {incr k} {
+# each sense line (m2) under its own tap track (m4): the track sees its own
+# net below, not the substrate. P and N groups apart (GAPX) where they
+# meet; tap order top down p0..p7 n0..n7 as the ports leave
+foreach x $branches {for {set k 1} {$k < 8} {incr k} {
     track sf_$x$k [expr {$y + $W_SIG/2}] $W_SIG; set y [expr {$y + $W_SIG + $GAP4}]
-}}
-foreach x $branches {for {set k 0} {$k < 8} {incr k} {
-    if {"$x$k" eq "n0"} {set y [expr {$y - $GAPT + $GAPX}]}
-    track tap_$x$k [expr {$y + $W_TAP/2}] $W_TAP; set y [expr {$y + $W_TAP + $GAPT}]
 }}
 foreach x {n p} {for {set k 7} {$k >= 0} {incr k -1} {
     if {"$x$k" eq "p7"} {set y [expr {$y - $GAPT + $GAPX}]}
-    track sense_$x$k [expr {$y + $W_SNS/2}] $W_SNS m2; set y [expr {$y + $W_SNS + $GAPT}]
+    track tap_$x$k [expr {$y + $W_TAP/2}] $W_TAP
+    track sense_$x$k [expr {$y + $W_TAP/2}] $W_SNS m2
+    set y [expr {$y + max($W_TAP, $W_SNS) + $GAPT}]
 }}
 # resistor rows: heads at y_row +- (R_L/2 .. R_L/2 + 2.02); each row's
 # follower track on its top heads
