@@ -9,6 +9,8 @@ BENCH    ?= function
 CORNER   ?= tt
 SAMPLES  ?= 100
 JOBS     ?= $(shell nproc)
+EXTRACTED ?=
+REFNET_EXTRACTED := $(if $(EXTRACTED),-D refnet_layout=build/layout/refnet.gds -D refnet_extracted=build/extracted/refnet_merged.spice)
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -63,7 +65,7 @@ signoff: python rtl layout extracted
 	done
 
 sim: rtl layout extracted
-	$(SIGNOFF) sim signoff/adc.toml $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim signoff/adc.toml $(BENCH) --corner $(CORNER) $(REFNET_EXTRACTED)
 
 # Mismatch margin of the thresholds row over 100 samples, too long for CI.
 # The record keeps failures too.

@@ -61,34 +61,38 @@ the amplitude and phase of the sine, so the figure resolves about 0.1 bit. Full 
 
 Two commands do all of the set-up and the work. `make` installs the Python
 packages of requirements.txt where they are missing, builds the encoder's
-co-simulation library and signs off every configuration in signoff/. `make
-test` does the same set-up and runs the tests of the measurement code.
+co-simulation library, draws refnet (`make layout`), extracts it and merges
+its parallel fingers (`make extracted`), and signs off every configuration in
+signoff/. `make test` does the same set-up and runs the tests of the
+measurement code, the bench arithmetic and the finger merge.
 
 ```
 make
 make test
 ```
 
-`make sim BENCH=enob CORNER=slow` runs one bench at one corner,
-`make thresholds-sweep` runs the thresholds row with 100 mismatch samples
-and records the result in doc/runs/, and `make plots` draws the datasheet's
-curves (doc/plots/) from the last whole run.
+`make sim BENCH=enob CORNER=slow` runs one bench at one corner.
+`make thresholds-sweep` runs the thresholds row with 100 mismatch samples at
+each temperature and records the result in doc/runs/. `make crossed` runs
+each block's shortest bench at four crossed corners (benches/crossed.toml)
+and records it in doc/runs/. `make layout-plot` draws refnet's layout and
+`make plots` the datasheet's curves (doc/plots/) from the last whole run.
 
-The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim,
-Verilator (through ngspice's vlnggen script), Python 3, the SKY130 kit under
-PDK_ROOT, and `signoff`, the sign-off command. A whole `make` takes about 40
-minutes on 8 cores. The last
-line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failure stands on signoff/pending.
+The project needs these tools on the path: ngspice 45 with XSPICE and
+d_cosim, Verilator (through ngspice's vlnggen script), Magic, netgen and
+KLayout with its Python module, Python 3, the SKY130 kit under PDK_ROOT, and
+`signoff`, the sign-off command. The last line that `signoff run` prints is
+its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure stands on signoff/pending.
 
 ## 3. Files
 
 | path | content |
 |---|---|
 | cells/ | one block a file: refnet, preamp, strongarm, srlatch, clkbuf, bias (leaf cells), comparator, bank, adc (parents) |
+| layout/ | refnet.tcl (the Magic script that draws refnet), merge_parallel.py (parallel fingers of the extraction merged) and plot.py (the layout's PNG) |
 | rtl/ | encoder.sv, its d_cosim wrapper and the Makefile that builds the library |
 | benches/ | ngspice decks and the bisection commands |
 | measure/ | FFT, endpoint line, DNL/INL, bisection and code-fault counting, with tests in tests/ |
-| signoff/ | adc.toml, the locked limits and the pending list |
-| doc/ | datasheet, design notes, block notes, the review table, recorded sweeps and plots |
-| doc/ | the design review of the plan |
+| signoff/ | adc.toml (the converter), refnet.toml (the drawn refnet), the locked limits and the pending list |
+| doc/ | datasheet, design notes, block notes, the design review and its table, recorded sweeps and plots |
