@@ -3,8 +3,10 @@ eggshell-ladder design review
 ==============================
 
 Each case below was found by working a concrete case through the plan before
-design work began (R1 to R10), or by a second reading of the plan and the
-specification (S1). Each held for the plan as written. The state of each
+design work began (R1 to R10), by a second reading of the plan and the
+specification (S1), or by reading the first cut's measured figures against the
+plan and the revised plan once more (R11 to R19). Each held for the plan as
+written. The state of each
 case's test is kept in doc/review.md.
 
 .. list-table::
@@ -71,3 +73,48 @@ case's test is kept in doc/review.md.
      - high
      - the .ac drives INP and INN equal and opposite at each decision bias, each tap against its own pin
      - refnet bench, row bandwidth
+   * - R11
+     - bandwidth 393 MHz at slow/800 with 17.2 of 22 mW spent: four ~48 fF gates and ~75 fF of drains behind 1.07 kohm
+     - high
+     - I_seg ~510 uA under a 21.3 mW ceiling, no dummy gate, C_p <= 60 fF a tap, worst pole >= 680 MHz on the schematic
+     - row bandwidth; power row; refnet bench prints R and C of taps 6 and 7
+   * - R12
+     - pfet_01v8_lvt V_T coefficient 9.8-13.9 mV um, not 5.86; thresholds 0.616 LSB, 11 of 200 samples over 0.5
+     - high
+     - sigma broken down by device class; preamp inputs from sigma; the rest <= 1.25 mV; raw sigma <= 2.55 mV at slow/400
+     - row thresholds; make thresholds-sweep; breakdown tables
+   * - R13
+     - full scale 756 mV at tt/800 against 800 nominal
+     - medium
+     - re-centre at tt to 800 and 400 mV +-2%
+     - own row fs_tt
+   * - R14
+     - B steered to VSS raises 1/g_m,f ~40% at 400 mV and moves V_SG between ranges
+     - medium
+     - B steered into its own follower's source
+     - row bandwidth at 400 mV; range_step
+   * - R15
+     - C-only extraction hides tap-path metal: 10 ohm moves a tap by 0.1 LSB
+     - high
+     - series metal drawn under 1% of R_u, computed in the layout script
+     - layout script's hand calculation; tap_step on the extraction
+   * - R16
+     - 5.4 um2 preamp inputs alone give 2.48 mV; total 2.93-3.15 mV
+     - high
+     - inputs >= 7 um2, the rest <= 1.25 mV; bandwidth gives way if both rows cannot close
+     - rows thresholds and bandwidth; sigma tables
+   * - R17
+     - the planned layout fault could not be caught by tap_step
+     - medium
+     - a unit of tap 7 shorted by a metal strap, caught by LVS
+     - [[fault]] in signoff/refnet.toml, fails = lvs
+   * - R18
+     - 10/0.35 B switch drops ~188 mV at slow/800: ceiling under the decision window
+     - high
+     - switch sized with its drop, B V_SD margin >= 100 mV at slow/800
+     - refnet bench prints every half's V_SD margin
+   * - R19
+     - wider followers leave the t = 0 tail at 0.085-0.14 V at fast/400
+     - medium
+     - preamp tails widened (lower V_ov); V_DS >= V_DSsat + 50 mV
+     - refnet bench prints the t = 0 tail V_DS

@@ -1,20 +1,32 @@
 # eggshell-ladder review table
 
-Every finding of the design review of the plan (R1 to R10) and every case of
-the second review (S1 onwards), with the test or run that covers it and its
-state. A run named here is a bench of signoff/adc.toml; "CI" means
-`signoff run signoff/adc.toml` in .ci/run. Figures are from the schematic.
+Every finding of the design review (R1 to R10 on the plan, R11 to R19 on the
+first cut measured) and every case of the second review (S1), with the test or
+run that covers it and its state. A run named here is a bench of
+signoff/adc.toml or signoff/refnet.toml; "CI" means `signoff run` of that
+configuration in .ci/run. Figures name their netlist; "schematic" means the
+converter with refnet's schematic, "extracted" the drawn refnet's extraction
+(`make sim EXTRACTED=1`, parallel fingers merged).
 
 | id | finding | test or run that covers it | state |
 |---|---|---|---|
-| R1 | followers on pfet_01v8 cannot reach their V_SG | refnet bench prints each follower's V_SG (vsg_p0..vsg_n7), V_dec per threshold (v_dec_t) and each source half's V_DS and V_ov at its decision, at every corner and both ranges (rows bandwidth and tap_step, CI) | covered: followers are pfet_01v8_lvt; V_SG 0.534 V, V_dec 0.891 V at tt/800 (refnet, tt) |
-| R2 | tap capacitance budget left out the sized devices | refnet bench: each tap's -3 dB bandwidth at the input where its comparators decide, loaded by the 15 schematic comparators and the dummy preamp (row bandwidth, CI) | open: worst 393 MHz at slow/800, 479 MHz at tt/800, against 600 MHz; on signoff/pending |
-| R3 | spending current cannot close bandwidth | refnet bench prints each source half's V_ov (vov_*) and the smallest V_DS margin (vds_margin_min_mv); row bandwidth | open with R2: source V_ov is 0.23 V at tt, below the planned 0.25-0.3 V |
-| R4 | mismatch budget judged against the wrong line and mode | thresholds bench, 20 fixed-seed samples at slow, 400 mV, -40 and 85 C, against each sample's endpoint line (row thresholds, CI); `make thresholds-sweep` runs 100 samples and records them in doc/runs/ | open: worst 0.616 LSB, 6 of 40 runs above 0.5 LSB (CI's 20 samples); 100 samples at each end: worst 0.632 LSB, 11 of 200 above 0.5 LSB, margin -0.13 LSB (doc/runs/thresholds-sweep.txt); on signoff/pending |
-| R5 | clipping sources kick the shared VBP | refnet bench transient with the -1 dBFS sine and a 300 MHz clock prints vbp_ripple_mv at every corner; RANGE steers the B halves to VSS, never opens them | ripple covered by the project's row vbp_ripple (at most 0.5 mV): 0.114 mV at tt/800, 0.341 mV at slow/800 (refnet); the RANGE-step run is not built yet and is on signoff/pending |
-| R6 | the function row could not see slow recovery | function bench: slow ramp, then +-1.1 FS alternating and levels half an LSB inside each threshold, each after an overdrive of the other sign (rows function_tt and function, CI) | covered: 0 code faults at tt, slow and fast (function) |
-| R7 | encoder decoded in half a cycle | rtl/encoder.sv captures on the falling edge, retimes on the rising edge with no logic between, and decodes in full-cycle stages; the flow's slack rows need the OpenROAD script | partly: pipeline built and run in ngspice at every corner (the project's row encoder_cosim, 0 failures); rows encoder_setup and encoder_hold wait for the flow and are on signoff/pending |
-| R8 | res_high_po spread left out its temperature coefficient | refnet bench prints fs_mv and lsb_mv at every corner; the whole-converter benches take the LSB from their own DC taps | covered: fs_mv 756, 785 and 697 at tt, slow and fast at 800 mV; 383, 399 and 353 at 400 mV (refnet) |
-| R9 | narrow res_high_po units are mostly head | units are w = 5.73 um, l = 0.765 um with heads counted; row tap_step (systematic) and row thresholds (random) | covered on the schematic: step error at most 0.011 LSB at 400 mV over the corners (refnet); the thresholds row is open (R4) |
-| R10 | skew budget overran its own total | refnet bench prints delay_spread_ps, the spread of the comparators' mean tap delay; tap loads equalised by a dummy preamp on taps 0 and 7 (cells/bank.spice); row enob | open: 12.8 ps at tt/800 and 19.1 ps at slow/800 against the 6 ps share; on signoff/pending; ENOB is 3.99 bits or more at every corner (enob) |
-| S1 | the bandwidth bench could pass with one pin driven | refnet bench drives INP and INN with equal and opposite ac signals (vdiff split by the two input sources) at each decision bias, and takes each P tap against v(inp) and each N tap against v(inn) | fixed in the bench as built |
+| R1 | followers on pfet_01v8 cannot reach their V_SG | refnet bench prints each follower's V_SG, V_dec per threshold and each source half's V_DS, V_ov and V_SD margin at its decision, every corner and range (CI) | covered: pfet_01v8_lvt followers; V_SG 0.518 V, V_dec 0.884 V at tt/800 (refnet, schematic) |
+| R2 | tap capacitance budget left out the sized devices | refnet bench: each tap's -3 dB bandwidth at the input where its comparators decide, loaded by the 15 schematic comparators (row bandwidth, CI) | open: see R11 |
+| R3 | spending current cannot close bandwidth | refnet bench prints each half's V_ov and V_SD margin; row bandwidth | open with R11: at 512 uA the drains and switches alone carry 112-115 fF a tap at 800 mV |
+| R4 | mismatch budget judged against the wrong line and mode | thresholds bench, 20 fixed-seed samples at slow, 400 mV, -40 and 85 C, against each sample's endpoint line (row thresholds, CI); `make thresholds-sweep` (100 samples at each end) | covered: worst 0.382 LSB over 40 runs (thresholds, schematic); the sweep is recorded in doc/runs/thresholds-sweep.txt |
+| R5 | clipping sources kick the shared VBP | refnet transient with the -1 dBFS sine prints vbp_ripple_mv (own row vbp_ripple, CI); range_step bench toggles RANGE while converting (own row range_step, CI, slow) | covered: ripple 0.40 mV at slow/800 (refnet, schematic); RANGE step settles in 1 cycle (range_step, slow, schematic) |
+| R6 | the function row could not see slow recovery | function bench: ramp, then +-1.1 FS alternating and levels half an LSB inside each threshold (rows function_tt and function, CI) | covered on the schematic (0 code faults at every corner); on the extraction the row misses 2-5 codes after overdrive, on the pending list (converter-extracted) |
+| R7 | encoder decoded in half a cycle | rtl/encoder.sv pipeline; the flow's slack rows need the OpenROAD script | partly: pipeline run in ngspice at every corner (own row encoder_cosim); encoder_setup and encoder_hold wait for the flow (pending) |
+| R8 | res_high_po spread left out its temperature coefficient | refnet bench prints fs_mv and lsb_mv at every corner; converter benches take the LSB from their own DC taps | covered: per-corner full scale in the datasheet |
+| R9 | narrow res_high_po units are mostly head | three parallel 5.73/3.58 bars a unit, heads counted; rows tap_step (systematic) and thresholds (random) | covered: tap_step met in refnet.toml on the extraction and in adc.toml on the schematic |
+| R10 | skew budget overran its own total | refnet bench prints delay_spread_ps | open: 21.7 ps at tt/800 (refnet, schematic) against the 6 ps share; pending (delay-spread) |
+| R11 | tap capacitance went to the gates, power headroom unused | second allocation: I_seg 512 uA, no dummy gate; refnet bench prints R and C of taps 6 and 7 (row bandwidth, CI; power row) | open: bandwidth 322 MHz at slow/800 (schematic), 246 MHz at tt/800 (extracted); analysis and eight attempts in doc/design-notes.md 5.2; pending |
+| R12 | mismatch plan used the wrong coefficient, never broken down | sigma tables by device class in cells/refnet.spice and cells/preamp.spice and the block notes; row thresholds; make thresholds-sweep | covered: thresholds met (0.382 LSB worst of 40, schematic) |
+| R13 | full scale at tt 5.5% under nominal | own row fs_tt (refnet.fs_error_pct at most 2%, tt, both ranges, CI) | covered: 800.0 mV and 400.1 mV at tt (refnet, schematic) |
+| R14 | steering B to VSS halves the follower current at 400 mV | B steered into its own follower's source (cells/refnet.spice); row bandwidth at 400 mV; range_step | covered: follower current and V_SG equal in both ranges |
+| R15 | tap-path metal resistance invisible to a C-only extraction | layout/refnet.tcl computes every segment's series metal in its comments and `make layout` prints the worst | covered: 0.80 ohm worst (n3) against 0.92 ohm (1% of R_u) |
+| R16 | 2.6 mV threshold budget cannot close with shrunk inputs | preamp inputs 7.2 um2 (2.19 mV); everything else 0.63 mV in the comparator and 0.9-1.4 mV in refnet; rows thresholds and bandwidth | covered for thresholds (met); bandwidth gives way (R11) |
+| R17 | planned layout fault could not be caught by its row | [[fault]] refnet_tap7_unit_strap in signoff/refnet.toml, fails = "lvs", build = "make layout" (CI) | covered: caught by LVS |
+| R18 | B half loses saturation at slow/800 | refnet bench prints every half's V_SD margin at its decision (vdsm_*, vds_margin_min_mv) | covered: 153 mV minimum at slow/800 (refnet, schematic), at least 100 mV |
+| R19 | wider followers put the preamp tails in triode at fast/400 | refnet bench prints the t = 0 tail V_DS and V_DSsat; comparator bench prints the tail margin at a low decision level | open: +41 mV at fast/400 against +50 mV after three attempts (doc/design-notes.md 5.3); pending (tail-margin) |
+| S1 | bandwidth bench could pass with one pin driven | refnet bench drives INP and INN equal and opposite at each decision bias, each tap against its own pin | fixed in the bench as built |
