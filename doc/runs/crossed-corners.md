@@ -1,0 +1,54 @@
+# Crossed corners
+
+Each block's shortest bench was run once at four crossings of the
+specification's ranges, outside CI, by `make crossed` (`signoff sim
+benches/crossed.toml BENCH --corner CORNER` for the benches refnet,
+comparator, clock_bias and encoder_cosim). The raw output is
+doc/runs/crossed-corners.txt, written by that target. refnet ran as drawn
+(its extraction with parallel fingers merged, the layout before the last cut
+of tap wiring), every other block as schematic. The locked corners are
+unchanged.
+
+The crossings are listed below.
+
+| name | process | supply | temperature | res_high_po, capacitors |
+|---|---|---|---|---|
+| fast_hot_low | ff | 1.62 V | 85 C | low |
+| slow_hot | ss | 1.62 V | 85 C | high |
+| slow_passives_low | ss | 1.62 V | -40 C | low |
+| fast_passives_high | ff | 1.98 V | 85 C | high |
+
+The figures at each crossing are given below. Rows the crossing misses are
+marked.
+
+| figure (row) | fast_hot_low | slow_hot | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|
+| comparator decision errors (comparator_decisions) | 0 | 0 | 0 | 0 |
+| preamp gain, V/V (preamp_gain, >= 6) | met | met | met | met |
+| preamp bandwidth, MHz (preamp_bandwidth, >= 1200) | met | 1102, missed | met | 1189, missed |
+| StrongARM resolve, ps (strongarm_resolve, <= 500) | met | met | 530, missed | met |
+| cascode and input margins (cascode_margin, input_margin) | met | met | met | met |
+| encoder in ngspice (encoder_cosim) | 0 | 0 | 0 | 0 |
+| clock to clki, ps; clki rise, ps | 199; 45 | 250; 50 | 250; 47 | 158; 38 |
+| refnet worst-tap bandwidth, MHz (bandwidth, >= 600) | 259 | 232 | 248 | 233 |
+| refnet tap step at 400 mV, LSB (tap_step, <= 0.1) | 0.003 | 0.005 | 0.005 | 0.003 |
+| VBP ripple at 800 mV, mV (vbp_ripple, <= 0.5) | 0.11 | 0.26 | 0.20 | 0.15 |
+
+What failed, and what was done:
+
+- An lvt preamp cascode fell 7 mV into triode at fast_passives_high (preamp
+  852 MHz), because high res_high_po raises the loads' drop and lowers the
+  bleed current together. It was mended: the cascodes are nfet_01v8, and the
+  rows cascode_margin and input_margin keep the case at every corner.
+- The preamp's bandwidth stays under its 1200 MHz budget at slow_hot (1102)
+  and fast_passives_high (1189), and the StrongARM takes 530 ps against 500 ps
+  at slow_passives_low. Every comparator still decides right there. They are
+  listed on signoff/pending (crossed-preamp-bandwidth,
+  crossed-strongarm-resolve).
+- refnet's bandwidth misses as at the locked corners (signoff/pending).
+- The full-scale row fs_tt is judged at tt only; its figure at a crossing
+  (14-22% off nominal) follows res_high_po and is not a miss.
+- The clock_bias bench's tail and source figures at fast_hot_low and slow_hot
+  were taken before the bench's devices followed the cells' new sizes, so
+  they are void; its clock figures are not affected. At the other two
+  crossings the tail carries 82-85 uA and a source half 246-266 uA.
