@@ -28,34 +28,52 @@ delay.
 
 The table gives each row of the specification with its worst figure over the
 corners it names (tt; slow = ss, 1.62 V, -40 C, res high; fast = ff, 1.98 V,
-85 C, res low). Every figure comes from the schematic, since no block is drawn
-yet, from the named bench of signoff/adc.toml in one `signoff run` of
-this tree. Rows not met stand on signoff/pending with their reasons.
+85 C, res low), from the named bench in one `signoff run` of each
+configuration in .ci/run on a clean clone. The converter rows come from
+signoff/adc.toml with every block as schematic transistors, refnet included.
+The drawn refnet's own row comes from its extraction in signoff/refnet.toml.
+Rows not met stand on signoff/pending with their reasons.
 
-| row | limit | worst figure | typical (tt) | bench, conditions | state |
+| row | limit | worst figure | typical (tt) | bench, netlist, conditions | state |
 |---|---|---|---|---|---|
-| function_tt | 0 code faults | 0 | 0 | function, tt, 800 mV | met |
-| function | 0 code faults | 0 | 0 | function, 3 corners, 800 mV | met |
-| enob | >= 3.5 bit | 3.99 | 3.99 | enob, 3 corners, 147.7 MHz, -1 dBFS, 128 samples | met |
-| power | <= 22 mW | 17.2 | 17.2 | enob, tt, 1.8 V, 800 mV | met |
-| dnl | <= 0.5 LSB | 0.060 | 0.033 | linearity, 3 corners, both ranges | met |
-| inl | <= 0.5 LSB | 0.060 | 0.029 | linearity, 3 corners, both ranges | met |
-| thresholds | <= 0.5 LSB | 0.616 | | thresholds, slow, 400 mV, -40 and 85 C, 20 samples each | missed |
-| bandwidth | >= 600 MHz | 393 | 479 | refnet, 3 corners, both ranges | missed, schematic only |
-| bandwidth_1ghz (stretch) | >= 1000 MHz | 393 | 479 | refnet | missed |
-| tap_step | <= 0.1 LSB | 0.011 | 0.006 | refnet, 3 corners, 400 mV | met on the schematic; the extracted run waits for the layout |
+| function_tt | 0 code faults | 0 | 0 | function, schematic, tt, 800 mV | met |
+| function | 0 code faults | 0 | 0 | function, schematic, 3 corners, 800 mV | met on the schematic; 2-5 codes after overdrive on the extracted refnet |
+| enob | >= 3.5 bit | 3.81 | 3.92 | enob, schematic, 3 corners, 147.7 MHz, -1 dBFS, 128 samples | met |
+| power | <= 22 mW | 20.7 | 20.7 | enob, schematic, tt, 1.8 V, 800 mV | met |
+| dnl | <= 0.5 LSB | 0.119 | 0.060 | linearity, schematic, 3 corners, both ranges | met |
+| inl | <= 0.5 LSB | 0.119 | 0.060 | linearity, schematic, 3 corners, both ranges | met |
+| thresholds | <= 0.5 LSB | 0.382 | | thresholds, schematic, slow, 400 mV, -40 and 85 C, 20 samples each | met |
+| bandwidth | >= 600 MHz | 322 (239 extracted) | 355 (252 extracted) | refnet, 3 corners, both ranges | missed, gives way to thresholds |
+| bandwidth_1ghz (stretch) | >= 1000 MHz | 322 | 355 | refnet | missed |
+| tap_step | <= 0.1 LSB | 0.007 | 0.004 | refnet, schematic, 3 corners, 400 mV | met |
+| tap_step (refnet.toml) | <= 0.1 LSB | 0.0065 | | taps, extracted refnet alone, 3 corners, 400 mV | met |
+| DRC, LVS (refnet.toml) | clean, matched | 0, matched | | KLayout deck and Magic; Magic and netgen | met |
 | model_agreement | <= 0.1 LSB | | | no model yet | pending |
 | model_enob_long (stretch) | >= 3.8 bit | | | no model yet | pending |
 | encoder_bench, encoder_reset | 0 | | | no Icarus bench yet | pending |
 | encoder_setup, encoder_hold, encoder_route | >= 0 ns, 0 | | | no flow script yet | pending |
 
-The DNL and INL figures carry the bisection's resolution of 1/32 LSB. The
-bisection reads each comparator's latch output inside the whole converter.
-ENOB follows IEEE Std 1241 (effective bits from the full-scale range). On this
-128-sample record an ideal 4-bit quantiser reads 3.88 to 4.12 bits, depending on
-the amplitude and phase of the sine, so the figure resolves about 0.1 bit. Full scale at
-800 mV nominal is 756 mV at tt, 785 mV at slow and 697 mV at fast
-(function, DC taps).
+The DNL and INL figures carry the bisection's resolution of 1/32 LSB. On the
+128-sample ENOB record an ideal 4-bit quantiser reads 3.88 to 4.12 bits,
+depending on the amplitude and phase of the sine, so the figure resolves
+about 0.1 bit. Full scale at 800 mV nominal is 800.0 mV at tt, 825.0 mV at
+slow and 734.5 mV at fast (refnet, DC taps). The drawn refnet measures 811.9
+x 375.8 um (0.305 mm2). doc/datasheet.md has every figure per corner.
+
+The clean-clone .ci/run took 34.0 minutes on 8 cores (176 CPU-minutes):
+adc.toml's rows 22.0 minutes and its planted fault 7.0, refnet.toml 7 minutes
+with its fault. Each bench's minutes a run in that run are listed below.
+
+| bench | minutes a run | runs |
+|---|---|---|
+| enob | 11.2-12.2 | 3 corners |
+| function | 9.2-9.5 | 3 corners, and once more for the planted fault at tt |
+| linearity | 7.0-9.1 | 3 corners x 2 ranges |
+| range_step | 3.8 | slow |
+| refnet | 2.3-2.7 | 3 corners x 2 ranges |
+| thresholds | 0.7-0.9 | 20 samples x 2 temperatures |
+| comparator, encoder_cosim | under 0.2 | 3 corners |
+| refnet.toml: pex, LVS, taps, DRC | 1.0, 1.0, 1.4, 1.9 | DRC and LVS once, taps 3 corners x 2 ranges |
 
 ## 2. Use
 

@@ -38,7 +38,7 @@ the second allocation name the run that made each figure.
 | StrongARM alone took 668 ps for 1 mV at slow (budget 500 ps) | large tail and latch pfets | 2 um tail, 1 um latch pfets, skewed output buffers: 460 ps |
 | preamp bandwidth 1188 MHz at slow after the inputs went to 24/0.3 | the larger input drains load the cascode sources | loads 11.7 kohm, cascodes at L 0.25: 1263 MHz at slow, gain 6.39 at fast |
 | cascode V_T the largest offset term after the inputs (0.50 mV) | its V_T moves its source and so the bleed current into the load | cascode L 0.25, then nfet_01v8 (3.36 mV um): 0.24 mV |
-| preamp tail in triode at fast with V_dec 0.60 V (-76 mV of V_DS - V_DSsat) | a wider tail on the same 5/1 VBN diode only takes more current; V_DSsat is the diode's | VBN unit 40/0.5, then 80/0.5 (W/L 160, tails 4.25 units): +41 mV at fast/400 (V_dec 0.615 V); +50 mV not reached, on the pending list |
+| preamp tail in triode at fast with V_dec 0.60 V (-76 mV of V_DS - V_DSsat) | a wider tail on the same 5/1 VBN diode only takes more current; V_DSsat is the diode's | VBN unit 40/0.5, then 80/0.5 (W/L 160, tails 4.25 units): +34 mV at fast/400 in the refnet bench; +50 mV not reached, on the pending list |
 | lvt cascode 7 mV into triode, preamp 852 MHz, at ff/1.98 V/85 C with res and cap high (a crossed corner) | high res_high_po raises the loads' drop and lowers the bleed current together | cascode on nfet_01v8 (higher V_T): 211 mV of margin there, inputs keep 113 mV at slow and V_dec 1.16 V; rows cascode_margin and input_margin |
 | the comparator bench stopped with "no assignment found" at fast | the new decision-level nodes were not in the save list | nodes added to save |
 
@@ -124,9 +124,11 @@ The attempts, all with the refnet bench:
 8. Followers 490/0.49, 105 pF decoupling (the cell as built): 403 MHz at
    tt/800 and 316 at slow/800 (schematic with wire estimates); with the
    preamp tails on the 80/0.5 unit, 355 MHz at tt/800 and 322 at slow/800
-   (schematic, no wire estimates), and 246 MHz at tt/800 on the extracted
-   refnet (`signoff sim signoff/adc.toml refnet --corner tt --at
-   range_mv=800`). The whole run's figures are in the datasheet.
+   (schematic, no wire estimates, the CI run), and on the extracted refnet
+   with the last tap-wiring cut 252 MHz at tt/800 and 239 MHz at slow/800
+   (`make sim BENCH=refnet CORNER=slow EXTRACTED=1`). A narrower preamp
+   input of the same area (12/0.6) reached 304 MHz at tt/800 extracted but
+   cut the preamp gain at fast to 4.75 against 6.
 
 ### 5.3 Preamp tail headroom at fast/400
 
@@ -139,7 +141,8 @@ inputs' V_GS, about 0.09 V at V_dec 0.615 V.
 2. VBN unit 40/0.5 (W/L 80), tails 170/0.5: +21 mV at 0.60 V, +62 mV at 0.65
    V (same bench); +24 mV at fast/400 in the refnet bench (schematic).
 3. VBN unit 80/0.5 (W/L 160), tails 340/0.5: +41 mV at 0.615 V, the V_dec of
-   fast/400 (same bench). A wider unit gains less each time, since V_DSsat near weak
+   fast/400 (same bench), and +34 mV for the t = 0 comparator at its own
+   decision in the refnet bench (fast/400, V_dec 0.617 V, schematic). A wider unit gains less each time, since V_DSsat near weak
    inversion falls toward a few kT/q; lower input V_GS needs a wider input
    pair, whose gates load the taps (5.2). The item stays on the pending list.
    The comparator still decides at 0.60 V at fast (0 decision errors, gain

@@ -20,7 +20,7 @@ converter with refnet's schematic, "extracted" the drawn refnet's extraction
 | R8 | res_high_po spread left out its temperature coefficient | refnet bench prints fs_mv and lsb_mv at every corner; converter benches take the LSB from their own DC taps | covered: per-corner full scale in the datasheet |
 | R9 | narrow res_high_po units are mostly head | three parallel 5.73/3.58 bars a unit, heads counted; rows tap_step (systematic) and thresholds (random) | covered: tap_step met in refnet.toml on the extraction and in adc.toml on the schematic |
 | R10 | skew budget overran its own total | refnet bench prints delay_spread_ps | open: 21.7 ps at tt/800 (refnet, schematic) against the 6 ps share; pending (delay-spread) |
-| R11 | tap capacitance went to the gates, power headroom unused | second allocation: I_seg 512 uA, no dummy gate; refnet bench prints R and C of taps 6 and 7 (row bandwidth, CI; power row) | open: bandwidth 322 MHz at slow/800 (schematic), 246 MHz at tt/800 (extracted); analysis and eight attempts in doc/design-notes.md 5.2; pending |
+| R11 | tap capacitance went to the gates, power headroom unused | second allocation: I_seg 512 uA, no dummy gate; refnet bench prints R and C of taps 6 and 7 (row bandwidth, CI; power row) | open: bandwidth 322 MHz at slow/800 (schematic), 239 MHz at slow/800 (extracted); analysis and eight attempts in doc/design-notes.md 5.2; pending |
 | R12 | mismatch plan used the wrong coefficient, never broken down | sigma tables by device class in cells/refnet.spice and cells/preamp.spice and the block notes; row thresholds; make thresholds-sweep | covered: thresholds met (0.382 LSB worst of 40, schematic) |
 | R13 | full scale at tt 5.5% under nominal | own row fs_tt (refnet.fs_error_pct at most 2%, tt, both ranges, CI) | covered: 800.0 mV and 400.1 mV at tt (refnet, schematic) |
 | R14 | steering B to VSS halves the follower current at 400 mV | B steered into its own follower's source (cells/refnet.spice); row bandwidth at 400 mV; range_step | covered: follower current and V_SG equal in both ranges |
@@ -28,5 +28,5 @@ converter with refnet's schematic, "extracted" the drawn refnet's extraction
 | R16 | 2.6 mV threshold budget cannot close with shrunk inputs | preamp inputs 7.2 um2 (2.19 mV); everything else 0.63 mV in the comparator and 0.9-1.4 mV in refnet; rows thresholds and bandwidth | covered for thresholds (met); bandwidth gives way (R11) |
 | R17 | planned layout fault could not be caught by its row | [[fault]] refnet_tap7_unit_strap in signoff/refnet.toml, fails = "lvs", build = "make layout" (CI) | covered: caught by LVS |
 | R18 | B half loses saturation at slow/800 | refnet bench prints every half's V_SD margin at its decision (vdsm_*, vds_margin_min_mv) | covered: 153 mV minimum at slow/800 (refnet, schematic), at least 100 mV |
-| R19 | wider followers put the preamp tails in triode at fast/400 | refnet bench prints the t = 0 tail V_DS and V_DSsat; comparator bench prints the tail margin at a low decision level | open: +41 mV at fast/400 against +50 mV after three attempts (doc/design-notes.md 5.3); pending (tail-margin) |
+| R19 | wider followers put the preamp tails in triode at fast/400 | refnet bench prints the t = 0 tail V_DS and V_DSsat; comparator bench prints the tail margin at a low decision level | open: +34 mV at fast/400 (refnet, schematic) against +50 mV after three attempts (doc/design-notes.md 5.3); pending (tail-margin) |
 | S1 | bandwidth bench could pass with one pin driven | refnet bench drives INP and INN equal and opposite at each decision bias, each tap against its own pin | fixed in the bench as built |

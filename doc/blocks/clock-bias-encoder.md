@@ -2,32 +2,21 @@
 
 ## 1. Bias mirror (cells/bias.spice)
 
-I_BIAS enters an nfet_01v8 diode of one tail unit (W=5 L=1). A second tail
-unit with its gate on the diode node sinks 20 uA from a pfet_01v8 diode of one
-source unit (W=6 L=0.7), which sets VBP. VBN is joined to the diode node by a
-res_high_po of w=2.85 l=20 (2.42 kohm at tt). It carries no current, so VBN
-equals the diode gate at DC. With the ~5 pF of the 30 tail gates it forms a
-pole near 13 MHz, which keeps the preamp tails' clock kick off the node that
-also sets VBP. The cell draws 40 uA (I_BIAS plus the VBP branch).
+I_BIAS enters an nfet_01v8 diode of one tail unit (W=80 L=0.5, W/L 160). A
+second tail unit with its gate on the diode node sinks about 20 uA from a
+pfet_01v8 diode of one source unit (W=6 L=0.7), which sets VBP. VBN is joined
+to the diode node by a res_high_po of w=2.85 l=20 (2.42 kohm at tt). It
+carries no current, so VBN equals the diode gate at DC. With the ~44 pF of the
+30 tail gates (each 4.25 units) it forms a pole near 1.5 MHz, which keeps the
+preamp tails' clock kick off the node that also sets VBP. The cell draws
+about 40 uA (I_BIAS plus the VBP branch).
 
-The planned unit sizes work at slow (ss, 1.62 V, -40 C). The operating point is
-listed in the table below, from a scratch .op with the signoff model set.
-
-| quantity at slow | value |
-|---|---|
-| VBN (diode V_GS), V_th, V_dsat | 0.801 V, 0.666 V, 0.128 V |
-| VBP, source unit V_SG, V_th, V_dsat | 0.284 V, 1.336 V, 1.132 V, 0.205 V |
-| VBP mirror current (V_DS 0.284 V against 0.801 V on the diode) | 18.94 uA |
-
-The tail keeps saturation at V_DS 0.2 V but loses 7% to channel-length
-modulation against the diode. The source half keeps saturation at |V_DS|
-0.4 V (about twice V_dsat) and delivers 0.90 of 200 uA. Of that 10%, 5.3%
-comes from the VBP mirror, whose drain sits at VBP = 0.28 V while the diode's
-sits at 0.80 V, and the rest from the source's own lower |V_DS|. The ratios
-are kept as planned. Full scale follows I_seg, so this shows up
-as a per-corner full scale and not as an error against the endpoint line.
-Drawing each source half as nf=10 fingers of 6 um makes every finger one
-source unit.
+The tail unit sits near weak inversion so that a tail keeps saturation down to
+V_DS 0.07 V, which the t = 0 comparator's tail needs at fast/400 (doc/blocks/
+comparator.md). The source halves (164/1.2) are not multiples of the VBP
+diode's unit: their width was set from the run so that full scale is 800.0 mV
+at tt (refnet, schematic), and full scale at slow and fast follows I_seg and
+res_high_po per corner.
 
 ## 2. Clock buffer (cells/clkbuf.spice)
 

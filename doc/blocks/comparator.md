@@ -76,8 +76,9 @@ signoff/adc.toml comparator --corner C`).
 | input V_DS - V_DSsat (mV) | 293 | 167 | 433 |
 
 At the lowest decision level (fast/400, V_dec 0.615 V) the tail keeps 41 mV
-over V_DSsat (`--at vdec_low=0.615`), short of the 50 mV that the review asks
-for; the item is on the pending list. At slow with the pins at 1.16 V, the top
+over V_DSsat (`--at vdec_low=0.615`), and the t = 0 comparator in the refnet
+bench keeps 34 mV, short of the 50 mV that the review asks for; the item is
+on the pending list. At slow with the pins at 1.16 V, the top
 of the decision window, the inputs keep 113 mV.
 
 The input capacitance above is one gate with one pair driven. In the
