@@ -44,7 +44,8 @@ over a 0-1.8 V step is 15.1 fF at tt.
 ## 3. Measured figures
 
 All figures below are schematic, from `signoff sim signoff/adc.toml BENCH
---corner CORNER`.
+--corner CORNER`; the bias rows with the 80/0.5 tail unit and the 164/1.2
+source half of the second allocation.
 
 | figure | clock_bias tt | clock_bias slow | clock_bias fast | unit |
 |---|---|---|---|---|
@@ -53,12 +54,12 @@ All figures below are schematic, from `signoff sim signoff/adc.toml BENCH
 | clk_to_clki_ps (mean of both edges, from the clk pin) | 186.6 | 249.8 | 157.7 | ps |
 | clk_to_clkd_fall_ps | 98.2 | 137.5 | 77.5 | ps |
 | clkbuf_ua (300 MHz, with its loads) | 442 | 376 | 533 | uA |
-| vbn | 0.759 | 0.801 | 0.722 | V |
-| vbp | 0.559 | 0.284 | 0.828 | V |
-| tail_ua, V_DS 0.5 V (ratio to 80 uA) | 78.4 (0.979) | 78.6 (0.983) | 78.1 (0.976) | uA |
-| tail_headroom_ua, V_DS 0.2 V | 73.6 (0.920) | 74.5 (0.932) | 72.4 (0.905) | uA |
-| source_ua, V_SD 0.7 V (ratio to 200 uA) | 192.1 (0.960) | 184.9 (0.924) | 196.4 (0.982) | uA |
-| source_headroom_ua, V_SD 0.4 V | 187.2 (0.936) | 180.4 (0.902) | 191.0 (0.955) | uA |
+| vbn | 0.580 | 0.647 | 0.522 | V |
+| vbp | 0.557 | 0.289 | 0.820 | V |
+| tail_ua, V_DS 0.5 V (ratio to 85 uA) | 83.5 (0.983) | 82.1 (0.966) | 84.5 (0.994) | uA |
+| tail_headroom_ua, V_DS 0.1 V | 71.5 (0.841) | 69.9 (0.823) | 72.4 (0.852) | uA |
+| source_ua, V_SD 0.7 V (ratio to 256 uA) | 259.8 (1.015) | 246.4 (0.963) | 266.4 (1.040) | uA |
+| source_headroom_ua, V_SD 0.4 V | 256.1 (1.000) | 243.1 (0.950) | 262.2 (1.024) | uA |
 
 The encoder bench gives the same result at both corners it was run at.
 
