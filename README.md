@@ -37,7 +37,7 @@ Rows not met stand on signoff/pending with their reasons.
 | row | limit | worst figure | typical (tt) | bench, netlist, conditions | state |
 |---|---|---|---|---|---|
 | function_tt | 0 code faults | 0 | 0 | function, schematic, tt, 800 mV | met |
-| function | 0 code faults | 0 | 0 | function, schematic, 3 corners, 800 mV | met on the schematic; 2-5 codes after overdrive on the extracted refnet |
+| function | 0 code faults | 0 | 0 | function, schematic, 3 corners, 800 mV | met on the schematic; 2-5 codes after overdrive on the extracted refnet (pending) |
 | enob | >= 3.5 bit | 3.81 | 3.92 | enob, schematic, 3 corners, 147.7 MHz, -1 dBFS, 128 samples | met |
 | power | <= 22 mW | 20.7 | 20.7 | enob, schematic, tt, 1.8 V, 800 mV | met |
 | dnl | <= 0.5 LSB | 0.119 | 0.060 | linearity, schematic, 3 corners, both ranges | met |

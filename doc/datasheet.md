@@ -160,8 +160,8 @@ The drawn block and its floorplan are shown below (make layout-plot).
 On its extraction, with parallel fingers merged (`make sim BENCH=refnet
 EXTRACTED=1`), the worst-tap bandwidth is 239 MHz at slow/800 (252 MHz at tt/800, 272 MHz at fast/800; 292-318 MHz at 400 mV). The follower-source
 tracks, drawn wide so that their resistance stays under 1% of R_u, carry
-470-970 fF, and with them the converter misses 2 to 5 codes of the function
-row's overdrive recovery at every corner (function, extracted). The follower
+470-970 fF, and with them the converter misses 3, 5 and 2 codes of the function
+row's overdrive recovery at tt, slow and fast (function, extracted). The follower
 nodes then rise on the segment current alone. A floorplan that places each
 follower beside its chain start is the open fix (signoff/pending).
 
