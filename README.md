@@ -89,7 +89,8 @@ make
 make test
 ```
 
-`make sim BENCH=enob CORNER=slow` runs one bench at one corner.
+`make sim BENCH=enob CORNER=slow` runs one bench at one corner, on refnet's
+schematic, or on its merged extraction with `EXTRACTED=1`.
 `make thresholds-sweep` runs the thresholds row with 100 mismatch samples at
 each temperature and records the result in doc/runs/. `make crossed` runs
 each block's shortest bench at four crossed corners (benches/crossed.toml)

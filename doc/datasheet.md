@@ -76,8 +76,10 @@ amplitude and phase. Power is the supply's mean over the record, with the
 | power (mW) | 20.7 | 17.4 | 23.6 | <= 22 at tt |
 
 The reference network takes 8.2 mA of the supply current at tt (16 segments
-of 512 uA) and the preamplifiers 2.5 mA. The spectrum and the ramp plots
-below are from the first cut and have not been redrawn for this allocation.
+of 512 uA) and the preamplifiers 2.5 mA. The spectrum of the tt record is
+shown below (doc/plots/spectrum_tt.png, drawn by `make plots` from the enob
+run at tt of the same CI run, schematic). Its spurs are the quantisation
+harmonics of a 4-bit converter.
 
 ![Spectrum at tt](plots/spectrum_tt.png)
 
@@ -86,7 +88,11 @@ below are from the first cut and have not been redrawn for this allocation.
 The slow ramp of the function bench steps 0.5 LSB, the narrowest code that
 the DNL limit allows, then an overdrive pattern (+-1.1 full scale, then
 levels half an LSB inside each threshold) checks recovery. The converter
-gives 0 code faults at tt, slow and fast (function, schematic).
+gives 0 code faults at tt, slow and fast (function, schematic). The ramp at tt
+is shown below (doc/plots/ramp_tt.png, drawn by `make plots` from the same
+run).
+
+![Ramp at tt](plots/ramp_tt.png)
 
 Transition levels are found by a clocked bisection at 300 MS/s on the whole
 converter, one transition a cycle, seven rounds from +-2 LSB (resolution
