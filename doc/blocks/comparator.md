@@ -52,9 +52,11 @@ from a clocked bisection with a 10 mV shift on each device.
 | comparator | | | 2.28 |
 
 A fixed-seed mismatch run of the offset bisection, 20 samples at slow, gave
-2.23 mV at the input against 2.30 mV predicted for the same circuit with the
-lvt cascodes (`signoff sim signoff/adc.toml comparator --corner slow
---samples 20`, schematic). At fast, where G is 6.5, the terms besides the
+2.23 mV at the input with the lvt cascodes and the 5/1 tail unit, against 2.30
+mV predicted, and 2.44 mV (2.27 mV as pair differential) with the cells as
+built, against 2.28 mV predicted (`signoff sim signoff/adc.toml comparator
+--corner slow --samples 20`, schematic). Twenty samples resolve a sigma to
+about 16%. At fast, where G is 6.5, the terms besides the
 inputs grow to about 1.0 mV, since the StrongARM's share goes as 1/G.
 
 ## 3. Measured figures
