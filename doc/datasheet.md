@@ -167,7 +167,8 @@ On its extraction, with parallel fingers merged (`make sim BENCH=refnet
 EXTRACTED=1`), the worst-tap bandwidth is 239 MHz at slow/800 (252 MHz at tt/800, 272 MHz at fast/800; 292-318 MHz at 400 mV). The follower-source
 tracks, drawn wide so that their resistance stays under 1% of R_u, carry
 470-970 fF, and with them the converter misses 3, 5 and 2 codes of the function
-row's overdrive recovery at tt, slow and fast (function, extracted). The follower
+row's overdrive recovery at tt, slow and fast (function, extracted), while
+the -1 dBFS sine still gives 3.99 bits and 20.7 mW at tt (enob, extracted). The follower
 nodes then rise on the segment current alone. A floorplan that places each
 follower beside its chain start is the open fix (signoff/pending).
 
