@@ -120,7 +120,14 @@ schematic).
 The breakdown of the threshold sigma by device class is in
 doc/blocks/refnet.md and doc/blocks/comparator.md. `make thresholds-sweep`
 runs 100 samples at each end and keeps its output in
-doc/runs/thresholds-sweep.txt.
+doc/runs/thresholds-sweep.txt. Its figures are below (schematic).
+
+| figure, 100 samples | -40 C | 85 C |
+|---|---|---|
+| mean of the worst threshold error (LSB) | 0.228 | 0.210 |
+| sigma of the worst threshold error (LSB) | 0.067 | 0.059 |
+| worst threshold error (LSB) | 0.437 | 0.412 |
+| samples above 0.5 LSB | 0 | 0 |
 
 ## 7. Reference network, schematic
 

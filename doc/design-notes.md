@@ -85,8 +85,10 @@ by bin, and its comparators came out near 3 mV input-referred.
    Worst 0.382 LSB, 0 of 40 runs above 0.5 LSB (`signoff sim
    signoff/adc.toml thresholds --schematic -j 4`, slow, 400 mV, 20 samples at
    -40 and 85 C, schematic): met; the clean-clone CI run gives the same
-   samples, 0.382 LSB at -40 C and 0.349 LSB at 85 C. The 100-sample sweep is
-   recorded in doc/runs/thresholds-sweep.txt (schematic).
+   samples, 0.382 LSB at -40 C and 0.349 LSB at 85 C. With 100 samples at
+   each end (make thresholds-sweep, schematic): worst 0.437 LSB, 0 of 200
+   above 0.5 LSB, the worst-of-15 error 0.228 +- 0.067 LSB at -40 C and 0.210
+   +- 0.059 LSB at 85 C (doc/runs/thresholds-sweep.txt).
 
 refnet's own share (1.26-1.36 mV raw at slow/400) is over the 0.9 mV aim:
 the followers were held at 2.4x the first cut for the preamp tails' headroom
