@@ -27,11 +27,6 @@ SOURCE_OHMS = 500
 PERIOD_NS = patterns.PERIOD * 1e9
 
 
-def tap_map(t):
-    """(a, b, c, d) of comparator t, as wired in cells/bank.spice."""
-    return tapmap.bank_map()[t]
-
-
 def circuit(range_mv):
     lines = [
         f".include {ROOT}/cells/comparator.spice",
@@ -120,9 +115,10 @@ def thresholds(text):
     if len(inputs) != 2 or abs(inputs[1] - inputs[0]) < 1e-4:
         raise MeasureError("the two operating points have no differential input between them")
     span = inputs[1] - inputs[0]
+    bank = tapmap.bank_map()
     found = []
     for index, t in enumerate(THRESHOLDS):
-        a, b, c, d = tap_map(t)
+        a, b, c, d = bank[t]
         pairs = [taps[f"p{a}"][point] - taps[f"n{b}"][point] + taps[f"p{c}"][point] - taps[f"n{d}"][point] for point in (0, 1)]
         slope = (pairs[1] - pairs[0]) / span
         offset = values(text, f"offset{index}")[-1]

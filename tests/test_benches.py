@@ -73,7 +73,7 @@ def test_thresholds_refuse_missing_and_pinned_offsets():
 
 def test_tap_map_sums_to_fourteen():
     for t in range(-7, 8):
-        a, b, c, d = thresholds_bench.tap_map(t)
+        a, b, c, d = tapmap.bank_map()[t]
         assert (b - a, d - c, a + b + c + d) == (t, t, 14)
 
 
