@@ -301,20 +301,29 @@ for {set i 0} {$i < 16} {incr i} {
 }
 set sslots [concat [lrepeat $S_DUMMY dummy] $left [lreverse $right] [lrepeat $S_DUMMY dummy]]
 set s_pitch [expr {2 * $s_hw + 0.6}]
-# resistor rows, top down, one chain a row in 16 inner columns (a = the
-# first): p1 on a, other p chains run right from a+1, n chains left from
-# a+14, n1 on a+15. No line down to channel T crosses another chain's first
-# head, in any row order; taps 7 and 6 sit lowest, for the shortest lines.
-set rrows {n6 p6 n5 p5 n4 p4 p1 n1 p2 n2 p3 n3 p7 n7}
-set r_cols [expr {16 * $R_BARS + 2 * $R_DUMMY}]
+# follower tracks, top down, nested as the follower pairs are: the
+# innermost pair (n7) nearest the follower row, the outermost (p0) lowest.
+# A follower half then drops to its own track past no other track (the
+# inner ones end before it), and only thin lines (taps, steering) cross the
+# tracks on their way down to channel T. (Ordered for short tap lines
+# instead, drops 20 um wide crossed the wide tracks: 470-970 fF a follower
+# source, and the converter missed codes after overdrive.)
+set torder {n7 n6 n5 n4 n3 n2 n1 n0 p7 p6 p5 p4 p3 p2 p1 p0}
+# resistor rows in the same order, one chain a row in 14 inner columns:
+# every chain starts at the middle, P chains running left from column 6, N
+# chains right from column 7, so each follower track reaches its chain start
+# inside its own pair's span (n7's halves lie 25 um apart). A tap line runs
+# down from column 7 - k (P) or 6 + k (N) and meets no other chain's first
+# head below: those lie on columns 6 and 7, the columns of the one-unit
+# chains p1 and n1.
+set rrows [lsearch -all -inline -not -regexp $torder {0$}]
+set r_cols [expr {14 * $R_BARS + 2 * $R_DUMMY}]
 foreach s $rrows {
     set k [string index $s 1]
-    set a 0
-    switch -glob $s {
-        p1 {set cstart($s) $a; set cend($s) $a}
-        n1 {set cstart($s) [expr {$a + 15}]; set cend($s) $cstart($s)}
-        p* {set cstart($s) [expr {$a + 1}]; set cend($s) [expr {$a + $k}]}
-        n* {set cstart($s) [expr {$a + 14}]; set cend($s) [expr {$a + 15 - $k}]}
+    if {[string index $s 0] eq "p"} {
+        set cstart($s) 6; set cend($s) [expr {7 - $k}]
+    } else {
+        set cstart($s) 7; set cend($s) [expr {6 + $k}]
     }
 }
 
@@ -375,22 +384,25 @@ foreach x {n p} {for {set k 7} {$k >= 0} {incr k -1} {
 # resistor rows: heads at y_row +- (R_L/2 .. R_L/2 + 2.02); each row's
 # follower track on its top heads
 set y [expr {$y + 1.5}]
-set r_pitch [expr {max(2 * $r_hh + 0.3, $wmax + $GAP5)}]
 set r_in  [expr {$R_L/2 + 0.05}]
 set r_out [expr {$R_L/2 + 1.95}]
-set w0 $wtrk([lindex $rrows end])
-set y [expr {$y + max($r_hh, $w0 / 2 - $R_L / 2 - 1.0 + 0.6)}]
-set i 0
-foreach s [lreverse $rrows] {
-    set yr($s) [expr {$y + $i * $r_pitch}]
-    track fol_$s [expr {$yr($s) + $R_L/2 + 1.0}] $wtrk($s) m45
-    incr i
+# bottom up: a row's track on its top heads; segment 0 has a track only
+set row_floor $y; set trk_floor [expr {$y - $GAP5}]
+foreach s [lreverse $torder] {
+    set w $wtrk($s)
+    if {$s in $rrows} {
+        set yr($s) [expr {max($row_floor + $r_hh, $trk_floor + $GAP5 + $w/2 - $R_L/2 - 1.0)}]
+        track fol_$s [expr {$yr($s) + $R_L/2 + 1.0}] $w m45
+        set row_floor [expr {$yr($s) + $r_hh + 0.3}]
+        set trk_floor [expr {$yr($s) + $R_L/2 + 1.0 + $w/2}]
+    } else {
+        set yt [expr {max($trk_floor + $GAP5, $row_floor) + $w/2}]
+        track fol_$s $yt $w m45
+        set trk_floor [expr {$yt + $w/2}]
+        set row_floor [expr {$trk_floor + 0.3}]
+    }
 }
-set y [expr {$yr([lindex $rrows 0]) + $R_L/2 + 1.0 + $wmax/2 + $GAP5}]
-# segment 0 tracks
-foreach s {p0 n0} {
-    track fol_$s [expr {$y + $wtrk($s)/2}] $wtrk($s) m45; set y [expr {$y + $wtrk($s) + $GAP5}]
-}
+set y [expr {max($row_floor, $trk_floor + $GAP5)}]
 set y_fol [expr {$y + 1.0 + $f_hh}];       set y [expr {$y_fol + $f_hh + 1.5}]
 foreach n {vss inp inn} {track $n [expr {$y + $W_PWR/2}] $W_PWR; set y [expr {$y + $W_PWR + $GAP4}]}
 
@@ -597,15 +609,31 @@ foreach s [lsort [array names S]] {
     gdrop $g s vbp [expr {[lindex $gs 0] - 0.3}] [expr {[lindex $gs end] + 0.3}] $W_G
   }
 }
-# joins beside the array: segment 0 (current and sense), steering lines
+# joins from a follower track down to channel T: segment 0 (current and
+# sense), steering lines. Each goes down under its own right follower half
+# (then the left), where the track already reaches and no drop runs below
+# it; beside the array as the last resort.
 set side [list [expr {$XR1 + 0.5}] [expr {$X_SPINE - 2.0}]]
 set sidel [list [expr {[fx 0] - $f_hw}] [expr {$XR0 - 0.5}]]
+proc under {s} {
+    global fslots f_hw
+    set i0 [lsearch $fslots $s]; set i1 [lsearch -start [expr {$i0+1}] $fslots $s]
+    list [list [expr {[fx $i1] - $f_hw + 0.5}] [expr {[fx $i1] + $f_hw - 0.5}]] \
+         [list [expr {[fx $i0] - $f_hw + 0.5}] [expr {[fx $i0] + $f_hw - 0.5}]]
+}
+proc join {s a b w} {
+    global side sidel
+    foreach r [concat [under $s] [list $side $sidel]] {
+        if {![catch {link $a $b {*}$r $w}]} return
+    }
+    error "no room to join $a and $b"
+}
 foreach x $branches {
     foreach {a b w} [list fol_${x}0 tap_${x}0 $W_SIG fol_${x}0 sense_${x}0 $W_SNS] {
-        if {[catch {link $a $b {*}$side $w}]} {link $a $b {*}$sidel $w}
+        join ${x}0 $a $b $w
     }
     for {set k 1} {$k < 8} {incr k} {
-        if {[catch {link fol_$x$k sf_$x$k {*}$side $W_SIG}]} {link fol_$x$k sf_$x$k {*}$sidel $W_SIG}
+        join $x$k fol_$x$k sf_$x$k $W_SIG
     }
 }
 # decap: gate and body up
