@@ -16,7 +16,7 @@ REFNET_EXTRACTED := $(if $(EXTRACTED),$(EXTRACTION))
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all python rtl layout extracted layout-plot test patterns signoff sim thresholds-sweep crossed plots clean
+.PHONY: all python rtl layout extracted layout-plot test patterns signoff sim flow thresholds-sweep crossed plots clean
 
 all: signoff
 
@@ -68,6 +68,11 @@ signoff: python rtl layout extracted
 
 sim: rtl layout extracted
 	$(SIGNOFF) sim signoff/adc.toml $(BENCH) --corner $(CORNER) $(REFNET_EXTRACTED)
+
+# The encoder through the stock OpenROAD flow and STA at both corners
+# (flow/run.sh), by hand: figures as the encoder_flow bench prints them.
+flow: python
+	bash flow/run.sh build/flow
 
 # Mismatch margin of the thresholds row over 100 samples, too long for CI.
 # The record keeps failures too.

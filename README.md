@@ -89,6 +89,10 @@ make
 make test
 ```
 
+`make flow` runs the encoder through the stock OpenROAD flow (sky130hd,
+300 MHz) into build/flow and prints the encoder_flow bench's figures: setup
+and hold slack, worst of the slow and fast Liberty with a 5 % derate, route
+violations, area, cell count and power.
 `make sim BENCH=enob CORNER=slow` runs one bench at one corner, on refnet's
 schematic, or on its merged extraction with `EXTRACTED=1`.
 `make thresholds-sweep` runs the thresholds row with 100 mismatch samples at
@@ -99,7 +103,8 @@ and records it in doc/runs/. `make layout-plot` draws refnet's layout and
 
 The project needs these tools on the path: ngspice 45 with XSPICE and
 d_cosim, Verilator (through ngspice's vlnggen script), Magic, netgen and
-KLayout with its Python module, Python 3, the SKY130 kit under PDK_ROOT, and
+KLayout with its Python module, Python 3, the SKY130 kit under PDK_ROOT,
+OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), and
 `signoff`, the sign-off command. The last line that `signoff run` prints is
 its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands on signoff/pending.
@@ -111,7 +116,8 @@ failure stands on signoff/pending.
 | cells/ | one block a file: refnet, preamp, strongarm, srlatch, clkbuf, bias (leaf cells), comparator, bank, adc (parents) |
 | layout/ | refnet.tcl (the Magic script that draws refnet), merge_parallel.py (parallel fingers of the extraction merged) and plot.py (the layout's PNG) |
 | rtl/ | encoder.sv, its d_cosim wrapper and the Makefile that builds the library |
+| flow/ | the encoder's OpenROAD flow: config.mk, encoder.sdc, pin sides (io.tcl), run.sh and the STA script sta.tcl |
 | benches/ | ngspice decks and the bisection commands |
-| measure/ | FFT, endpoint line, DNL/INL, bisection and code-fault counting, with tests in tests/ |
+| measure/ | FFT, endpoint line, DNL/INL, bisection, code-fault counting and the flow's figures, with tests in tests/ |
 | signoff/ | adc.toml (the converter), refnet.toml (the drawn refnet), the locked limits and the pending list |
 | doc/ | datasheet, design notes, block notes, the design review and its table, recorded sweeps and plots |
