@@ -16,7 +16,7 @@ REFNET_EXTRACTED := $(if $(EXTRACTED),$(EXTRACTION))
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all python rtl layout extracted layout-plot test patterns signoff sim thresholds-sweep crossed plots clean
+.PHONY: all python rtl layout extracted layout-plot test patterns encoder-bench signoff sim thresholds-sweep crossed plots clean
 
 all: signoff
 
@@ -58,6 +58,11 @@ patterns:
 # ---- tests -------------------------------------------------------------------
 test: python rtl
 	$(PYTHON) -m pytest -q tests
+
+# The encoder's Icarus benches by hand, as the encoder bench of adc.toml runs
+# them; logs in build/encoder.
+encoder-bench:
+	$(PYTHON) benches/encoder.py
 
 # ---- sign-off ----------------------------------------------------------------
 signoff: python rtl layout extracted

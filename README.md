@@ -96,10 +96,13 @@ each temperature and records the result in doc/runs/. `make crossed` runs
 each block's shortest bench at four crossed corners (benches/crossed.toml)
 and records it in doc/runs/. `make layout-plot` draws refnet's layout and
 `make plots` the datasheet's curves (doc/plots/) from the last whole run.
+`make encoder-bench` runs the encoder's Icarus bench and reset test
+(benches/encoder/) and prints their two figures.
 
 The project needs these tools on the path: ngspice 45 with XSPICE and
-d_cosim, Verilator (through ngspice's vlnggen script), Magic, netgen and
-KLayout with its Python module, Python 3, the SKY130 kit under PDK_ROOT, and
+d_cosim, Verilator (through ngspice's vlnggen script), Icarus Verilog 13
+(iverilog, vvp), Magic, netgen and KLayout with its Python module, Python 3,
+the SKY130 kit under PDK_ROOT, and
 `signoff`, the sign-off command. The last line that `signoff run` prints is
 its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands on signoff/pending.
@@ -111,7 +114,7 @@ failure stands on signoff/pending.
 | cells/ | one block a file: refnet, preamp, strongarm, srlatch, clkbuf, bias (leaf cells), comparator, bank, adc (parents) |
 | layout/ | refnet.tcl (the Magic script that draws refnet), merge_parallel.py (parallel fingers of the extraction merged) and plot.py (the layout's PNG) |
 | rtl/ | encoder.sv, its d_cosim wrapper and the Makefile that builds the library |
-| benches/ | ngspice decks and the bisection commands |
+| benches/ | ngspice decks, the bisection commands, and the encoder's Icarus benches with their reference model (encoder/, run by encoder.py) |
 | measure/ | FFT, endpoint line, DNL/INL, bisection and code-fault counting, with tests in tests/ |
 | signoff/ | adc.toml (the converter), refnet.toml (the drawn refnet), the locked limits and the pending list |
 | doc/ | datasheet, design notes, block notes, the design review and its table, recorded sweeps and plots |
