@@ -100,11 +100,14 @@ each temperature and records the result in doc/runs/. `make crossed` runs
 each block's shortest bench at four crossed corners (benches/crossed.toml)
 and records it in doc/runs/. `make layout-plot` draws refnet's layout and
 `make plots` the datasheet's curves (doc/plots/) from the last whole run.
+`make encoder-bench` runs the encoder's Icarus bench and reset test
+(benches/encoder/) and prints their two figures.
 
 The project needs these tools on the path: ngspice 45 with XSPICE and
-d_cosim, Verilator (through ngspice's vlnggen script), Magic, netgen and
-KLayout with its Python module, Python 3, the SKY130 kit under PDK_ROOT,
-OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), and
+d_cosim, Verilator (through ngspice's vlnggen script), Icarus Verilog 13
+(iverilog, vvp), Magic, netgen and KLayout with its Python module, Python 3,
+the SKY130 kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME
+(default /opt/orfs/flow), and
 `signoff`, the sign-off command. The last line that `signoff run` prints is
 its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands on signoff/pending.
@@ -117,7 +120,7 @@ failure stands on signoff/pending.
 | layout/ | refnet.tcl (the Magic script that draws refnet), merge_parallel.py (parallel fingers of the extraction merged) and plot.py (the layout's PNG) |
 | rtl/ | encoder.sv, its d_cosim wrapper and the Makefile that builds the library |
 | flow/ | the encoder's OpenROAD flow: config.mk, encoder.sdc, pin sides (io.tcl), run.sh and the STA script sta.tcl |
-| benches/ | ngspice decks and the bisection commands |
+| benches/ | ngspice decks, the bisection commands, and the encoder's Icarus benches with their reference model (encoder/, run by encoder.py) |
 | measure/ | FFT, endpoint line, DNL/INL, bisection, code-fault counting and the flow's figures, with tests in tests/ |
 | signoff/ | adc.toml (the converter), refnet.toml (the drawn refnet), the locked limits and the pending list |
 | doc/ | datasheet, design notes, block notes, the design review and its table, recorded sweeps and plots |
