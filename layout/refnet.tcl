@@ -318,8 +318,10 @@ set torder {n7 n6 n5 n4 n3 n2 n1 n0 p7 p6 p5 p4 p3 p2 p1 p0}
 # chains p1 and n1.
 set rrows [lsearch -all -inline -not -regexp $torder {0$}]
 set r_cols [expr {14 * $R_BARS + 2 * $R_DUMMY}]
+# units($s): the units in segment s's chain, the segment's number
 foreach s $rrows {
     set k [string index $s 1]
+    set units($s) $k
     if {[string index $s 0] eq "p"} {
         set cstart($s) 6; set cend($s) [expr {7 - $k}]
     } else {
@@ -416,7 +418,7 @@ proc heads {s side} {
 }
 set r_gx1 [expr {[rx [expr {$r_cols - 1}]] + $R_W/2 + 0.565}]
 foreach s $rrows {
-    set k [string index $s 1]
+    set k $units($s)
     place sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $R_W]] r_$s $XC $yr($s) w $R_W l $R_L nx $r_cols \
         guard 1 viagl 100 viagr 100
     set cl [ub [expr {min($cstart($s), $cend($s))}] 0]
@@ -514,7 +516,7 @@ foreach s $rrows {
 }
 # chain ends: a current line and a sense line down from the last head
 foreach s $rrows {
-    set k [string index $s 1]
+    set k $units($s)
     lassign [heads $s [expr {$k % 2 ? "b" : "t"}]] y0 y1
     drop tap_$s [expr {[ul $cend($s)] + 0.3}] [expr {[ur $cend($s)] - 0.3}] $W_SIG $y0 $y1 1
     drop sense_$s [expr {[ul $cend($s)] + 0.3}] [expr {[ur $cend($s)] - 0.3}] $W_SNS $y0 $y1 1

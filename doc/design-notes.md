@@ -167,4 +167,4 @@ inputs' V_GS, about 0.09 V at V_dec 0.615 V.
 | no room for follower f_n2_l's source lines with three-bar units | chain-start stacks over all three bars blocked the lines crossing the array | stack on the middle bar only (0.18 ohm, inside R15) |
 | KLayout via4.2 spacing (0.725 um against 0.8 um), not flagged by Magic | a narrow link line's via4 area grown to 1.6 um beside a wide follower line's via4 | via4 only under lines 1.5 um or wider, kept inside their edges |
 | tap wiring 126-200 fF a tap at the second allocation (75-125 fF at the first cut) | 32 follower halves in one row set the block's 812 um width and lengthen the tap lines to the left edge | P and N tap groups apart, thin source-half bars, each sense line under its own tap track: 104-180 fF; folding the follower row is not done |
-| the function row missed 4, 5 and 2 codes after overdrive on the extracted refnet at tt, slow and fast (0 on the schematic); 3, 5 and 2 after the tap-wiring cut (`make sim BENCH=function CORNER=C EXTRACTED=1`) | the follower-source tracks carry 470-970 fF of wiring and tap 0 680-1270 fF: they are wide for R15 because each follower's two symmetric halves lie up to 800 um apart. A rising input turns the followers off, the nodes rise on I_seg alone, and the input pins, loaded by the followers' C_gs, settle late (INN 38 mV off at the sampling edge at fast) | not fixed: the converter benches simulate the schematic refnet and the extracted run is on the pending list. P/N tap groups apart, thin source-half bars and sense lines under their tap tracks cut tap wiring by 11% but leave the follower tracks; preamp inputs 12/0.6 (same area) raised the extracted bandwidth from 246 to 304 MHz at tt but still missed 2 codes and cut the preamp gain at fast to 4.75 |
+| the function row missed 4, 5 and 2 codes after overdrive on the extracted refnet at tt, slow and fast (0 on the schematic); 3, 5 and 2 after the tap-wiring cut (`make sim BENCH=function CORNER=C EXTRACTED=1` at the time) | first read as slew of the follower sources on their own wiring (470-970 fF). That was tested and ruled out: 250 fF and then 500 fF from every follower source to vss in the schematic left function at 0 codes at slow. The cause is the coupling *between* the P and N branches. The tracks were stacked by tap-line length, not by span, so the follower drops (m3, about 20 um wide) of one branch crossed the m4/m5 tracks of the other. Each follower source carried 201 fF to the other branch's nodes (mean; worst 413 fF, counted from the merged extraction), and a differential step swings that capacitance twice | tracks stacked as the follower pairs nest: innermost (n7) under the follower row, outermost (p0) lowest. Every chain starts at the array's middle column, so no track reaches past its own pair. A follower half then drops to its track past no other track. Cross-branch coupling fell to 61 fF mean (134 worst); capacitance to fixed nodes stayed at 288 fF mean (301 before). Function is 0 codes at tt, slow and fast on the extraction (`signoff sim signoff/adc.toml function --corner C`, refnet extracted); R15 worst 0.694 ohm; block 811.9 x 339.2 um |
