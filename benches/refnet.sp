@@ -329,6 +329,17 @@ foreach t -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7
   let delay_low = min(delay_ps, $delay_min)
   set delay_max = "$&delay_high"
   set delay_min = "$&delay_low"
+
+  * input capacitance at mid-scale: the current through each pin's 50 ohm
+  * against the pin's voltage, at 150 MHz, pins driven equal and opposite
+  if $t = 0
+    let i_inp = (v(plus_source) - v(inp)) / 50
+    let i_inn = (v(minus_source) - v(inn)) / 50
+    let cin_inp = imag(i_inp[1] / v(inp)[1]) / (2 * pi * frequency[1]) * 1e15
+    let cin_inn = imag(i_inn[1] / v(inn)[1]) / (2 * pi * frequency[1]) * 1e15
+    let cin_ff = mag(0.5 * (cin_inp + cin_inn + abs(cin_inp - cin_inn)))
+    print cin_inp cin_inn cin_ff
+  end
 end
 
 let vds_margin_min_mv = $margin_min * 1000

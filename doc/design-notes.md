@@ -51,6 +51,10 @@ the second allocation name the run that made each figure.
 | scratch decks gave currents 6-7% off the sign-off runs | `set ngbehavior=hsa` was missing | every scratch folder gets that .spiceinit line |
 | clki rise 66 ps at slow | last stage too small for the 15 StrongARM clock loads | chain retapered (last stage 40/160 um): 46.6 ps |
 | a control-block `let vbn` replaced the node vector vbn | ngspice vectors and node voltages share one name space | figures use other names |
+| vvp 13 crashed inside `$random` in the encoder testbench | the seed was a variable local to a task | the seed is a module variable |
+| Icarus warned that the encoder inherits the testbench's timescale | encoder.sv has no timescale of its own, and needs none (no delays) | the testbenches compile with `-Wno-timescale` |
+| setup slack of the routed encoder only +0.230 ns at slow | the flow buffered all 20 ports with clkdlybuf4s15_1, a delay cell of 0.42 ns at slow, and the platform's footprint matching kept timing repair from swapping it | `BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2`: +0.321 ns (`make flow`) |
+| STA of both corners in one OpenROAD session stopped with STA-0562 | OpenROAD 26Q2 has no `report_worst_slack -corner` | one STA session a corner (flow/sta.tcl), as sign-off times them |
 
 ## 4. Whole converter
 
