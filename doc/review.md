@@ -4,9 +4,10 @@ Every finding of the design review (R1 to R10 on the plan, R11 to R19 on the
 first cut measured) and every case of the second review (S1), with the test or
 run that covers it and its state. A run named here is a bench of
 signoff/adc.toml or signoff/refnet.toml; "CI" means `signoff run` of that
-configuration in .ci/run. Figures name their netlist; "schematic" means the
-converter with refnet's schematic, "extracted" the drawn refnet's extraction
-(`make sim EXTRACTED=1`, parallel fingers merged).
+configuration in .ci/run. Figures name their netlist. "Extracted" means the
+converter with the drawn refnet's extraction (parallel fingers merged) and
+every other block as schematic, which is what adc.toml simulates;
+"schematic" means refnet's schematic (`make sim SCHEMATIC=1`).
 
 | id | finding | test or run that covers it | state |
 |---|---|---|---|
@@ -15,18 +16,18 @@ converter with refnet's schematic, "extracted" the drawn refnet's extraction
 | R3 | spending current cannot close bandwidth | refnet bench prints each half's V_ov and V_SD margin; row bandwidth | open with R11: at 512 uA the drains and switches alone carry 112-115 fF a tap at 800 mV |
 | R4 | mismatch budget judged against the wrong line and mode | thresholds bench, 20 fixed-seed samples at slow, 400 mV, -40 and 85 C, against each sample's endpoint line (row thresholds, CI); `make thresholds-sweep` (100 samples at each end) | covered: worst 0.382 LSB over 40 runs (thresholds, schematic); 100 samples at each end: worst 0.437 LSB, 0 of 200 above 0.5 LSB (make thresholds-sweep, doc/runs/thresholds-sweep.txt) |
 | R5 | clipping sources kick the shared VBP | refnet transient with the -1 dBFS sine prints vbp_ripple_mv (own row vbp_ripple, CI); range_step bench toggles RANGE while converting (own row range_step, CI, slow) | covered: ripple 0.40 mV at slow/800 (refnet, schematic); RANGE step settles in 1 cycle (range_step, slow, schematic) |
-| R6 | the function row could not see slow recovery | function bench: ramp, then +-1.1 FS alternating and levels half an LSB inside each threshold (rows function_tt and function, CI) | covered on the schematic (0 code faults at every corner); on the extraction the row misses 2-5 codes after overdrive, on the pending list (converter-extracted) |
-| R7 | encoder decoded in half a cycle | rtl/encoder.sv pipeline; the flow's slack rows need the OpenROAD script | partly: pipeline run in ngspice at every corner (own row encoder_cosim); encoder_setup and encoder_hold wait for the flow (pending) |
+| R6 | the function row could not see slow recovery | function bench: ramp, then +-1.1 FS alternating and levels half an LSB inside each threshold (rows function_tt and function, CI) | covered: 0 code faults at tt, slow and fast with refnet extracted (function, CI). It missed 2-5 codes after overdrive on the first floorplan, where P and N follower nodes coupled through crossing tracks (doc/design-notes.md 6) |
+| R7 | encoder decoded in half a cycle | rtl/encoder.sv pipeline; the flow's slack rows need the OpenROAD script | covered: pipeline run in ngspice at every corner (own row encoder_cosim, CI); encoder bench and reset test in Icarus (rows encoder_bench, encoder_reset); routed at 300 MHz with +0.321 ns setup (slow) and +0.266 ns hold (fast) slack, 5% derate (encoder_flow, CI) |
 | R8 | res_high_po spread left out its temperature coefficient | refnet bench prints fs_mv and lsb_mv at every corner; converter benches take the LSB from their own DC taps | covered: per-corner full scale in the datasheet |
-| R9 | narrow res_high_po units are mostly head | three parallel 5.73/3.58 bars a unit, heads counted; rows tap_step (systematic) and thresholds (random) | covered: tap_step met in refnet.toml on the extraction and in adc.toml on the schematic |
-| R10 | skew budget overran its own total | refnet bench prints delay_spread_ps | open: 21.7 ps at tt/800 (refnet, schematic) against the 6 ps share; pending (delay-spread) |
-| R11 | tap capacitance went to the gates, power headroom unused | second allocation: I_seg 512 uA, no dummy gate; refnet bench prints R and C of taps 6 and 7 (row bandwidth, CI; power row) | open: bandwidth 322 MHz at slow/800 (schematic), 239 MHz at slow/800 (extracted); analysis and eight attempts in doc/design-notes.md 5.2; pending |
+| R9 | narrow res_high_po units are mostly head | three parallel 5.73/3.58 bars a unit, heads counted; rows tap_step (systematic) and thresholds (random) | covered: tap_step met in refnet.toml and in adc.toml on the extraction |
+| R10 | skew budget overran its own total | refnet bench prints delay_spread_ps | open: 9.9 ps at tt/800 and 9.1-12.9 ps over the corners and ranges (refnet, extracted; 21.7 ps on the schematic) against the 6 ps share; pending (delay-spread) |
+| R11 | tap capacitance went to the gates, power headroom unused | second allocation: I_seg 512 uA, no dummy gate; refnet bench prints R and C of taps 6 and 7 (row bandwidth, CI; power row) | open: bandwidth 246.9 MHz at slow/800 with refnet extracted (CI; 322 MHz on its schematic); analysis and eight attempts in doc/design-notes.md 5.2; pending |
 | R12 | mismatch plan used the wrong coefficient, never broken down | sigma tables by device class in cells/refnet.spice and cells/preamp.spice and the block notes; row thresholds; make thresholds-sweep | covered: thresholds met (0.382 LSB worst of 40, schematic) |
-| R13 | full scale at tt 5.5% under nominal | own row fs_tt (refnet.fs_error_pct at most 2%, tt, both ranges, CI) | covered: 800.0 mV and 400.1 mV at tt (refnet, schematic) |
+| R13 | full scale at tt 5.5% under nominal | own row fs_tt (refnet.fs_error_pct at most 2%, tt, both ranges, CI) | covered: 799.7 mV and 402.4 mV at tt (refnet, extracted, CI) |
 | R14 | steering B to VSS halves the follower current at 400 mV | B steered into its own follower's source (cells/refnet.spice); row bandwidth at 400 mV; range_step | covered: follower current and V_SG equal in both ranges |
-| R15 | tap-path metal resistance invisible to a C-only extraction | layout/refnet.tcl computes every segment's series metal in its comments and `make layout` prints the worst | covered: 0.80 ohm worst (n3) against 0.92 ohm (1% of R_u) |
+| R15 | tap-path metal resistance invisible to a C-only extraction | layout/refnet.tcl computes every segment's series metal in its comments and `make layout` prints the worst | covered: 0.694 ohm worst (p1) against 0.92 ohm (1% of R_u), `make layout` on the nested-track floorplan |
 | R16 | 2.6 mV threshold budget cannot close with shrunk inputs | preamp inputs 7.2 um2 (2.19 mV); everything else 0.63 mV in the comparator and 0.9-1.4 mV in refnet; rows thresholds and bandwidth | covered for thresholds (met); bandwidth gives way (R11) |
 | R17 | planned layout fault could not be caught by its row | [[fault]] refnet_tap7_unit_strap in signoff/refnet.toml, fails = "lvs", build = "make layout" (CI) | covered: caught by LVS |
-| R18 | B half loses saturation at slow/800 | refnet bench prints every half's V_SD margin at its decision (vdsm_*, vds_margin_min_mv) | covered: 153 mV minimum at slow/800 (refnet, schematic), at least 100 mV |
-| R19 | wider followers put the preamp tails in triode at fast/400 | refnet bench prints the t = 0 tail V_DS and V_DSsat; comparator bench prints the tail margin at a low decision level | open: +34 mV at fast/400 (refnet, schematic) against +50 mV after three attempts (doc/design-notes.md 5.3); pending (tail-margin) |
+| R18 | B half loses saturation at slow/800 | refnet bench prints every half's V_SD margin at its decision (vdsm_*, vds_margin_min_mv) | covered: 153 mV minimum at slow/800 (refnet, extracted, CI), at least 100 mV |
+| R19 | wider followers put the preamp tails in triode at fast/400 | refnet bench prints the t = 0 tail V_DS and V_DSsat; comparator bench prints the tail margin at a low decision level | open: +34.3 mV at fast/400 (refnet, extracted, CI) against +50 mV after three attempts (doc/design-notes.md 5.3); pending (tail-margin) |
 | S1 | bandwidth bench could pass with one pin driven | refnet bench drives INP and INN equal and opposite at each decision bias, each tap against its own pin | fixed in the bench as built |
