@@ -60,15 +60,28 @@ row a chain, every bar in one orientation, dummy bars at the row ends) and the
 32 follower halves in the order P0..P7 N0..N7 | N7..N0 P7..P0, each in its own
 n-well tied to its source. Taps leave on the left edge in tap order.
 
+The follower tracks (m4 doubled by m5) are stacked as the follower pairs
+nest. The innermost pair's track (N7) lies just under the follower row and the
+outermost (P0) lowest, each on the top heads of its own chain's row, and every
+chain starts at the array's middle column. A follower half therefore drops to
+its own track past no other track, and only the thin tap, sense and steering
+lines cross the tracks on their way down. With the tracks stacked by tap-line
+length instead, the wide drops of one branch crossed the other branch's
+tracks. That put 201 fF (mean) between each follower source and the opposite
+branch, and the converter missed codes after overdrive. The nested stack has
+61 fF (mean, merged extraction).
+
 Every metal path in series with a tap is drawn so that its resistance stays
 under 1% of R_u. The script computes each segment's sum and `make layout`
-prints the worst (0.80 ohm at n3, against 0.92 ohm). The extraction holds
+prints the worst (0.694 ohm at p1, against 0.92 ohm). The extraction holds
 capacitance only, so the extracted DC taps equal the schematic's, and the
 drawn network's rows that move are the AC ones.
 
-The drawn block is 811.9 x 410.6 um (3.33e5 um2, `signoff run
-signoff/refnet.toml`). Its wiring adds 124-200 fF to each of taps 1 to 7.
-The plot below is drawn by `make layout-plot`.
+The drawn block is 811.9 x 339.2 um (2.754e5 um2, `signoff run
+signoff/refnet.toml`), with 17.8 pF of wiring capacitance in all. Each tap
+from 1 to 7 carries 131-180 fF of it, and each follower source 413-750 fF,
+most of it to fixed nodes (the follower's own n-well and drain bars, 190 fF
+for N7). The plot below is drawn by `make layout-plot`.
 
 ![refnet layout](../plots/refnet_layout.png)
 
