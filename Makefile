@@ -16,7 +16,7 @@ REFNET_EXTRACTED := $(if $(EXTRACTED),$(EXTRACTION))
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all python rtl layout extracted layout-plot test patterns signoff sim thresholds-sweep crossed plots clean
+.PHONY: all python rtl layout extracted layout-plot test patterns signoff sim model model-replay thresholds-sweep crossed plots clean
 
 all: signoff
 
@@ -68,6 +68,17 @@ signoff: python rtl layout extracted
 
 sim: rtl layout extracted
 	$(SIGNOFF) sim signoff/adc.toml $(BENCH) --corner $(CORNER) $(REFNET_EXTRACTED)
+
+# The real-number model at one corner on the schematic blocks: its block runs,
+# the ramp histogram and ENOB against frequency (build/model/spec/model/).
+# model-replay runs the model alone again on the parameters that run left.
+RANGE_MV ?= 800
+MODEL_PARAMS ?= build/model/spec/model/$(CORNER)_range_mv_$(RANGE_MV)/model_params.txt
+model: python rtl
+	$(SIGNOFF) sim signoff/adc.toml model --corner $(CORNER) --out build/model
+
+model-replay: python
+	$(PYTHON) -m measure.modelrun $(MODEL_PARAMS) build/model/replay
 
 # Mismatch margin of the thresholds row over 100 samples, too long for CI.
 # The record keeps failures too.

@@ -12,7 +12,13 @@ measure.bisection, and DNL and INL are taken against the endpoint line.
 The decision of transition t is read at comparator t's latch output q<t+7>, not
 at D[3:0]: d_cosim's outputs keep their first value once a paused transient is
 resumed. For a DC input the thermometer has no bubble, so code >= t + 8 exactly
-when q<t+7> is high."""
+when q<t+7> is high.
+
+In the same run the model's block runs are made at the corner
+(measure/blockruns.py), and the real-number model's 15 transitions are bisected
+with settled probes (measure/modelrun.py); model_err_max_lsb is the largest
+distance between them and the transistor transitions, in the transistor run's
+LSB."""
 import os
 import re
 import sys
@@ -21,7 +27,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import bisection, linearity, patterns, simulate  # noqa: E402
+from measure import bisection, blockruns, linearity, modelrun, patterns, simulate  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 ROUNDS = 7
@@ -105,16 +111,26 @@ def replay(text):
     return search.levels()
 
 
+def model_transitions(folder, range_mv, corner, lsb_v):
+    """The model's transition levels in LSB of lsb_v, with the parameters of this corner's block runs."""
+    params, refnet, _ = blockruns.run_all(folder, range_mv, corner)
+    program = modelrun.build(folder)
+    return modelrun.bisect_transitions(program, params, lsb_v), refnet["lsb"]
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         range_mv = float(os.environ["SIGNOFF_RANGE_MV"])
+        corner = os.environ["SIGNOFF_CORNER"]
         text = simulate.run_deck(folder, "linearity", deck(range_mv))
         lsb = re.search(r"(?m)^lsb_mv\s*=\s*(\S+)", text)
         if not lsb:
             raise MeasureError("the run printed no lsb_mv")
         levels = replay(text)
         dnl, inl = linearity.dnl(levels), linearity.inl(levels)
+        model_levels, model_lsb = model_transitions(folder, range_mv, corner, float(lsb[1]) / 1000)
+        model_err = [model - level for model, level in zip(model_levels, levels)]
     except (MeasureError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -123,6 +139,10 @@ def main():
         print(f"transition_{t + 7}_lsb = {level:.4f}")
     print(f"dnl_max_lsb = {abs(linearity.worst(dnl)[0]):.5f}")
     print(f"inl_max_lsb = {abs(linearity.worst(inl)[0]):.5f}")
+    print(f"model_lsb_mv = {model_lsb * 1000:.6g}")
+    for t, level in zip(THRESHOLDS, model_levels):
+        print(f"model_transition_{t + 7}_lsb = {level:.4f}")
+    print(f"model_err_max_lsb = {abs(linearity.worst(model_err)[0]):.5f}")
     return 0
 
 

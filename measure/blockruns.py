@@ -1,0 +1,313 @@
+# ---------------------------------------------------------------------------
+# blockruns.py  block simulations that give the real-number model its parameters
+# ---------------------------------------------------------------------------
+"""Two short ngspice runs at the bench's corner and range, and the parameter file
+that model/adc_model.sv reads.
+
+refnet   the reference network with its bias cell and the fifteen comparators
+         as its load (clock held low, so the preamps and StrongARMs sit as in
+         precharge). A DC sweep of the differential input gives every tap's
+         level against its own pin, so the model has each tap's DC transfer,
+         gain and offset piece by piece; two operating points give the corner's
+         LSB as benches/scale.inc defines it; an AC run at each tap's own
+         decision level gives its -3 dB against its pin with the preamps attached
+         (the method of benches/refnet.sp).
+comparators  the fifteen comparators on their clock buffer and bias cell, each
+         driven by ideal sources at the four tap levels that it sees at its own
+         decision (from the sweep, balanced to a zero sum), through 500 ohm. The differential sum x is
+         bisected in one clocked transient, one round a cycle, as in
+         benches/thresholds.py. Comparator t then fires when
+         (P_a - N_b) + (P_c - N_d) + offset_t > 0, offset_t = -(S0 + x_flip),
+         with S0 the sum of the ideal levels.
+
+The two benches that feed the model (linearity and model) call run_all(); they
+share no results."""
+import math
+import os
+import re
+from pathlib import Path
+
+from . import patterns, simulate, tapmap
+from .errors import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+TAPS = [f"{branch}{k}" for branch in "pn" for k in range(8)]
+VCM = 0.20
+# DC sweep of the differential input: +-0.75 of the nominal range (1.5 half
+# scales) in 60 steps of range/40, 0.4 LSB; covers the model's ramp and the
+# -1 dBFS sine at every corner (full scale is within -12..+9 % of nominal)
+SWEEP_SPAN = 0.75
+SWEEP_STEPS = 60
+SCALE_STEP = 0.02
+AC_TOP_HZ = 1e11
+SOURCE_OHMS = 500
+ROUNDS = 10
+BRACKET = 0.040
+PERIOD_NS = patterns.PERIOD * 1e9
+
+
+def _header():
+    try:
+        return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set: the block runs need signoff's header and netlist") from None
+
+
+def _supply(range_mv):
+    return [
+        f".include {ROOT}/cells/comparator.spice",
+        f".include {ROOT}/cells/bank.spice",
+        f".param range_v = {{{range_mv} > 600 ? vdd : 0}}",
+        "vsupply vdd 0 {vdd}",
+        "ibias vdd ibias 20u",
+        "xbias ibias vbn vbp vdd 0 bias",
+        "cw_vbn vbn 0 150f",
+        "vrange range_source 0 {range_v}",
+        "rrange range_source range 50",
+    ]
+
+
+# ---- reference network ---------------------------------------------------------
+
+def pole_pairs():
+    """(differential level in LSB, P tap, N tap) of each AC run: P_k and N_(7-k) decide together at (7 - 2k) LSB."""
+    return [(7 - 2 * k, k, 7 - k) for k in range(8)]
+
+
+def refnet_deck(range_mv):
+    span = SWEEP_SPAN * range_mv / 1000
+    step = 2 * span / SWEEP_STEPS
+    taps = " ".join(f"v({tap})" for tap in TAPS)
+    lines = ["* refnet block run for the model", *_header(), *_supply(range_mv),
+             "xref inp inn p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vbp range vdd 0 refnet",
+             "xbank p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 clki vbn",
+             "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 vdd 0 bank",
+             "* clock held low: the comparators load the taps as in precharge",
+             "vclock clk 0 dc 0",
+             "xclock clk clki clkd vdd 0 clkbuf",
+             "cclkd clkd 0 5f",
+             "vdiff diff 0 dc 0 ac 1",
+             f"bplus plus_source 0 v = {VCM} + 0.5*v(diff)",
+             f"bminus minus_source 0 v = {VCM} - 0.5*v(diff)",
+             "rplus plus_source inp 50",
+             "rminus minus_source inn 50",
+             ".control",
+             "* LSB as benches/scale.inc: tap step over the followers' gain",
+             "op",
+             "let step = ((v(p7) - v(p0)) + (v(n7) - v(n0))) / 14",
+             f"let taps_p = ({' + '.join(f'v(p{k})' for k in range(8))}) / 8",
+             "let input_p = v(inp)",
+             'set step_text = "$&step"', 'set taps_text = "$&taps_p"', 'set input_text = "$&input_p"',
+             f"alter vdiff dc = {SCALE_STEP}",
+             "op",
+             f"let taps_moved = ({' + '.join(f'v(p{k})' for k in range(8))}) / 8",
+             "let follower_gain = (taps_moved - $taps_text) / (v(inp) - $input_text)",
+             "let lsb_v = $step_text / follower_gain",
+             "print lsb_v follower_gain",
+             'set lsb_text = "$&lsb_v"',
+             "alter vdiff dc = 0",
+             "* DC transfer of every tap",
+             f"dc vdiff {-span:.6g} {span + step / 2:.6g} {step:.6g}",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             f"wrdata refnet_dc.txt v(inp) v(inn) {taps}",
+             f"let sweep_points = length(v(inp))",
+             "print sweep_points"]
+    for level, p, n in pole_pairs():
+        lines += [f"* taps p{p} and n{n} at their decision, {level:+d} LSB",
+                  f"let vd = {level} * $lsb_text", "alter vdiff dc = $&vd",
+                  f"ac dec 20 1e6 {AC_TOP_HZ:g}"]
+        for tap, pin in ((f"p{p}", "inp"), (f"n{n}", "inn")):
+            lines += [f"let gain = mag(v({tap}) / v({pin}))",
+                      "let corner_gain = gain[0] / sqrt(2)",
+                      "let top_gain = gain[length(gain) - 1]",
+                      f"let lf_gain_{tap} = gain[0]",
+                      f"print lf_gain_{tap}",
+                      "if top_gain < corner_gain",
+                      f"  meas ac pole_{tap}_hz when gain=$&corner_gain fall=1",
+                      "else",
+                      f"  echo \"pole_{tap}_hz above the sweep\"",
+                      "end"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _number(text, name):
+    found = re.findall(rf"(?mi)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise MeasureError(f"the run printed no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {found[-1]}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if len(rows) < 3:
+        raise MeasureError(f"{path} holds no table")
+    names = rows[0]
+    try:
+        data = [[float(value) for value in row] for row in rows[1:]]
+    except ValueError:
+        raise MeasureError(f"{path} holds a value that is not a number") from None
+    if any(len(row) != len(names) for row in data):
+        raise MeasureError(f"{path} has a row of the wrong length")
+    return {name.lower(): [row[index] for row in data] for index, name in enumerate(names)}
+
+
+def read_refnet(text, table):
+    """{lsb, taps: {tap: (pin volts, tap volts) ascending in the pin}, poles: {tap: hz}}."""
+    lsb = _number(text, "lsb_v")
+    if not lsb > 0:
+        raise MeasureError(f"the corner's LSB is not positive: {lsb}")
+    points = int(_number(text, "sweep_points"))
+    if points != SWEEP_STEPS + 1:
+        raise MeasureError(f"the DC sweep has {points} points, not {SWEEP_STEPS + 1}")
+    taps = {}
+    for tap in TAPS:
+        pin = table.get("v(inp)" if tap[0] == "p" else "v(inn)")
+        level = table.get(f"v({tap})")
+        if pin is None or level is None or len(pin) != points or len(level) != points:
+            raise MeasureError(f"the DC table lacks {tap} or its pin")
+        pairs = sorted(zip(pin, level))
+        if any(upper[0] - lower[0] <= 0 for lower, upper in zip(pairs, pairs[1:])):
+            raise MeasureError(f"the pin voltages of {tap} do not rise through the sweep")
+        taps[tap] = ([x for x, _ in pairs], [y for _, y in pairs])
+    poles = {}
+    for tap in TAPS:
+        if re.search(rf"(?m)^pole_{tap}_hz above the sweep", text):
+            poles[tap] = AC_TOP_HZ
+        else:
+            poles[tap] = _number(text, f"pole_{tap}_hz")
+        if not 1e6 < poles[tap] <= AC_TOP_HZ:
+            raise MeasureError(f"the pole of {tap} ({poles[tap]:.4g} Hz) is outside the sweep")
+    return {"lsb": lsb, "taps": taps, "poles": poles}
+
+
+def interpolate(xs, ys, x):
+    """Linear interpolation in an ascending table, the end pieces extended."""
+    if len(xs) < 2:
+        raise MeasureError("an interpolation table needs two points")
+    index = 0
+    while index < len(xs) - 2 and x > xs[index + 1]:
+        index += 1
+    x0, x1, y0, y1 = xs[index], xs[index + 1], ys[index], ys[index + 1]
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def tap_levels(refnet, vd):
+    """Every tap's DC level at differential input vd (volts)."""
+    pins = {"p": VCM + vd / 2, "n": VCM - vd / 2}
+    return {tap: interpolate(*refnet["taps"][tap], pins[tap[0]]) for tap in TAPS}
+
+
+# ---- comparators ----------------------------------------------------------------
+
+def decision_levels(refnet, bank):
+    """{t: (A0, B0, C0, D0)}: the four tap levels comparator t sees at its own
+    decision, t LSB, balanced so that (A0 - B0) + (C0 - D0) = 0: each pin keeps
+    its common mode and its pair's split, and a tap error of the network (which
+    the DC taps carry into the model) stays out of the comparator's offset."""
+    found = {}
+    for t, (a, b, c, d) in bank.items():
+        levels = tap_levels(refnet, t * refnet["lsb"])
+        a0, b0, c0, d0 = levels[f"p{a}"], levels[f"n{b}"], levels[f"p{c}"], levels[f"n{d}"]
+        rest = ((a0 - b0) + (c0 - d0)) / 4
+        found[t] = (a0 - rest, b0 + rest, c0 - rest, d0 + rest)
+    return found
+
+
+def read_times_ns():
+    """Each round's decision is read 1.3 ns after the rising edge of clock cycle k (benches/thresholds.py)."""
+    return [1 + k * PERIOD_NS + 1.3 for k in range(1, ROUNDS + 1)]
+
+
+def comparator_deck(range_mv, levels):
+    thresholds = sorted(levels)
+    lines = ["* comparator block run for the model", *_header(), *_supply(range_mv),
+             f"vclock clock_source 0 pulse(0 {{vdd}} 0.975n 50p 50p {PERIOD_NS / 2 - 0.05:.4f}n {PERIOD_NS:.4f}n)",
+             "rclock clock_source clk 50",
+             "xclock clk clki clkd vdd 0 clkbuf",
+             "cclkd clkd 0 5f"]
+    for index, t in enumerate(thresholds):
+        a0, b0, c0, d0 = levels[t]
+        lines += [f"* comparator {t:+d}: ideal taps at its decision, x split a quarter a pin",
+                  f"vx{index} x{index} 0 dc 0",
+                  f"ba{index} sa{index} 0 v = {a0:.9f} + 0.25*v(x{index})",
+                  f"bb{index} sb{index} 0 v = {b0:.9f} - 0.25*v(x{index})",
+                  f"bc{index} sc{index} 0 v = {c0:.9f} + 0.25*v(x{index})",
+                  f"bd{index} sd{index} 0 v = {d0:.9f} - 0.25*v(x{index})"]
+        lines += [f"r{pin}{index} s{pin}{index} {pin}{index} {SOURCE_OHMS}" for pin in "abcd"]
+        lines.append(f"xcmp{index} a{index} b{index} c{index} d{index} clki vbn q{index} vdd 0 comparator")
+    count = len(thresholds)
+    lines += [".control", "setplot const"]
+    lines += [f"let lower{index} = {-BRACKET}" for index in range(count)]
+    lines += [f"let upper{index} = {BRACKET}" for index in range(count)]
+    lines += [f"let probe{index} = 0" for index in range(count)]
+    lines += [f"stop when time = {time:.4f}n" for time in read_times_ns()]
+    lines += [f"tran 20p {read_times_ns()[-1] + 0.1:.4f}n", f"repeat {ROUNDS}", "let last = length(time) - 1"]
+    for index in range(count):
+        lines += [f"let decided{index} = v(q{index})[last] gt 0.5 * v(vdd)[last]",
+                  f"let upper{index} = decided{index} * probe{index} + (1 - decided{index}) * upper{index}",
+                  f"let lower{index} = decided{index} * lower{index} + (1 - decided{index}) * probe{index}",
+                  f"let probe{index} = (lower{index} + upper{index}) / 2",
+                  f"alter vx{index} dc = $&probe{index}"]
+    lines += ["resume", "end"]
+    lines += [f"let flip{index} = (lower{index} + upper{index}) / 2" for index in range(count)]
+    lines += ["print " + " ".join(f"flip{index}" for index in range(count)), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_offsets(text, levels):
+    """{t: offset_t} in volts of (P_a - N_b) + (P_c - N_d)."""
+    offsets = {}
+    for index, t in enumerate(sorted(levels)):
+        flip = _number(text, f"flip{index}")
+        if abs(abs(flip) - BRACKET) < 2 * BRACKET / 2 ** ROUNDS:
+            raise MeasureError(f"comparator {t:+d}: the decision ran to the edge of its bracket (+-{BRACKET * 1e3:g} mV)")
+        a0, b0, c0, d0 = levels[t]
+        offsets[t] = -((a0 - b0) + (c0 - d0) + flip)
+    return offsets
+
+
+# ---- parameter file ---------------------------------------------------------------
+
+def write_params(path, corner, range_mv, refnet, offsets, bank):
+    """The plain text file that model/adc_model.sv reads, in its fixed order."""
+    xs0 = refnet["taps"][TAPS[0]][0]
+    lines = ["eggshell-ladder-model-parameters 1",
+             f"corner {corner}",
+             f"range_mv {range_mv:g}",
+             f"vcm {VCM:.9g}",
+             f"lsb {refnet['lsb']:.9g}",
+             f"points {len(xs0)}"]
+    for tap in TAPS:
+        xs, ys = refnet["taps"][tap]
+        lines.append(f"tap {tap} {refnet['poles'][tap]:.6e}")
+        lines.append("  " + " ".join(f"{x:.9f}" for x in xs))
+        lines.append("  " + " ".join(f"{y:.9f}" for y in ys))
+    for t in sorted(bank):
+        a, b, c, d = bank[t]
+        lines.append(f"comparator {t} {a} {b} {c} {d} {offsets[t]:.6e}")
+    lines.append("end")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def run_all(folder, range_mv, corner):
+    """Both block runs at this corner; returns (parameter file, refnet results, offsets)."""
+    folder = Path(folder)
+    bank = tapmap.bank_map()
+    text = simulate.run_deck(folder, "model_refnet", refnet_deck(range_mv))
+    refnet = read_refnet(text, read_table(folder / "refnet_dc.txt"))
+    levels = decision_levels(refnet, bank)
+    offsets = read_offsets(simulate.run_deck(folder, "model_comparators", comparator_deck(range_mv, levels)), levels)
+    path = write_params(folder / "model_params.txt", corner, range_mv, refnet, offsets, bank)
+    return path, refnet, offsets

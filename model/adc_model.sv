@@ -1,0 +1,216 @@
+// ---------------------------------------------------------------------------
+// adc_model.sv  real-number model of the eggshell-ladder converter
+// ---------------------------------------------------------------------------
+// Simulator: Icarus Verilog (iverilog -g2012, vvp). It takes real ports and
+// real arithmetic with $exp, reads the parameter file with $fscanf at time 0,
+// and compiles in well under a second, so a bench builds the model afresh in
+// each run; a 4096-sample record runs in a few seconds, which is all the long
+// records need. Verilator would run faster but spends tens of seconds
+// compiling C++ for every build and needs --timing for the delays below.
+//
+// Equations, for the parameters that the bench writes from its block runs at
+// the same corner and range (measure/blockruns.py):
+//
+//   DC tap     L_k(v) = g_k,j * v + o_k,j      for v in piece j of the tap's
+//                                              sweep (v: the tap's own pin,
+//                                              INP for p0..p7, INN for n0..n7)
+//   tap pole   tau_k dV_k/dt = L_k(v) - V_k    one pole at the tap's -3 dB with
+//                                              its preamps attached; the inputs
+//                                              hold between their changes, so
+//                                              V_k(t) = L + (V_k(t0) - L) e^-(t-t0)/tau_k
+//   comparator q_t = (V_Pa - V_Nb) + (V_Pc - V_Nd) + offset_t > 0
+//                                              at each rising clk edge
+//                                              (StrongARM), held to the next
+//                                              (SR latch); a b c d from the
+//                                              bank's tap map
+//   encoder    rtl/encoder.sv itself: falling-edge capture, majority bubble
+//              correction, output register; the code changes on the third
+//              rising edge after the sampling edge
+//
+// Parameter file (one run, not kept): a header line, then in this order
+//   corner NAME / range_mv R / vcm V / lsb V / points N,
+//   16 x { tap NAME POLE_HZ, N pin volts ascending, N tap volts },
+//   15 x { comparator T A B C D OFFSET_V }, end.
+// Anything else in its place stops the simulation with $fatal.
+
+`timescale 1ps / 1fs
+
+module adc_model #(
+    parameter int POINTS_MAX = 256
+) (
+    input  real         vinp,
+    input  real         vinn,
+    input  logic        clk,
+    input  logic        rst_n,
+    output logic [14:0] therm,
+    output logic [3:0]  code
+);
+
+    localparam int TAPS = 16;          // p0..p7 are 0..7, n0..n7 are 8..15
+    localparam int COMPARATORS = 15;   // t = -7..+7 at index t + 7
+
+    // ---- parameters ----------------------------------------------------------
+    int  points;
+    real vcm, lsb, range_mv;
+    real pin_at   [TAPS][POINTS_MAX];  // sweep points of each tap's DC transfer
+    real gain     [TAPS][POINTS_MAX];  // g_k,j of piece j (pin_at[j] .. pin_at[j+1])
+    real offset   [TAPS][POINTS_MAX];  // o_k,j
+    real tau      [TAPS];              // 1 / (2 pi f_-3dB), seconds
+    int  tap_a [COMPARATORS], tap_b [COMPARATORS], tap_c [COMPARATORS], tap_d [COMPARATORS];
+    real comparator_offset [COMPARATORS];
+
+    // ---- state ---------------------------------------------------------------
+    real tap_v [TAPS];                 // V_k at time last_time
+    real held_p, held_n;               // the pins since their last change
+    real last_time;                    // seconds
+    logic loaded = 1'b0;
+
+    // ---- DC transfer of tap k: its piece of the swept line ----------------
+    // piece[k] remembers the last piece, so a slow input moves it a step at most
+    int piece [TAPS];
+
+    function automatic real dc_level(input int k, input real v);
+        int j;
+        j = piece[k];
+        while (j > 0 && v < pin_at[k][j]) j--;
+        while (j < points - 2 && v > pin_at[k][j + 1]) j++;
+        piece[k] = j;
+        return gain[k][j] * v + offset[k][j];
+    endfunction
+
+    function automatic real pin_of(input int k);
+        return k < 8 ? held_p : held_n;
+    endfunction
+
+    // ---- one pole per tap, advanced to now over the held inputs -------------
+    task automatic advance();
+        real now, span;
+        now  = $realtime * 1e-12;
+        span = now - last_time;
+        if (span > 0) begin
+            for (int k = 0; k < TAPS; k++) begin
+                real level;
+                level = dc_level(k, pin_of(k));
+                tap_v[k] = level + (tap_v[k] - level) * $exp(-span / tau[k]);
+            end
+            last_time = now;
+        end
+    endtask
+
+    // ---- parameter file --------------------------------------------------------
+    function automatic int tap_index(input string name);
+        int k;
+        if (name.len() != 2 || (name[0] != "p" && name[0] != "n") || name[1] < "0" || name[1] > "7")
+            return -1;
+        k = name[1] - "0";
+        return name[0] == "p" ? k : k + 8;
+    endfunction
+
+    task automatic expect_key(input int fd, input string key);
+        string found;
+        if ($fscanf(fd, "%s", found) != 1 || found != key)
+            $fatal(1, "adc_model: parameter file: expected '%s', found '%s'", key, found);
+    endtask
+
+    task automatic read_real(input int fd, input string what, output real value);
+        if ($fscanf(fd, "%f", value) != 1)
+            $fatal(1, "adc_model: parameter file: %s is not a number", what);
+    endtask
+
+    task automatic load(input string path);
+        int fd, t, a, b, c, d;
+        string name, header;
+        real pole, value;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "adc_model: can't open the parameter file '%s'", path);
+        expect_key(fd, "eggshell-ladder-model-parameters");
+        if ($fscanf(fd, "%d", t) != 1 || t != 1) $fatal(1, "adc_model: parameter file of an unknown version");
+        expect_key(fd, "corner");
+        if ($fscanf(fd, "%s", name) != 1) $fatal(1, "adc_model: parameter file: no corner name");
+        expect_key(fd, "range_mv"); read_real(fd, "range_mv", range_mv);
+        expect_key(fd, "vcm");      read_real(fd, "vcm", vcm);
+        expect_key(fd, "lsb");      read_real(fd, "lsb", lsb);
+        expect_key(fd, "points");
+        if ($fscanf(fd, "%d", points) != 1 || points < 2 || points > POINTS_MAX)
+            $fatal(1, "adc_model: parameter file: points must be 2..%0d", POINTS_MAX);
+        for (int n = 0; n < TAPS; n++) begin
+            int k;
+            real levels [POINTS_MAX];
+            expect_key(fd, "tap");
+            if ($fscanf(fd, "%s", name) != 1 || tap_index(name) != n)
+                $fatal(1, "adc_model: parameter file: tap %0d out of order ('%s')", n, name);
+            k = n;
+            read_real(fd, "a tap pole", pole);
+            if (!(pole > 0)) $fatal(1, "adc_model: tap %s: pole %g Hz is not positive", name, pole);
+            tau[k] = 1.0 / (2.0 * 3.141592653589793 * pole);
+            // read through a scalar: Icarus 13 faults on an array element as a task output
+            for (int j = 0; j < points; j++) begin
+                read_real(fd, "a pin voltage", value);
+                pin_at[k][j] = value;
+            end
+            for (int j = 0; j < points; j++) begin
+                read_real(fd, "a tap voltage", value);
+                levels[j] = value;
+            end
+            for (int j = 0; j + 1 < points; j++) begin
+                if (!(pin_at[k][j + 1] > pin_at[k][j]))
+                    $fatal(1, "adc_model: tap %s: pin voltages do not rise", name);
+                gain[k][j]   = (levels[j + 1] - levels[j]) / (pin_at[k][j + 1] - pin_at[k][j]);
+                offset[k][j] = levels[j] - gain[k][j] * pin_at[k][j];
+            end
+        end
+        for (int n = 0; n < COMPARATORS; n++) begin
+            expect_key(fd, "comparator");
+            if ($fscanf(fd, "%d %d %d %d %d", t, a, b, c, d) != 5 || t != n - 7)
+                $fatal(1, "adc_model: parameter file: comparator %0d out of order", n - 7);
+            if (a < 0 || a > 7 || b < 0 || b > 7 || c < 0 || c > 7 || d < 0 || d > 7)
+                $fatal(1, "adc_model: comparator %0d: a tap index is outside 0..7", t);
+            tap_a[n] = a; tap_b[n] = b + 8; tap_c[n] = c; tap_d[n] = d + 8;
+            read_real(fd, "a comparator offset", value);
+            comparator_offset[n] = value;
+        end
+        expect_key(fd, "end");
+        $fclose(fd);
+    endtask
+
+    initial begin
+        string path;
+        if (!$value$plusargs("params=%s", path)) $fatal(1, "adc_model: no +params=FILE");
+        load(path);
+        // start settled at the inputs that the bench sets at time 0
+        #1;
+        held_p = vinp;
+        held_n = vinn;
+        for (int k = 0; k < TAPS; k++) begin
+            piece[k] = 0;
+            tap_v[k] = dc_level(k, pin_of(k));
+        end
+        last_time = $realtime * 1e-12;
+        therm  = '0;
+        loaded = 1'b1;
+    end
+
+    // ---- inputs: advance over the old values, then hold the new ones -------
+    always @(vinp or vinn) if (loaded) begin
+        advance();
+        held_p = vinp;
+        held_n = vinn;
+    end
+
+    // ---- comparators: StrongARM decision at the rising edge, SR latch hold --
+    always @(posedge clk) if (loaded) begin
+        advance();
+        for (int n = 0; n < COMPARATORS; n++)
+            therm[n] <= (tap_v[tap_a[n]] - tap_v[tap_b[n]]) + (tap_v[tap_c[n]] - tap_v[tap_d[n]])
+                        + comparator_offset[n] > 0.0;
+    end
+
+    // ---- encoder: the RTL itself ---------------------------------------------
+    encoder u_encoder (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .therm (therm),
+        .code  (code)
+    );
+
+endmodule

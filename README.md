@@ -75,6 +75,17 @@ with its fault. Each bench's minutes a run in that run are listed below.
 | comparator, encoder_cosim | under 0.2 | 3 corners |
 | refnet.toml: pex, LVS, taps, DRC | 1.0, 1.0, 1.4, 1.9 | DRC and LVS once, taps 3 corners x 2 ranges |
 
+The real-number model (model/adc_model.sv, Icarus) is fed at each corner by
+its own block runs (measure/blockruns.py): every tap's DC transfer against its
+pin, piece by piece, and its pole with the preamps attached, and each
+comparator's offset by clocked bisection with ideal taps at its decision
+level. The linearity bench bisects the model's transitions beside the
+transistors' (model_agreement); the model bench takes the histogram DNL and
+INL of a slow ramp and ENOB against frequency on 4096-sample records. The
+model starts at the input pins: the 50 ohm sources and the pins' own pole of
+the transistor benches are not in it, and its taps have one pole each, so a
+tap's fast feed-through of a step is not in it either.
+
 ## 2. Use
 
 Two commands do all of the set-up and the work. `make` installs the Python
@@ -96,9 +107,13 @@ each temperature and records the result in doc/runs/. `make crossed` runs
 each block's shortest bench at four crossed corners (benches/crossed.toml)
 and records it in doc/runs/. `make layout-plot` draws refnet's layout and
 `make plots` the datasheet's curves (doc/plots/) from the last whole run.
+`make model CORNER=slow` runs the real-number model's bench at one corner
+(its block runs, then the model), and `make model-replay` runs the model alone
+again on the parameters that run left.
 
 The project needs these tools on the path: ngspice 45 with XSPICE and
-d_cosim, Verilator (through ngspice's vlnggen script), Magic, netgen and
+d_cosim, Verilator (through ngspice's vlnggen script), Icarus Verilog 13
+(the model), Magic, netgen and
 KLayout with its Python module, Python 3, the SKY130 kit under PDK_ROOT, and
 `signoff`, the sign-off command. The last line that `signoff run` prints is
 its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
@@ -111,7 +126,8 @@ failure stands on signoff/pending.
 | cells/ | one block a file: refnet, preamp, strongarm, srlatch, clkbuf, bias (leaf cells), comparator, bank, adc (parents) |
 | layout/ | refnet.tcl (the Magic script that draws refnet), merge_parallel.py (parallel fingers of the extraction merged) and plot.py (the layout's PNG) |
 | rtl/ | encoder.sv, its d_cosim wrapper and the Makefile that builds the library |
+| model/ | adc_model.sv, the real-number model (Icarus), and adc_model_tb.sv, its stimulus and code recorder |
 | benches/ | ngspice decks and the bisection commands |
-| measure/ | FFT, endpoint line, DNL/INL, bisection and code-fault counting, with tests in tests/ |
+| measure/ | FFT, endpoint line, DNL/INL, histogram DNL/INL, bisection and code-fault counting, the model's block runs (blockruns.py) and its runner (modelrun.py), with tests in tests/ |
 | signoff/ | adc.toml (the converter), refnet.toml (the drawn refnet), the locked limits and the pending list |
 | doc/ | datasheet, design notes, block notes, the design review and its table, recorded sweeps and plots |
