@@ -1,12 +1,12 @@
 // ---------------------------------------------------------------------------
 // adc_model.sv  real-number model of the eggshell-ladder converter
 // ---------------------------------------------------------------------------
-// Simulator: Icarus Verilog (iverilog -g2012, vvp). It takes real ports and
-// real arithmetic with $exp, reads the parameter file with $fscanf at time 0,
-// and compiles in well under a second, so a bench builds the model afresh in
-// each run; a 4096-sample record runs in a few seconds, which is all the long
-// records need. Verilator would run faster but spends tens of seconds
-// compiling C++ for every build and needs --timing for the delays below.
+// Simulator: Icarus Verilog 13 (iverilog -g2012, vvp). It takes real ports
+// and real arithmetic with $exp, reads the parameter file with $fscanf at
+// time 0, and compiles in a fraction of a second, so each bench run builds the
+// model afresh; a 4096-sample record with 16 input steps a period runs in
+// about 12 s, enough for the long records. Verilator would run faster, but
+// compiles C++ for every build and needs --timing for the delays below.
 //
 // Equations, for the parameters that the bench writes from its block runs at
 // the same corner and range (measure/blockruns.py):
