@@ -3,7 +3,7 @@
 # linearity.py  clocked bisection of the 15 transitions
 # ---------------------------------------------------------------------------
 """Time-multiplexed bisection on the whole converter in one transient. Each clock
-cycle probes one transition at the middle of its bracket, round robin over the 15;
+cycle probes one transition at the middle of its bracket, up the 15 and back down;
 the run pauses half a cycle before every sampling edge, reads the decision of the
 previous edge, narrows that transition's bracket and sets the next level. Levels
 are in LSB of the corner's DC taps. The decisions are replayed through
@@ -38,8 +38,11 @@ FIRST_EDGE_NS = patterns.FIRST_EDGE * 1e9
 
 
 def schedule():
-    """(cycle, transition index) of every probe."""
-    return [(patterns.LEAD_IN + step, step % len(THRESHOLDS)) for step in range(ROUNDS * len(THRESHOLDS))]
+    """(cycle, transition index) of every probe: up the 15 transitions in even
+    rounds and down in odd ones, so that no probe follows one 14 LSB away."""
+    count = len(THRESHOLDS)
+    return [(patterns.LEAD_IN + step, step % count if (step // count) % 2 == 0 else count - 1 - step % count)
+            for step in range(ROUNDS * count)]
 
 
 def control():
@@ -98,7 +101,8 @@ def replay(text):
         raise MeasureError(f"the run printed {len(decisions)} decisions for {len(probes)} probes")
     search = bisection.Bisection([t - BRACKET for t in THRESHOLDS], [t + BRACKET for t in THRESHOLDS])
     for start in range(0, len(probes), len(THRESHOLDS)):
-        search.update(decisions[start:start + len(THRESHOLDS)])
+        by_index = dict(zip((index for _, index in probes[start:start + len(THRESHOLDS)]), decisions[start:start + len(THRESHOLDS)]))
+        search.update([by_index[index] for index in range(len(THRESHOLDS))])
     for index in range(len(THRESHOLDS)):
         for name, mine in (("low", search.low[index]), ("high", search.high[index])):
             found = re.search(rf"(?m)^{name}{index}\s*=\s*(\S+)", text)

@@ -85,9 +85,10 @@ def printed_run(truth):
     search = bisection.Bisection([t - linearity_bench.BRACKET for t in linearity_bench.THRESHOLDS],
                                  [t + linearity_bench.BRACKET for t in linearity_bench.THRESHOLDS])
     lines = []
-    for _ in range(linearity_bench.ROUNDS):
+    schedule = linearity_bench.schedule()
+    for start in range(0, len(schedule), count):
         above = [probe > level for probe, level in zip(search.probes(), truth)]
-        lines += [f"above = {float(value):.6e}" for value in above]
+        lines += [f"above = {float(above[index]):.6e}" for _, index in schedule[start:start + count]]
         search.update(above)
     lines += [f"low{index} = {search.low[index]:.9e}" for index in range(count)]
     lines += [f"high{index} = {search.high[index]:.9e}" for index in range(count)]
@@ -113,10 +114,12 @@ def test_replay_refuses_a_disagreeing_bracket_and_a_short_run():
         linearity_bench.replay("\n".join(lines[1:]))
 
 
-def test_schedule_is_round_robin():
+def test_schedule_goes_up_and_down():
     schedule = linearity_bench.schedule()
     assert len(schedule) == linearity_bench.ROUNDS * 15
-    assert [index for _, index in schedule[:16]] == list(range(15)) + [0]
+    assert [index for _, index in schedule[:31]] == list(range(15)) + list(range(14, -1, -1)) + [0]
+    steps = [abs(later - earlier) for (_, earlier), (_, later) in zip(schedule, schedule[1:])]
+    assert max(steps) == 1
     assert [cycle for cycle, _ in schedule] == list(range(linearity_bench.patterns.LEAD_IN, linearity_bench.patterns.LEAD_IN + len(schedule)))
 
 
