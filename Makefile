@@ -17,7 +17,7 @@ REFNET_SCHEMATIC := $(if $(SCHEMATIC),-D refnet_layout= -D refnet_extracted=)
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all python rtl layout extracted layout-plot test patterns encoder-bench signoff sim flow thresholds-sweep crossed plots clean
+.PHONY: all python rtl layout extracted layout-plot test patterns encoder-bench signoff sim flow model model-replay thresholds-sweep crossed plots clean
 
 all: signoff
 
@@ -79,6 +79,17 @@ sim: rtl layout extracted
 # (flow/run.sh), by hand: figures as the encoder_flow bench prints them.
 flow: python
 	bash flow/run.sh build/flow
+
+# The real-number model at one corner (refnet extracted): its block runs,
+# the ramp histogram and ENOB against frequency (build/model/spec/model/).
+# model-replay runs the model alone again on the parameters that run left.
+RANGE_MV ?= 800
+MODEL_PARAMS ?= build/model/spec/model/$(CORNER)_range_mv_$(RANGE_MV)/model_params.txt
+model: python rtl layout extracted
+	$(SIGNOFF) sim signoff/adc.toml model --corner $(CORNER) --out build/model $(REFNET_SCHEMATIC)
+
+model-replay: python
+	$(PYTHON) -m measure.modelrun $(MODEL_PARAMS) build/model/replay
 
 # Mismatch margin of the thresholds row over 100 samples, too long for CI.
 # The record keeps failures too.
