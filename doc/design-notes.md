@@ -172,3 +172,13 @@ inputs' V_GS, about 0.09 V at V_dec 0.615 V.
 | KLayout via4.2 spacing (0.725 um against 0.8 um), not flagged by Magic | a narrow link line's via4 area grown to 1.6 um beside a wide follower line's via4 | via4 only under lines 1.5 um or wider, kept inside their edges |
 | tap wiring 126-200 fF a tap at the second allocation (75-125 fF at the first cut) | 32 follower halves in one row set the block's 812 um width and lengthen the tap lines to the left edge | P and N tap groups apart, thin source-half bars, each sense line under its own tap track: 104-180 fF; folding the follower row is not done |
 | the function row missed 4, 5 and 2 codes after overdrive on the extracted refnet at tt, slow and fast (0 on the schematic); 3, 5 and 2 after the tap-wiring cut (`make sim BENCH=function CORNER=C EXTRACTED=1` at the time) | first read as slew of the follower sources on their own wiring (470-970 fF). That was tested and ruled out: 250 fF and then 500 fF from every follower source to vss in the schematic left function at 0 codes at slow. The cause is the coupling *between* the P and N branches. The tracks were stacked by tap-line length, not by span, so the follower drops (m3, about 20 um wide) of one branch crossed the m4/m5 tracks of the other. Each follower source carried 201 fF to the other branch's nodes (mean; worst 413 fF, counted from the merged extraction), and a differential step swings that capacitance twice | tracks stacked as the follower pairs nest: innermost (n7) under the follower row, outermost (p0) lowest. Every chain starts at the array's middle column, so no track reaches past its own pair. A follower half then drops to its track past no other track. Cross-branch coupling fell to 61 fF mean (134 worst); capacitance to fixed nodes stayed at 288 fF mean (301 before). Function is 0 codes at tt, slow and fast on the extraction (`signoff sim signoff/adc.toml function --corner C`, refnet extracted); R15 worst 0.694 ohm; block 811.9 x 339.2 um |
+
+## 7. Real-number model and its benches
+
+| failure | cause | fix |
+|---|---|---|
+| model_agreement read 0.119 LSB at fast/800 (limit 0.1), and the transistor DNL/INL worst read 0.119 LSB there on refnet's schematic and 0.297 LSB on its extraction | the clocked bisection probed the 15 transitions round robin, so transition -7 always followed +7: a 14 LSB input step one cycle before the decision. Settling from that step moved -7 to -6.891 LSB (model -7.009), and the slower extracted network moved it further | the probes go up the 15 transitions and back down, so no probe follows one more than about 1 LSB away: -7 reads -6.984 LSB and the transistor DNL/INL worst falls to 0.031 LSB at fast (schematic, `signoff sim signoff/adc.toml linearity --corner fast`). Dynamic settling stays judged by the enob and function rows |
+| the model also lagged a 14 LSB step (-7.047 against the transistors' -6.953 under the old order) | one pole a tap, first order | the model's transitions are found with each level held for three cycles (DC transitions) |
+| the comparator offset run stopped with an error under the planted chain-short fault | it drove the comparators at the network's own tap levels; under the fault their sum sat 94 mV off zero and the search left its +-40 mV bracket | the four ideal tap levels are balanced to a zero sum at each pin's common mode, so the run measures the comparator alone and tap errors stay in the tap tables |
+| vvp 13 crashed when an array element was a task's output argument; a `case` on a string stopped with "operand width mismatch" | Icarus 13 faults | a plain variable is read first; an if-chain replaces the case |
+| the planted chain-short fault puts the model's DNL at 0.50045 LSB, on its limit | each comparator averages two tap pairs, so one tap a step off moves one threshold by 1 LSB and its neighbours by 0.5 LSB: any single short unit gives DNL of exactly +-0.5 LSB | the fault names the model's INL row, which reads 0.996 LSB under it (model bench, tt, schematic) |
