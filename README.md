@@ -28,41 +28,62 @@ delay.
 
 The table gives each row of the specification with its worst figure over the
 corners it names (tt; slow = ss, 1.62 V, -40 C, res high; fast = ff, 1.98 V,
-85 C, res low), from the named bench in one `signoff run` of each
-configuration in .ci/run on a clean clone. The converter rows come from
-signoff/adc.toml with every block as schematic transistors, refnet included.
-The drawn refnet's own row comes from its extraction in signoff/refnet.toml.
-Rows not met stand on signoff/pending with their reasons.
+85 C, res low), from one whole `signoff run signoff/adc.toml` of this tree,
+the sign-off run of adc.toml. Its converter benches simulate refnet's merged
+extraction with every other block as schematic transistors and the encoder in
+ngspice through d_cosim, written "refnet extracted" below. The sign-off
+tool's own table says "met on the schematic" for those rows, because not
+every block is extracted. The drawn refnet's rows come from `signoff run
+signoff/refnet.toml`. Rows not met stand on signoff/pending with their
+reasons.
 
 | row | limit | worst figure | typical (tt) | bench, netlist, conditions | state |
 |---|---|---|---|---|---|
-| function_tt | 0 code faults | 0 | 0 | function, schematic, tt, 800 mV | met |
-| function | 0 code faults | 0 | 0 | function, schematic, 3 corners, 800 mV | met on the schematic; 2-5 codes after overdrive on the extracted refnet (pending) |
-| enob | >= 3.5 bit | 3.81 | 3.92 | enob, schematic, 3 corners, 147.7 MHz, -1 dBFS, 128 samples | met |
-| power | <= 22 mW | 20.7 | 20.7 | enob, schematic, tt, 1.8 V, 800 mV | met |
-| dnl | <= 0.5 LSB | 0.119 | 0.060 | linearity, schematic, 3 corners, both ranges | met |
-| inl | <= 0.5 LSB | 0.119 | 0.060 | linearity, schematic, 3 corners, both ranges | met |
-| thresholds | <= 0.5 LSB | 0.382 | | thresholds, schematic, slow, 400 mV, -40 and 85 C, 20 samples each | met |
-| bandwidth | >= 600 MHz | 322 (239 extracted) | 355 (252 extracted) | refnet, 3 corners, both ranges | missed, gives way to thresholds |
-| bandwidth_1ghz (stretch) | >= 1000 MHz | 322 | 355 | refnet | missed |
-| tap_step | <= 0.1 LSB | 0.007 | 0.004 | refnet, schematic, 3 corners, 400 mV | met |
-| tap_step (refnet.toml) | <= 0.1 LSB | 0.0065 | | taps, extracted refnet alone, 3 corners, 400 mV | met |
+| function_tt | 0 code faults | 0 | 0 | function, refnet extracted, tt, 800 mV | met |
+| function | 0 code faults | 0 | 0 | function, refnet extracted, 3 corners, 800 mV | met |
+| enob | >= 3.5 bit | 3.81 | 4.00 | enob, refnet extracted, 3 corners, 147.7 MHz, -1 dBFS, 128 samples | met |
+| power | <= 22 mW | 20.70 | 20.70 | enob, refnet extracted, tt, 1.8 V, 800 mV; the encoder in d_cosim draws no supply | met without the encoder; about 22.4 mW with its 1.68 mW flow estimate |
+| dnl | <= 0.5 LSB | 0.297 | 0.206 | linearity, refnet extracted, 3 corners, both ranges | met |
+| inl | <= 0.5 LSB | 0.297 | 0.206 | linearity, refnet extracted, 3 corners, both ranges | met |
+| thresholds | <= 0.5 LSB | 0.423 | | thresholds, refnet extracted, slow, 400 mV, -40 and 85 C, 20 samples each | met |
+| bandwidth | >= 600 MHz | 246.9 | 265.5 | refnet, refnet extracted, 3 corners, both ranges | missed, gives way to thresholds (pending) |
+| bandwidth_1ghz (stretch) | >= 1000 MHz | 246.9 | 265.5 | refnet, refnet extracted | missed |
+| tap_step | <= 0.1 LSB | 0.0066 | 0.0036 | refnet, refnet extracted, 3 corners, 400 mV | met |
+| tap_step (refnet.toml) | <= 0.1 LSB | 0.0065 | 0.0036 | taps, extracted refnet alone, 3 corners, 400 mV | met |
+| tap_step_800 (refnet.toml) | <= 0.1 LSB | 0.0529 | 0.0090 | taps, extracted refnet alone, 3 corners, 800 mV | met |
 | DRC, LVS (refnet.toml) | clean, matched | 0, matched | | KLayout deck and Magic; Magic and netgen | met |
-| model_agreement | <= 0.1 LSB | | | no model yet | pending |
-| model_enob_long (stretch) | >= 3.8 bit | | | no model yet | pending |
-| encoder_bench, encoder_reset | 0 | | | no Icarus bench yet | pending |
-| encoder_setup, encoder_hold, encoder_route | >= 0 ns, 0 | | | no flow script yet | pending |
+| model_agreement | <= 0.1 LSB | | | real-number model | pending: model being added |
+| model_enob_long (stretch) | >= 3.8 bit | | | real-number model | pending: model being added |
+| encoder_bench | 0 mismatches | 0 | | encoder, RTL in Icarus, 40728 words | met |
+| encoder_reset | 0 cycles | 0 | | encoder, RTL in Icarus | met |
+| encoder_setup | >= 0 ns | +0.321 | | encoder_flow, routed encoder, slow and fast Liberty, 300 MHz, 5 % derate | met |
+| encoder_hold | >= 0 ns | +0.266 | | encoder_flow, routed encoder, slow and fast Liberty, 5 % derate | met |
+| encoder_route | 0 violations | 0 | | encoder_flow, routed encoder | met |
 
-The DNL and INL figures carry the bisection's resolution of 1/32 LSB. On the
-128-sample ENOB record an ideal 4-bit quantiser reads 3.88 to 4.12 bits,
-depending on the amplitude and phase of the sine, so the figure resolves
-about 0.1 bit. Full scale at 800 mV nominal is 800.0 mV at tt, 825.0 mV at
-slow and 734.5 mV at fast (refnet, DC taps). The drawn refnet measures 811.9
-x 375.8 um (0.305 mm2). doc/datasheet.md has every figure per corner.
+The project's own rows in signoff/adc.toml (comparator, encoder_cosim,
+vbp_ripple, range_step and fs_tt) are all met. doc/datasheet.md section 4
+lists them with their figures.
 
-The clean-clone .ci/run took 34.0 minutes on 8 cores (176 CPU-minutes):
-adc.toml's rows 22.0 minutes and its planted fault 7.0, refnet.toml 7 minutes
-with its fault. Each bench's minutes a run in that run are listed below.
+The DNL and INL figures carry the bisection's resolution of 1/32 LSB. On
+refnet's schematic they were 0.03 to 0.12 LSB. They rose because the
+bisection steps the input between probes every cycle and the extracted
+network settles more slowly. On the 128-sample ENOB record an ideal 4-bit quantiser reads 3.88 to
+4.12 bits, depending on the amplitude and phase of the sine, so the figure
+resolves about 0.1 bit. Full scale at 800 mV nominal is 799.7 mV at tt,
+824.6 mV at slow and 734.2 mV at fast (refnet bench, DC taps). The drawn
+refnet measures 811.9 x 339.2 um (0.2754 mm2), and the routed encoder's die
+4440 um2. With the comparators, bias and clock buffer estimated from their
+devices, the converter comes to about 0.34 mm2 before top-level wiring.
+doc/datasheet.md has every figure per corner.
+
+The sign-off run of adc.toml spent 22.7 minutes on its rows and 5.5 minutes
+on its two planted faults. The sign-off run of refnet.toml took 6.4 minutes
+(DRC 2.0, LVS 1.1, extraction 0.9, taps 1.6 and its planted fault 0.8). The
+encoder flow's steps take about 1 minute. The minutes a run of each bench
+below are from the earlier clean-clone .ci/run on refnet's schematic (34.0
+minutes on 8 cores), which had no encoder or encoder_flow bench yet. On the
+extraction the refnet bench takes about 3.5 minutes at tt/800
+(doc/design-notes.md).
 
 | bench | minutes a run | runs |
 |---|---|---|
@@ -73,7 +94,6 @@ with its fault. Each bench's minutes a run in that run are listed below.
 | refnet | 2.3-2.7 | 3 corners x 2 ranges |
 | thresholds | 0.7-0.9 | 20 samples x 2 temperatures |
 | comparator, encoder_cosim | under 0.2 | 3 corners |
-| refnet.toml: pex, LVS, taps, DRC | 1.0, 1.0, 1.4, 1.9 | DRC and LVS once, taps 3 corners x 2 ranges |
 
 ## 2. Use
 

@@ -2,28 +2,36 @@
 
 ## 1. Description
 
-eggshell-ladder is a 4-bit, 300 MS/s flash ADC for SKY130. The input drives
-two branches of eight PMOS source followers (pfet_01v8_lvt, body on source).
-Follower k feeds tap k through k unit res_high_po resistors, and a current
-source of two halves lifts the tap by k steps. Fifteen comparators, each a
-resistively loaded four-input preamplifier on nfet_01v8_lvt, a StrongARM latch
-and a NAND SR latch, sample on the rising clock edge. A bubble-correcting
-encoder gives offset-binary D[3:0] three clock cycles after the sampling edge.
-A bias mirror supplies every current from the bench's 20 uA, and RANGE halves
-the current through the tap chains.
+eggshell-ladder is a 4-bit, 300 MS/s flash ADC IP on SKY130 for the receiver
+of an ultra-wideband M-sequence radar. It converts the echo at the full system
+clock with no track-and-hold, and its main figure is ENOB near Nyquist. Its
+blocks are listed below with their topologies.
 
-The converter has no track-and-hold. The preamplifiers and the reference
-network are continuous-time, and the StrongARM latches are the sampling
-switches.
+| block | topology | file |
+|---|---|---|
+| input buffer | PMOS source follower (pfet_01v8_lvt) with its bulk tied to its source, eight a branch | cells/refnet.spice |
+| reference drivers | the same followers, so the tap and input common modes track | cells/refnet.spice |
+| reference network | segmented parallel differential network with common-centroid current sources; tap k sits k unit res_high_po resistors above its own follower | cells/refnet.spice |
+| preamplifiers (15) | resistively loaded, four-input differential pair on nfet_01v8_lvt, cascoded | cells/preamp.spice |
+| comparators (15) | StrongARM latch with an SR latch | cells/strongarm.spice, cells/srlatch.spice |
+| bias | a bias mirror supplies all currents, and RANGE halves the segment currents | cells/bias.spice |
+| clock buffer | four tapered inverters to the StrongARMs, one inverter to the encoder | cells/clkbuf.spice |
+| encoder | bubble-correcting thermometer-to-binary encoder in SystemVerilog | rtl/encoder.sv |
 
-The reference network is drawn (section 8) and signed off on its extraction
-in signoff/refnet.toml. The converter figures of sections 4 to 7 come from
-the benches of signoff/adc.toml with every block as schematic transistors,
-refnet included, from one whole `signoff run` of this tree in .ci/run on a
-clean clone. On the extracted refnet the converter misses overdrive recovery
-(section 8), so that run is not yet the sign-off netlist.
+Each preamplifier takes two tap pairs whose indices add to 14, so every
+comparator decides at the same common mode and sees the same mean tap delay.
+The StrongARM latches are the sampling switches.
 
-## 2. Pins
+The figures come from one whole `signoff run signoff/adc.toml` of this tree,
+made before the refnet bench printed its input capacitance (the sign-off run
+of adc.toml). Its converter benches simulate refnet's extraction (Magic,
+capacitance only, parallel fingers merged by layout/merge_parallel.py) with
+every other block as schematic transistors and the encoder in ngspice through
+d_cosim, called "refnet extracted, the rest schematic" here. The sign-off
+tool's table says "met on the schematic" for these rows, because not every
+block is extracted. The drawn refnet has its own sign-off run of refnet.toml.
+
+## 2. Pins and modes
 
 The pins of the top cell `adc` are listed below.
 
@@ -31,11 +39,18 @@ The pins of the top cell `adc` are listed below.
 |---|---|---|
 | inp, inn | analog in | differential input, common mode 0.20 V |
 | clk | in | sampling clock, 300 MHz, rising edge samples |
-| rst_n | in | active-low reset of the encoder |
-| range | in | high: 800 mV range; low: 400 mV range |
+| rst_n | in | asynchronous active-low reset of the encoder |
+| range | in | high for the 800 mV range, low for the 400 mV range |
 | ibias | in | bias current, 20 uA into the pin |
 | d0..d3 | out | output code, offset binary, d0 the LSB |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+With RANGE high, full scale is 800 mV differential peak-to-peak (LSB 50 mV)
+and both source halves of each segment cross its tap chain. With RANGE low it
+is 400 mV (LSB 25 mV), and half B is steered into the follower's source, so
+the follower keeps its current and V_SG and VBP sees no step. A RANGE step
+while converting settles every tap within 0.1 LSB in one clock cycle at slow
+(range_step, refnet extracted, the rest schematic).
 
 ## 3. Operating corners
 
@@ -47,140 +62,280 @@ The corners of every figure are listed below.
 | slow | ss | 1.62 V | -40 C | high |
 | fast | ff | 1.98 V | 85 C | low |
 
-Four crossed corners were run outside CI (doc/runs/crossed-corners.md).
+Slow and fast together reach both ends of -40 to 85 C. Four crossed corners
+were run outside CI (section 12).
 
-## 4. Full scale
+## 4. Specification summary
 
-Full scale follows the bias current and res_high_po. It is computed from the
-DC taps of each run (16 times the mean tap step over the followers' gain).
-The figures below are from the refnet bench (schematic).
+Every row of signoff/adc.limits.toml and every row that signoff/adc.toml adds
+is listed below, from the sign-off run of adc.toml, with its worst figure over
+the corners and ranges it names. The benches function, enob, linearity,
+thresholds, refnet and range_step run on refnet extracted, the rest
+schematic. The comparator bench is schematic, the encoder bench runs the RTL
+in Icarus, encoder_cosim runs it in ngspice through d_cosim, and encoder_flow
+times the routed encoder.
 
-| range | tt | slow | fast |
+| row | limit | worst (where) | tt | bench | state |
+|---|---|---|---|---|---|
+| function_tt, function | 0 code faults | 0 | 0 | function | met |
+| enob | >= 3.5 bit | 3.81 (slow) | 4.00 | enob | met |
+| power | <= 22 mW at tt | 20.70 | 20.70 | enob | met without the encoder (section 9) |
+| dnl, inl | <= 0.5 LSB | 0.297 (fast/400) | 0.206 | linearity | met |
+| thresholds | <= 0.5 LSB | 0.423 (slow/400, -40 C, sample 6) | | thresholds | met |
+| bandwidth, bandwidth_1ghz (stretch) | >= 600, >= 1000 MHz | 246.9 (slow/800) | 265.5 | refnet | missed, signoff/pending |
+| tap_step | <= 0.1 LSB | 0.0066 (slow/400) | 0.0036 | refnet | met |
+| model_agreement, model_enob_long (stretch) | <= 0.1 LSB, >= 3.8 bit | | | real-number model | not measured |
+| encoder_bench, encoder_reset | 0 mismatches, 0 cycles | 0, 0 | | encoder | met |
+| encoder_setup, encoder_hold | >= 0 ns | +0.321 (slow), +0.266 (fast) | | encoder_flow | met |
+| encoder_route | 0 violations | 0 | | encoder_flow | met |
+| comparator_decisions | 0 | 0 | 0 | comparator | met |
+| preamp_gain | >= 6 V/V | 6.50 (fast) | 8.07 | comparator | met |
+| preamp_bandwidth | >= 1200 MHz | 1249 (slow) | 1362 | comparator | met |
+| strongarm_resolve | <= 500 ps | 473 (slow) | 210 | comparator | met |
+| cascode_margin, input_margin | >= 100, >= 50 mV | 442 (tt), 167 (slow) | 442, 293 | comparator | met |
+| encoder_cosim | 0 codes | 0 | 0 | encoder_cosim | met |
+| vbp_ripple | <= 0.5 mV | 0.398 (slow/800) | 0.108 | refnet | met |
+| range_step | <= 10 cycles at slow | 1 | | range_step | met |
+| fs_tt | <= 2 % at tt | 0.60 (tt/400) | 0.04 at 800 mV | refnet | met |
+
+The run's verdict is OPEN, with the bandwidth rows on signoff/pending and the
+model rows waiting for the real-number model (section 13). Both planted faults
+were caught. Swapped taps at comparator P3 gave 5 code faults in function_tt,
+and a one-input majority gave 19483 mismatches in encoder_bench.
+
+## 5. Full scale, latency and input capacitance
+
+Full scale follows the bias current and res_high_po, so every figure is taken
+against its corner's own endpoint line. It is 16 times the mean DC tap step
+over the followers' gain. The figures below are from the refnet bench (refnet
+extracted, the rest schematic). The extraction holds capacitance only, so the
+DC taps are those of the schematic.
+
+| figure, 800 mV / 400 mV range | tt | slow | fast |
 |---|---|---|---|
-| 800 mV nominal | 800.0 mV | 825.0 mV | 734.5 mV |
-| 400 mV nominal | 402.6 mV | 415.9 mV | 369.2 mV |
+| full scale (mV) | 799.7 / 402.4 | 824.6 / 415.7 | 734.2 / 369.0 |
+| decision level V_dec (V) | 0.884 / 0.802 | 1.086 / 1.001 | 0.693 / 0.617 |
 
-## 5. Dynamic performance
+The encoder captures the thermometer word on the falling clock edge after the
+sampling edge. D[3:0] changes on the third rising edge after the sampling
+edge, 2.5 cycles after the falling-edge capture (rtl/encoder.sv). The
+encoder_cosim bench measures 3.046 cycles at every corner, the 0.046 cycle
+being its bridge and d_cosim delays. clki follows the clk pin by 187 ps at
+tt, 250 ps at slow and 158 ps at fast (clock_bias, schematic, the run in
+doc/blocks/clock-bias-encoder.md, a bench no row uses).
+
+Each input pin loads its source with 1178 fF in the 800 mV range and 1156 fF
+in the 400 mV range at tt. The pin drives eight follower gates. The bench
+drives both pins equal and opposite through 50 ohm at 150 MHz, the input at
+mid-scale, and gives the larger pin (`signoff sim signoff/adc.toml refnet
+--corner tt`, refnet extracted, the rest schematic). The sign-off run of
+adc.toml predates this figure. CI prints it at every corner, and the tt
+figures are given here.
+
+## 6. Dynamic performance
 
 ENOB is measured on a coherent 128-sample record, 63 cycles (147.66 MHz), at
--1 dBFS of the corner's full scale, 800 mV range (enob bench, schematic). It
-follows the IEEE Std 1241 definition from the full-scale range. On this record
-an ideal 4-bit quantiser reads 3.88 to 4.12 bits, depending on the sine's
-amplitude and phase. Power is the supply's mean over the record, with the
-20 uA bias included.
+-1 dBFS of the corner's full scale, 800 mV range, by the IEEE Std 1241
+definition from the full-scale range. On this record an ideal 4-bit quantiser
+reads 3.88 to 4.12 bits, depending on the sine's amplitude and phase. Power is
+the supply's mean over the record with the 20 uA bias. The figures below are
+from the enob bench (refnet extracted, the rest schematic).
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| ENOB (bit) | 3.92 | 3.81 | 3.84 | >= 3.5 |
-| SINAD (dB) | 23.9 | 23.5 | 23.6 | |
-| power (mW) | 20.7 | 17.4 | 23.6 | <= 22 at tt |
+| ENOB (bit) | 4.00 | 3.81 | 4.02 | >= 3.5 |
+| SINAD (dB) | 24.3 | 23.3 | 24.5 | |
+| power without the encoder (mW) | 20.70 | 17.44 | 23.57 | <= 22 at tt |
 
-The reference network takes 8.2 mA of the supply current at tt (16 segments
-of 512 uA) and the preamplifiers 2.5 mA. The spectrum of the tt record is
-shown below (doc/plots/spectrum_tt.png, drawn by `make plots` from the enob
-run at tt of the same CI run, schematic). Its spurs are the quantisation
-harmonics of a 4-bit converter.
+The spectrum of the tt record is shown below (`make plots`, same run). Its
+spurs are the quantisation harmonics of a 4-bit converter.
 
 ![Spectrum at tt](plots/spectrum_tt.png)
 
-## 6. Static performance
+## 7. Static performance
 
-The slow ramp of the function bench steps 0.5 LSB, the narrowest code that
-the DNL limit allows, then an overdrive pattern (+-1.1 full scale, then
-levels half an LSB inside each threshold) checks recovery. The converter
-gives 0 code faults at tt, slow and fast (function, schematic). The ramp at tt
-is shown below (doc/plots/ramp_tt.png, drawn by `make plots` from the same
-run).
+The function bench runs a slow ramp in steps of 0.5 LSB, then an overdrive
+pattern of +-1.1 full scale and levels half an LSB inside each threshold. The
+converter gives 0 code faults at tt, slow and fast (function, refnet
+extracted, the rest schematic). The ramp at tt is shown below (`make plots`,
+same run).
 
 ![Ramp at tt](plots/ramp_tt.png)
 
 Transition levels are found by a clocked bisection at 300 MS/s on the whole
-converter, one transition a cycle, seven rounds from +-2 LSB (resolution
-1/32 LSB), against the corner's endpoint line (linearity, schematic).
+converter, one transition a cycle in round robin, seven rounds from +-2 LSB
+(resolution 1/32 LSB), against the line through the first and last
+transitions. The figures below are from the linearity bench (refnet
+extracted, the rest schematic).
 
-| figure | range | tt | slow | fast | limit |
+| figure (LSB) | range | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| DNL (LSB) | 800 mV | 0.029 | 0.036 | 0.119 | <= 0.5 |
-| DNL (LSB) | 400 mV | 0.060 | 0.034 | 0.090 | <= 0.5 |
-| INL (LSB) | 800 mV | 0.029 | 0.040 | 0.119 | <= 0.5 |
-| INL (LSB) | 400 mV | 0.060 | 0.029 | 0.090 | <= 0.5 |
+| DNL / INL | 800 mV | 0.034 / 0.049 | 0.295 / 0.295 | 0.268 / 0.268 | <= 0.5 |
+| DNL / INL | 400 mV | 0.206 / 0.206 | 0.058 / 0.058 | 0.297 / 0.297 | <= 0.5 |
 
-The mismatch row takes 20 fixed-seed samples at each temperature end, at the
-slow process, 1.62 V and the 400 mV range. Each sample's thresholds combine
-the reference network's DC taps with the 15 comparators' offsets from a
-clocked bisection, against that sample's own endpoint line (thresholds,
-schematic).
+On refnet's schematic the same bench gave 0.029 to 0.119 LSB (the clean-clone
+CI run before the benches moved to the extraction). The bisection steps the
+input between probes every cycle, and the extracted network settles more
+slowly. Wherever the error exceeds 0.05 LSB it sits in code 1, whose lower
+edge is the lowest transition, probed right after the highest one, 14 LSB
+away.
 
-| figure | -40 C | 85 C | limit |
+## 8. Threshold mismatch
+
+The thresholds row takes 20 fixed-seed mismatch samples at each temperature
+end, at the slow process, 1.62 V and 400 mV. Each sample's thresholds combine
+refnet's DC taps with the comparators' offsets from a clocked bisection,
+against the sample's own endpoint line. The figures below are from the
+sign-off run of adc.toml (thresholds, refnet extracted, the rest schematic).
+
+| figure, 20 samples | -40 C | 85 C | limit |
 |---|---|---|---|
-| worst threshold error (LSB), over 20 samples | 0.382 | 0.349 | <= 0.5 |
-| mean of the worst threshold error (LSB) | 0.227 | 0.208 | |
+| worst threshold error (LSB) | 0.423 (sample 6) | 0.384 (sample 6) | <= 0.5 |
+| mean of the worst threshold error (LSB) | 0.219 | 0.201 | |
 | samples above 0.5 LSB | 0 of 20 | 0 of 20 | 0 |
 
-The breakdown of the threshold sigma by device class is in
-doc/blocks/refnet.md and doc/blocks/comparator.md. `make thresholds-sweep`
-runs 100 samples at each end and keeps its output in
-doc/runs/thresholds-sweep.txt. Its figures are below (schematic).
+`make thresholds-sweep` runs 100 samples at each end. Its record,
+doc/runs/thresholds-sweep.txt, was made on refnet's schematic. The worst
+threshold error there is 0.437 LSB at -40 C and 0.412 LSB at 85 C, its mean
+and sigma 0.228 and 0.067 LSB at -40 C and 0.210 and 0.059 LSB at 85 C, with
+no sample above 0.5 LSB. The sigma by device class is broken down in
+doc/blocks/refnet.md and doc/blocks/comparator.md.
 
-| figure, 100 samples | -40 C | 85 C |
+## 9. Power and area by block
+
+The power of each block is listed below. The analog blocks were measured on a
+scratch copy of the sign-off run's enob deck at each corner (refnet extracted,
+the rest schematic, the same sine), each block's supply through its own 0 V
+source, averaged over the six cycles from 20 ns. The encoder is an estimate.
+
+| block | tt (mW) | slow (mW) | fast (mW) | method |
+|---|---|---|---|---|
+| refnet, 16 segments | 14.98 (16 x 520 uA) | 12.51 (16 x 483 uA) | 17.06 (16 x 539 uA) | measured |
+| preamplifiers | 4.40 (15 x 163 uA) | 3.92 | 4.85 | measured |
+| StrongARMs, buffers, SR latches | 0.52 | 0.42 | 0.67 | measured |
+| clock buffer | 0.68 | 0.52 | 0.94 | measured |
+| bias cell with I_BIAS | 0.07 | 0.06 | 0.08 | measured |
+| sum of the analog blocks | 20.65 | 17.42 | 23.61 | measured |
+| encoder | 1.68 | 1.28 | 1.95 | estimate, routed netlist |
+
+The encoder's figures are OpenROAD's report_power on the routed encoder in
+the same run's encoder_flow bench, at 0.6 toggles a cycle on each thermometer
+bit (flow/sta.tcl), on the tt (1.80 V, 25 C), ss (1.60 V, -40 C) and ff
+(1.95 V, -40 C) Liberty. The flow's own default-activity estimate is 0.89 mW
+slow and 1.34 mW fast. The enob bench leaves the encoder out, since d_cosim
+draws no supply current. With it the converter takes about 22.4 mW at tt.
+
+The area of each block is listed below. The comparators, bias and clock
+buffer are not drawn, so their areas are estimated from the devices in
+cells/*.spice. Each device's active area is its finger width times its
+diffusion length with 0.5 um source and drain strips (res_high_po body plus
+2 um heads), and a layout factor of 4 covers wells, guard rings, dummies and
+local wiring. By the same count refnet's drawing is 7.0 times its active area,
+so the drawn comparators may come out larger.
+
+| block | area (um2) | source |
 |---|---|---|
-| mean of the worst threshold error (LSB) | 0.228 | 0.210 |
-| sigma of the worst threshold error (LSB) | 0.067 | 0.059 |
-| worst threshold error (LSB) | 0.437 | 0.412 |
-| samples above 0.5 LSB | 0 | 0 |
+| refnet, 811.9 x 339.2 um | 275440 | drawn and extracted, sign-off run of refnet.toml |
+| comparators, 15 x 928 um2 active | 55700 | estimated |
+| bias cell, 249 um2 active | 1000 | estimated |
+| clock buffer, 222 um2 active | 900 | estimated |
+| encoder, die (core 3716) | 4440 | routed, encoder_flow |
+| sum before top-level wiring | about 337500 (0.34 mm2) | |
 
-## 7. Reference network, schematic
+## 10. Reference network
 
-The bandwidth is taken at each tap from its own input pin, with INP and INN
-driven equal and opposite and the input biased where the tap's comparators
-decide, loaded by the 15 comparators (refnet bench, schematic).
+The bandwidth is taken at each tap from its own input pin, INP and INN driven
+equal and opposite, the input where the tap's comparators decide, loaded by
+the 15 comparators. The figures below are from the refnet bench (refnet
+extracted, the rest schematic), with the schematic's bandwidth from the
+clean-clone CI run before the benches moved to the extraction. R10, R18 and
+R19 are items of the design review (doc/review.md).
 
 | figure | range | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| worst-tap bandwidth (MHz) | 800 mV | 355 | 322 | 405 | >= 600 (extracted) |
-| worst-tap bandwidth (MHz) | 400 mV | 482 | 424 | 503 | >= 600 (extracted) |
-| tap 6 R / C at its decision | 800 mV | 709 ohm / 461 fF | 737 ohm / 547 fF | 665 ohm / 442 fF | |
-| tap-step error (LSB) | 400 mV | 0.004 | 0.007 | 0.002 | <= 0.1 (extracted) |
-| VBP ripple (mV) | 800 mV | 0.06 | 0.40 | 0.08 | <= 0.5 |
-| smallest source-half V_SD margin (mV) | 800 mV | 436 | 153 | 718 | >= 100 |
-| mean tap delay spread (ps) | 800 mV | 21.7 | 22.9 | 21.8 | 6 (skew budget) |
-| V_dec (V) | 800 mV | 0.884 | 1.086 | 0.693 | |
-| V_dec (V) | 400 mV | 0.802 | 1.001 | 0.617 | |
+| worst-tap bandwidth (MHz) | 800 mV | 265.5 | 246.9 | 292.6 | >= 600 |
+| worst-tap bandwidth (MHz) | 400 mV | 335.9 | 305.4 | 346.8 | >= 600 |
+| same on the schematic (MHz) | 800 / 400 mV | 355 / 482 | 322 / 424 | 405 / 503 | |
+| tap 6 R / C at its decision | 800 mV | 709 ohm / 683 fF | 737 ohm / 763 fF | 665 ohm / 675 fF | |
+| tap-step error (LSB) | 800 / 400 mV | 0.0090 / 0.0036 | 0.0534 / 0.0066 | 0.0050 / 0.0024 | <= 0.1 |
+| VBP ripple (mV) | 800 mV | 0.108 | 0.398 | 0.118 | <= 0.5 |
+| smallest source-half V_SD margin (mV) | 800 mV | 436 | 153 | 718 | >= 100 (R18) |
+| t = 0 preamp tail V_DS - V_DSsat (mV) | 400 mV | 144 | 264 | 34 | >= 50 (R19) |
+| mean tap delay spread (ps) | 800 / 400 mV | 9.9 / 10.3 | 12.3 / 12.9 | 10.4 / 9.1 | 6 (R10) |
 
-A RANGE step while converting settles every tap within 0.1 LSB in one clock
-cycle at slow (range_step, schematic).
+Tap 6 at slow/800 carries 763 fF against 547 fF on the schematic, so the
+drawing adds 216 fF there. About half of the schematic figure is four preamp
+gates of about 66 fF each, which the tail does not bootstrap at balance.
 
-## 8. Reference network, drawn
+refnet is drawn by layout/refnet.tcl from the kit's generators, and its
+sign-off run of refnet.toml passes. DRC is clean in the kit's KLayout deck and
+in Magic, and LVS by Magic and netgen matches 251 devices and 22 ports. The
+taps bench on the extraction of refnet alone gives a tap-step error of 0.0065
+LSB at slow/400 and 0.0529 LSB at slow/800, the worst of each range, against
+0.1 LSB. The block measures 811.9 x 339.2 um (0.2754 mm2), its wiring adds
+17.8 pF over all nets, and the worst series metal in a tap path is 0.694 ohm
+against 0.92 ohm, 1% of R_u (R15, `make layout`). A planted fault, one unit
+strapped short, is caught by LVS.
 
-refnet is drawn by layout/refnet.tcl from the kit's generators. The figures
-below are from `signoff run signoff/refnet.toml` in the same CI run (DRC in
-the kit's KLayout deck and in Magic, LVS by Magic and netgen, the taps bench
-on the extraction).
-
-| figure | tt | slow | fast | limit |
-|---|---|---|---|---|
-| DRC errors (KLayout, Magic) | 0 | | | 0 |
-| LVS | matched | | | matched |
-| tap-step error at 400 mV (LSB), extracted | 0.004 | 0.007 | 0.002 | <= 0.1 |
-| tap-step error at 800 mV (LSB), extracted | 0.009 | 0.053 | 0.005 | <= 0.1 (own row) |
-| area | 811.9 x 375.8 um, 0.305 mm2 | | | |
-| wiring capacitance, all nets | 19.7 pF | | | |
-
-The drawn block and its floorplan are shown below (make layout-plot).
+The follower tracks are stacked as the follower pairs nest, and every chain
+starts at the array's middle, so no track reaches past its own pair. The
+earlier floorplan crossed each branch's follower drops over the other
+branch's tracks, and the converter then missed 3 to 5 codes after overdrive
+(doc/design-notes.md section 6). The drawn block is shown below
+(`make layout-plot`).
 
 ![refnet layout](plots/refnet_layout.png)
 
-On its extraction, with parallel fingers merged (`make sim BENCH=refnet
-EXTRACTED=1`), the worst-tap bandwidth is 239 MHz at slow/800 (252 MHz at tt/800, 272 MHz at fast/800; 292-318 MHz at 400 mV). The follower-source
-tracks, drawn wide so that their resistance stays under 1% of R_u, carry
-470-970 fF, and with them the converter misses 3, 5 and 2 codes of the function
-row's overdrive recovery at tt, slow and fast (function, extracted), while
-the -1 dBFS sine still gives 3.99 bits and 20.7 mW at tt (enob, extracted). The follower
-nodes then rise on the segment current alone. A floorplan that places each
-follower beside its chain start is the open fix (signoff/pending).
+## 11. Encoder
 
-## 9. Not yet measured
+The encoder retimes the falling-edge capture on the next rising edge,
+corrects bubbles with a 3-input majority, forms a one-hot word and encodes it
+in the output register, every register on the asynchronous reset. Two
+adjacent bubbles give the OR of both transition positions, and the reference
+model keeps that rule. The flow is the stock OpenROAD-flow-scripts on
+sky130_fd_sc_hd (flow/), and STA times the routed database with its extracted
+parasitics, one Liberty corner a session. The figures below are from the
+sign-off run of adc.toml.
 
-The real-number model, the encoder's Icarus bench and reset test, its
-OpenROAD flow and the area of the blocks other than refnet are not built or
-not measured. signoff/pending lists each with its reason.
+| figure | value | bench |
+|---|---|---|
+| mismatches against the reference model | 0 of 40728 words, exhaustive over 15 bits among them | encoder, Icarus |
+| cycles after reset with an unknown output bit | 0 of 26 | encoder, Icarus |
+| wrong codes in ngspice (ramp, bubbles, reset), three corners | 0 | encoder_cosim |
+| setup slack at 300 MHz, 5% derate, slow / fast Liberty | +0.321 / +0.569 ns | encoder_flow |
+| hold slack, 5% derate, fast / slow Liberty | +0.266 / +0.857 ns | encoder_flow |
+| route violations, cells | 0, 117 | encoder_flow |
+
+## 12. Crossed corners
+
+`make crossed` ran each block's shortest bench at four crossings outside CI
+(doc/runs/crossed-corners.md). refnet ran as the extraction of an earlier
+floorplan, before the last cut of tap wiring and the nested tracks, and the
+other blocks as schematic. Every comparator decided right and the encoder
+gave 0 wrong codes at every crossing. The misses besides refnet's bandwidth
+(232 to 259 MHz) are the preamp's bandwidth at slow_hot (ss, 1.62 V, 85 C,
+res high, 1102 MHz) and at fast_passives_high (ff, 1.98 V, 85 C, res high,
+1189 MHz), and the StrongARM's 530 ps at slow_passives_low (ss, 1.62 V,
+-40 C, res low).
+
+## 14. Not met or not built
+
+The items below are open. The first seven stand on signoff/pending with their
+best figures and reasons.
+
+1. bandwidth, 246.9 MHz at slow/800 against 600 MHz (section 10). The preamp
+   inputs are sized for the thresholds row, and bandwidth gives way to it
+   (doc/design-notes.md section 5.2).
+2. tail-margin (R19), 34 mV at fast/400 against 50 mV.
+3. delay-spread (R10), 9.1 to 12.9 ps against the 6 ps share of the skew budget.
+4. crossed-preamp-bandwidth, 1102 and 1189 MHz against 1200 MHz (section 12).
+5. crossed-strongarm-resolve, 530 ps against 500 ps (section 12).
+6. clock-skew. clki is one schematic net, so the 5 ps budget waits for a drawn
+   clock tree.
+7. model. The real-number model is being added, with the rows model_agreement
+   and model_enob_long and the planted resistor fault.
+8. The comparators, bias, clock buffer and top level are not drawn, so their
+   areas are estimates (section 9).
+9. Power with the encoder. Its estimate of 1.68 mW puts the converter at about
+   22.4 mW at tt against 22 mW, since the power row's bench leaves the encoder
+   out (section 9). This item is not yet on signoff/pending.
