@@ -125,9 +125,9 @@ tt, 250 ps at slow and 158 ps at fast (clock_bias, schematic, the run in
 doc/blocks/clock-bias-encoder.md, a bench no row uses).
 
 Each input pin loads its source with 1178 fF in the 800 mV range and 1156 fF
-in the 400 mV range at tt. The pin drives eight follower gates. The bench
-drives both pins equal and opposite through 50 ohm at 150 MHz, the input at
-mid-scale, and gives the larger pin (`signoff sim signoff/adc.toml refnet
+in the 400 mV range at tt. The pin drives eight follower gates. The refnet
+bench drives both pins equal and opposite through 50 ohm at 150 MHz, the input
+at mid-scale, and gives the larger pin (`signoff sim signoff/adc.toml refnet
 --corner tt`, refnet extracted, the rest schematic). The sign-off run of
 adc.toml predates this figure. CI prints it at every corner, and the tt
 figures are given here.
