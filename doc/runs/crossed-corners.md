@@ -5,8 +5,8 @@ specification's ranges, outside CI, by `make crossed` (`signoff sim
 benches/crossed.toml BENCH --corner CORNER` for the benches refnet,
 comparator, clock_bias and encoder_cosim). The raw output is
 doc/runs/crossed-corners.txt, written by that target. refnet ran as drawn
-(its extraction with parallel fingers merged, the layout before the last cut
-of tap wiring), every other block as schematic. The locked corners are
+(its extraction with parallel fingers merged, the nested-track floorplan),
+every other block as schematic. The locked corners are
 unchanged.
 
 The crossings are listed below.
@@ -30,9 +30,10 @@ marked.
 | cascode and input margins (cascode_margin, input_margin) | met | met | met | met |
 | encoder in ngspice (encoder_cosim) | 0 | 0 | 0 | 0 |
 | clock to clki, ps; clki rise, ps | 199; 45 | 250; 50 | 250; 47 | 158; 38 |
-| refnet worst-tap bandwidth, MHz (bandwidth, >= 600) | 259 | 232 | 248 | 233 |
+| refnet worst-tap bandwidth, MHz (bandwidth, >= 600) | 287 | 253 | 264 | 254 |
 | refnet tap step at 400 mV, LSB (tap_step, <= 0.1) | 0.003 | 0.005 | 0.005 | 0.003 |
-| VBP ripple at 800 mV, mV (vbp_ripple, <= 0.5) | 0.11 | 0.26 | 0.20 | 0.15 |
+| VBP ripple at 800 mV, mV (vbp_ripple, <= 0.5) | 0.10 | 0.24 | 0.19 | 0.13 |
+| clock_bias bench: one VBN tail, uA; one VBP source half, uA | 84.5; 248 | 84.2; 257 | 82.1; 246 | 84.5; 266 |
 
 What failed, and what was done:
 
@@ -48,7 +49,5 @@ What failed, and what was done:
 - refnet's bandwidth misses as at the locked corners (signoff/pending).
 - The full-scale row fs_tt is judged at tt only; its figure at a crossing
   (14-22% off nominal) follows res_high_po and is not a miss.
-- The clock_bias bench's tail and source figures at fast_hot_low and slow_hot
-  were taken before the bench's devices followed the cells' new sizes, so
-  they are void; its clock figures are not affected. At the other two
-  crossings the tail carries 82-85 uA and a source half 246-266 uA.
+- The clock_bias bench's tail and source figures follow the cells as built
+  at every crossing (82-85 uA a tail, 246-266 uA a source half).
