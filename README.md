@@ -124,8 +124,8 @@ make test
 300 MHz) into build/flow and prints the encoder_flow bench's figures: setup
 and hold slack, worst of the slow and fast Liberty with a 5 % derate, route
 violations, area, cell count and power.
-`make sim BENCH=enob CORNER=slow` runs one bench at one corner, on refnet's
-schematic, or on its merged extraction with `EXTRACTED=1`.
+`make sim BENCH=enob CORNER=slow` runs one bench at one corner on refnet's
+merged extraction, as sign-off does, or on its schematic with `SCHEMATIC=1`.
 `make thresholds-sweep` runs the thresholds row with 100 mismatch samples at
 each temperature and records the result in doc/runs/. `make crossed` runs
 each block's shortest bench at four crossed corners (benches/crossed.toml)
