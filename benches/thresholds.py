@@ -16,12 +16,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import linearity, patterns, simulate, tapmap  # noqa: E402
+from measure import bisection, linearity, patterns, simulate, tapmap  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 THRESHOLDS = list(range(-7, 8))
-ROUNDS = 10
-BRACKET = 0.040
+ROUNDS = bisection.ROUNDS
+BRACKET = bisection.BRACKET
 STEP = 0.020
 SOURCE_OHMS = 500
 PERIOD_NS = patterns.PERIOD * 1e9
@@ -57,11 +57,6 @@ def circuit(range_mv):
     return lines
 
 
-def read_times_ns():
-    """When each round's decision is read: 1.3 ns after the rising edge of clock cycle k."""
-    return [1 + k * PERIOD_NS + 1.3 for k in range(1, ROUNDS + 1)]
-
-
 def control():
     """Two operating points for the taps, then one transient that pauses after each
     round's decision, moves every comparator's probe to the middle of its bracket,
@@ -75,20 +70,7 @@ def control():
              f"alter voffset dc = {STEP}", "op", f"print {taps} v(inp) v(inn)",
              "alter voffset dc = 0", "alter vdecision dc = $v_dec_text",
              "setplot const"]
-    lines += [f"let lower{index} = {-BRACKET}" for index in range(count)]
-    lines += [f"let upper{index} = {BRACKET}" for index in range(count)]
-    lines += [f"let probe{index} = 0" for index in range(count)]
-    lines += [f"stop when time = {time:.4f}n" for time in read_times_ns()]
-    lines += [f"tran 20p {read_times_ns()[-1] + 0.1:.4f}n", f"repeat {ROUNDS}", "let last = length(time) - 1"]
-    for index in range(count):
-        lines += [f"let decided{index} = v(q{index})[last] gt 0.5 * v(vdd)[last]",
-                  f"let upper{index} = decided{index} * probe{index} + (1 - decided{index}) * upper{index}",
-                  f"let lower{index} = decided{index} * lower{index} + (1 - decided{index}) * probe{index}",
-                  f"let probe{index} = (lower{index} + upper{index}) / 2",
-                  f"alter vx{index} dc = $&probe{index}"]
-    lines += ["resume", "end"]
-    lines += [f"let offset{index} = (lower{index} + upper{index}) / 2" for index in range(count)]
-    lines += ["print " + " ".join(f"offset{index}" for index in range(count))]
+    lines += bisection.comparator_search(count, "offset")
     return lines
 
 
@@ -122,8 +104,7 @@ def thresholds(text):
         pairs = [taps[f"p{a}"][point] - taps[f"n{b}"][point] + taps[f"p{c}"][point] - taps[f"n{d}"][point] for point in (0, 1)]
         slope = (pairs[1] - pairs[0]) / span
         offset = values(text, f"offset{index}")[-1]
-        if abs(abs(offset) - BRACKET) < 2 * BRACKET / 2 ** ROUNDS:
-            raise MeasureError(f"comparator {t:+d}: the offset ran to the edge of its bracket (+-{BRACKET * 1e3:g} mV)")
+        bisection.check_inside(offset, t)
         found.append(inputs[0] + (offset - pairs[0]) / slope)
     return found
 

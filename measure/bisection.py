@@ -1,7 +1,48 @@
 # ---------------------------------------------------------------------------
 # bisection.py  parallel bisection of transition levels
 # ---------------------------------------------------------------------------
+from . import patterns
 from .errors import MeasureError
+
+# ---- clocked comparator search ---------------------------------------------------
+# Every comparator gets its own differential source vx<i>; one transient pauses
+# after each round's decision, moves each probe to the middle of its bracket
+# and resumes, so no comparator restarts from an operating point.
+ROUNDS = 10
+BRACKET = 0.040
+PERIOD_NS = patterns.PERIOD * 1e9
+
+
+def read_times_ns():
+    """When each round's decision is read: 1.3 ns after the rising edge of clock cycle k."""
+    return [1 + k * PERIOD_NS + 1.3 for k in range(1, ROUNDS + 1)]
+
+
+def comparator_search(count, result):
+    """Control lines of the search over count comparators; prints result<i>, the
+    middle of each final bracket. Control vectors share one name space with the
+    nodes, so none is named like a node."""
+    lines = [f"let lower{index} = {-BRACKET}" for index in range(count)]
+    lines += [f"let upper{index} = {BRACKET}" for index in range(count)]
+    lines += [f"let probe{index} = 0" for index in range(count)]
+    lines += [f"stop when time = {time:.4f}n" for time in read_times_ns()]
+    lines += [f"tran 20p {read_times_ns()[-1] + 0.1:.4f}n", f"repeat {ROUNDS}", "let last = length(time) - 1"]
+    for index in range(count):
+        lines += [f"let decided{index} = v(q{index})[last] gt 0.5 * v(vdd)[last]",
+                  f"let upper{index} = decided{index} * probe{index} + (1 - decided{index}) * upper{index}",
+                  f"let lower{index} = decided{index} * lower{index} + (1 - decided{index}) * probe{index}",
+                  f"let probe{index} = (lower{index} + upper{index}) / 2",
+                  f"alter vx{index} dc = $&probe{index}"]
+    lines += ["resume", "end"]
+    lines += [f"let {result}{index} = (lower{index} + upper{index}) / 2" for index in range(count)]
+    lines += ["print " + " ".join(f"{result}{index}" for index in range(count))]
+    return lines
+
+
+def check_inside(value, t):
+    """A comparator's result pinned to its bracket's edge lies outside it: an error."""
+    if abs(abs(value) - BRACKET) < 2 * BRACKET / 2 ** ROUNDS:
+        raise MeasureError(f"comparator {t:+d}: the search ran to the edge of its bracket (+-{BRACKET * 1e3:g} mV)")
 
 
 class Bisection:

@@ -27,7 +27,7 @@ import os
 import re
 from pathlib import Path
 
-from . import patterns, simulate, tapmap
+from . import bisection, patterns, simulate, tapmap
 from .errors import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,8 +41,8 @@ SWEEP_STEPS = 60
 SCALE_STEP = 0.02
 AC_TOP_HZ = 1e11
 SOURCE_OHMS = 500
-ROUNDS = 10
-BRACKET = 0.040
+ROUNDS = bisection.ROUNDS
+BRACKET = bisection.BRACKET
 PERIOD_NS = patterns.PERIOD * 1e9
 
 
@@ -224,11 +224,6 @@ def decision_levels(refnet, bank):
     return found
 
 
-def read_times_ns():
-    """Each round's decision is read 1.3 ns after the rising edge of clock cycle k (benches/thresholds.py)."""
-    return [1 + k * PERIOD_NS + 1.3 for k in range(1, ROUNDS + 1)]
-
-
 def comparator_deck(range_mv, levels):
     thresholds = sorted(levels)
     lines = ["* comparator block run for the model", *_header(), *_supply(range_mv),
@@ -248,20 +243,7 @@ def comparator_deck(range_mv, levels):
         lines.append(f"xcmp{index} a{index} b{index} c{index} d{index} clki vbn q{index} vdd 0 comparator")
     count = len(thresholds)
     lines += [".control", "setplot const"]
-    lines += [f"let lower{index} = {-BRACKET}" for index in range(count)]
-    lines += [f"let upper{index} = {BRACKET}" for index in range(count)]
-    lines += [f"let probe{index} = 0" for index in range(count)]
-    lines += [f"stop when time = {time:.4f}n" for time in read_times_ns()]
-    lines += [f"tran 20p {read_times_ns()[-1] + 0.1:.4f}n", f"repeat {ROUNDS}", "let last = length(time) - 1"]
-    for index in range(count):
-        lines += [f"let decided{index} = v(q{index})[last] gt 0.5 * v(vdd)[last]",
-                  f"let upper{index} = decided{index} * probe{index} + (1 - decided{index}) * upper{index}",
-                  f"let lower{index} = decided{index} * lower{index} + (1 - decided{index}) * probe{index}",
-                  f"let probe{index} = (lower{index} + upper{index}) / 2",
-                  f"alter vx{index} dc = $&probe{index}"]
-    lines += ["resume", "end"]
-    lines += [f"let flip{index} = (lower{index} + upper{index}) / 2" for index in range(count)]
-    lines += ["print " + " ".join(f"flip{index}" for index in range(count)), ".endc", ".end", ""]
+    lines += bisection.comparator_search(count, "flip") + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -270,8 +252,7 @@ def read_offsets(text, levels):
     offsets = {}
     for index, t in enumerate(sorted(levels)):
         flip = _number(text, f"flip{index}")
-        if abs(abs(flip) - BRACKET) < 2 * BRACKET / 2 ** ROUNDS:
-            raise MeasureError(f"comparator {t:+d}: the decision ran to the edge of its bracket (+-{BRACKET * 1e3:g} mV)")
+        bisection.check_inside(flip, t)
         a0, b0, c0, d0 = levels[t]
         offsets[t] = -((a0 - b0) + (c0 - d0) + flip)
     return offsets
