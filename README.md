@@ -42,9 +42,9 @@ reasons.
 | function_tt | 0 code faults | 0 | 0 | function, refnet extracted, tt, 800 mV | met |
 | function | 0 code faults | 0 | 0 | function, refnet extracted, 3 corners, 800 mV | met |
 | enob | >= 3.5 bit | 3.81 | 4.00 | enob, refnet extracted, 3 corners, 147.7 MHz, -1 dBFS, 128 samples | met |
-| power | <= 22 mW | 20.70 | 20.70 | enob, refnet extracted, tt, 1.8 V, 800 mV; the encoder in d_cosim draws no supply | met without the encoder; about 22.4 mW with its 1.68 mW flow estimate |
-| dnl | <= 0.5 LSB | 0.297 | 0.206 | linearity, refnet extracted, 3 corners, both ranges | met |
-| inl | <= 0.5 LSB | 0.297 | 0.206 | linearity, refnet extracted, 3 corners, both ranges | met |
+| power | <= 22 mW | 20.70 | 20.70 | enob, refnet extracted, tt, 1.8 V, 800 mV; the encoder in d_cosim draws no supply | met without the encoder; about 22.4 mW with its 1.68 mW flow estimate (pending: power-encoder) |
+| dnl | <= 0.5 LSB | 0.065 | 0.031 | linearity, refnet extracted, 3 corners, both ranges | met |
+| inl | <= 0.5 LSB | 0.069 | 0.031 | linearity, refnet extracted, 3 corners, both ranges | met |
 | thresholds | <= 0.5 LSB | 0.423 | | thresholds, refnet extracted, slow, 400 mV, -40 and 85 C, 20 samples each | met |
 | bandwidth | >= 600 MHz | 246.9 | 265.5 | refnet, refnet extracted, 3 corners, both ranges | missed, gives way to thresholds (pending) |
 | bandwidth_1ghz (stretch) | >= 1000 MHz | 246.9 | 265.5 | refnet, refnet extracted | missed |
@@ -52,8 +52,8 @@ reasons.
 | tap_step (refnet.toml) | <= 0.1 LSB | 0.0065 | 0.0036 | taps, extracted refnet alone, 3 corners, 400 mV | met |
 | tap_step_800 (refnet.toml) | <= 0.1 LSB | 0.0529 | 0.0090 | taps, extracted refnet alone, 3 corners, 800 mV | met |
 | DRC, LVS (refnet.toml) | clean, matched | 0, matched | | KLayout deck and Magic; Magic and netgen | met |
-| model_agreement | <= 0.1 LSB | | | real-number model | pending: model being added |
-| model_enob_long (stretch) | >= 3.8 bit | | | real-number model | pending: model being added |
+| model_agreement | <= 0.1 LSB | 0.058 | 0.017 | linearity, model beside the transistors (refnet extracted), 3 corners, both ranges | met |
+| model_enob_long (stretch) | >= 3.8 bit | 4.087 | 4.093 | model, 4096 samples, 149.93 MHz, -1 dBFS, 3 corners | met |
 | encoder_bench | 0 mismatches | 0 | | encoder, RTL in Icarus, 40728 words | met |
 | encoder_reset | 0 cycles | 0 | | encoder, RTL in Icarus | met |
 | encoder_setup | >= 0 ns | +0.321 | | encoder_flow, routed encoder, slow and fast Liberty, 300 MHz, 5 % derate | met |
@@ -61,13 +61,13 @@ reasons.
 | encoder_route | 0 violations | 0 | | encoder_flow, routed encoder | met |
 
 The project's own rows in signoff/adc.toml (comparator, encoder_cosim,
-vbp_ripple, range_step and fs_tt) are all met. doc/datasheet.md section 4
+vbp_ripple, range_step, fs_tt, and the model's histogram DNL and INL, 0.013
+and 0.012 LSB worst) are all met. doc/datasheet.md section 4
 lists them with their figures.
 
-The DNL and INL figures carry the bisection's resolution of 1/32 LSB. On
-refnet's schematic they were 0.03 to 0.12 LSB. They rose because the
-bisection steps the input between probes every cycle and the extracted
-network settles more slowly. On the 128-sample ENOB record an ideal 4-bit quantiser reads 3.88 to
+The DNL and INL figures carry the bisection's resolution of 1/32 LSB. The
+bisection probes go up the transitions and back down, so no probe follows
+one more than about 1 LSB away. On the 128-sample ENOB record an ideal 4-bit quantiser reads 3.88 to
 4.12 bits, depending on the amplitude and phase of the sine, so the figure
 resolves about 0.1 bit. Full scale at 800 mV nominal is 799.7 mV at tt,
 824.6 mV at slow and 734.2 mV at fast (refnet bench, DC taps). The drawn
@@ -76,23 +76,23 @@ refnet measures 811.9 x 339.2 um (0.2754 mm2), and the routed encoder's die
 devices, the converter comes to about 0.34 mm2 before top-level wiring.
 doc/datasheet.md has every figure per corner.
 
-The sign-off run of adc.toml spent 22.7 minutes on its rows and 5.5 minutes
-on its two planted faults. The sign-off run of refnet.toml took 6.4 minutes
+The sign-off run of adc.toml spent 16.6 minutes on its rows on 8 cores; its
+four planted faults follow. The sign-off run of refnet.toml took 6.4 minutes
 (DRC 2.0, LVS 1.1, extraction 0.9, taps 1.6 and its planted fault 0.8). The
-encoder flow's steps take about 1 minute. The minutes a run of each bench
-below are from the earlier clean-clone .ci/run on refnet's schematic (34.0
-minutes on 8 cores), which had no encoder or encoder_flow bench yet. On the
-extraction the refnet bench takes about 3.5 minutes at tt/800
-(doc/design-notes.md).
+minutes a run of each bench below are read from the file times of that run's
+folders (refnet extracted, the rest schematic).
 
 | bench | minutes a run | runs |
 |---|---|---|
-| enob | 11.2-12.2 | 3 corners |
-| function | 9.2-9.5 | 3 corners, and once more for the planted fault at tt |
-| linearity | 7.0-9.1 | 3 corners x 2 ranges |
-| range_step | 3.8 | slow |
-| refnet | 2.3-2.7 | 3 corners x 2 ranges |
-| thresholds | 0.7-0.9 | 20 samples x 2 temperatures |
+| enob | 7.2-7.4 | 3 corners |
+| linearity | 5.5-6.8 | 3 corners x 2 ranges |
+| function | 5.2-5.6 | 3 corners, and once more for its planted fault at tt |
+| range_step | 2.8 | slow |
+| model | 1.3-2.8 | 3 corners x 2 ranges, and for its planted fault |
+| encoder_flow | 1.5 | once |
+| refnet | 1.2-1.5 | 3 corners x 2 ranges |
+| thresholds | 0.5 | 20 samples x 2 temperatures |
+| encoder | 0.3 | once |
 | comparator, encoder_cosim | under 0.2 | 3 corners |
 
 The real-number model (model/adc_model.sv, Icarus) is fed at each corner by

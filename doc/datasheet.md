@@ -22,9 +22,8 @@ Each preamplifier takes two tap pairs whose indices add to 14, so every
 comparator decides at the same common mode and sees the same mean tap delay.
 The StrongARM latches are the sampling switches.
 
-The figures come from one whole `signoff run signoff/adc.toml` of this tree,
-made before the refnet bench printed its input capacitance (the sign-off run
-of adc.toml). Its converter benches simulate refnet's extraction (Magic,
+The figures come from one whole `signoff run signoff/adc.toml` of this tree
+(the sign-off run of adc.toml). Its converter benches simulate refnet's extraction (Magic,
 capacitance only, parallel fingers merged by layout/merge_parallel.py) with
 every other block as schematic transistors and the encoder in ngspice through
 d_cosim, called "refnet extracted, the rest schematic" here. The sign-off
@@ -80,11 +79,13 @@ times the routed encoder.
 | function_tt, function | 0 code faults | 0 | 0 | function | met |
 | enob | >= 3.5 bit | 3.81 (slow) | 4.00 | enob | met |
 | power | <= 22 mW at tt | 20.70 | 20.70 | enob | met without the encoder (section 9) |
-| dnl, inl | <= 0.5 LSB | 0.297 (fast/400) | 0.206 | linearity | met |
+| dnl, inl | <= 0.5 LSB | 0.065, 0.069 (slow/800) | 0.031 | linearity | met |
 | thresholds | <= 0.5 LSB | 0.423 (slow/400, -40 C, sample 6) | | thresholds | met |
 | bandwidth, bandwidth_1ghz (stretch) | >= 600, >= 1000 MHz | 246.9 (slow/800) | 265.5 | refnet | missed, signoff/pending |
 | tap_step | <= 0.1 LSB | 0.0066 (slow/400) | 0.0036 | refnet | met |
-| model_agreement, model_enob_long (stretch) | <= 0.1 LSB, >= 3.8 bit | | | real-number model | not measured |
+| model_agreement | <= 0.1 LSB | 0.058 (slow/800) | 0.017 | linearity, model beside transistors | met |
+| model_enob_long (stretch) | >= 3.8 bit | 4.087 (slow) | 4.093 | model | met |
+| model_dnl, model_inl | <= 0.5 LSB | 0.013, 0.012 (fast/400) | 0.012 | model | met |
 | encoder_bench, encoder_reset | 0 mismatches, 0 cycles | 0, 0 | | encoder | met |
 | encoder_setup, encoder_hold | >= 0 ns | +0.321 (slow), +0.266 (fast) | | encoder_flow | met |
 | encoder_route | 0 violations | 0 | | encoder_flow | met |
@@ -98,10 +99,11 @@ times the routed encoder.
 | range_step | <= 10 cycles at slow | 1 | | range_step | met |
 | fs_tt | <= 2 % at tt | 0.60 (tt/400) | 0.04 at 800 mV | refnet | met |
 
-The run's verdict is OPEN, with the bandwidth rows on signoff/pending and the
-model rows waiting for the real-number model (section 13). Both planted faults
-were caught. Swapped taps at comparator P3 gave 5 code faults in function_tt,
-and a one-input majority gave 19483 mismatches in encoder_bench.
+The run's verdict is OPEN, with the bandwidth rows on signoff/pending. All
+four planted faults were caught. Swapped taps at comparator P3 gave 5 code
+faults in function_tt, a one-input majority gave 19483 mismatches in
+encoder_bench, and tap p5's chain one unit short (drawn and schematic alike,
+so LVS still matches) moved the model's INL to about 1 LSB (section 13).
 
 ## 5. Full scale, latency and input capacitance
 
@@ -124,13 +126,14 @@ being its bridge and d_cosim delays. clki follows the clk pin by 187 ps at
 tt, 250 ps at slow and 158 ps at fast (clock_bias, schematic, the run in
 doc/blocks/clock-bias-encoder.md, a bench no row uses).
 
-Each input pin loads its source with 1178 fF in the 800 mV range and 1156 fF
-in the 400 mV range at tt. The pin drives eight follower gates. The refnet
-bench drives both pins equal and opposite through 50 ohm at 150 MHz, the input
-at mid-scale, and gives the larger pin (`signoff sim signoff/adc.toml refnet
---corner tt`, refnet extracted, the rest schematic). The sign-off run of
-adc.toml predates this figure. CI prints it at every corner, and the tt
-figures are given here.
+Each input pin drives eight follower gates and their wiring. The refnet bench
+drives both pins equal and opposite through 50 ohm at 150 MHz with the input
+at mid-scale, and gives the larger pin's capacitance (cin_ff, refnet
+extracted, the rest schematic).
+
+| input capacitance a pin (fF), 800 mV / 400 mV range | tt | slow | fast |
+|---|---|---|---|
+| cin_ff | 1156 / 1178 | 1015 / 998 | 1336 / 1364 |
 
 ## 6. Dynamic performance
 
@@ -163,22 +166,22 @@ same run).
 ![Ramp at tt](plots/ramp_tt.png)
 
 Transition levels are found by a clocked bisection at 300 MS/s on the whole
-converter, one transition a cycle in round robin, seven rounds from +-2 LSB
-(resolution 1/32 LSB), against the line through the first and last
-transitions. The figures below are from the linearity bench (refnet
-extracted, the rest schematic).
+converter, one transition a cycle, seven rounds from +-2 LSB (resolution
+1/32 LSB), against the line through the first and last transitions. Within a
+round the probes go up the 15 transitions and back down, so no probe follows
+one more than about 1 LSB away. The figures below are from the linearity
+bench (refnet extracted, the rest schematic).
 
 | figure (LSB) | range | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| DNL / INL | 800 mV | 0.034 / 0.049 | 0.295 / 0.295 | 0.268 / 0.268 | <= 0.5 |
-| DNL / INL | 400 mV | 0.206 / 0.206 | 0.058 / 0.058 | 0.297 / 0.297 | <= 0.5 |
+| DNL / INL | 800 mV | 0.031 / 0.031 | 0.065 / 0.069 | 0.031 / 0.031 | <= 0.5 |
+| DNL / INL | 400 mV | 0.029 / 0.029 | 0.033 / 0.029 | 0.029 / 0.029 | <= 0.5 |
 
-On refnet's schematic the same bench gave 0.029 to 0.119 LSB (the clean-clone
-CI run before the benches moved to the extraction). The bisection steps the
-input between probes every cycle, and the extracted network settles more
-slowly. Wherever the error exceeds 0.05 LSB it sits in code 1, whose lower
-edge is the lowest transition, probed right after the highest one, 14 LSB
-away.
+An earlier order probed the lowest transition right after the highest, a
+14 LSB step one cycle before the decision. The settling from that step put
+0.21 to 0.30 LSB into code 1 on the extracted refnet, and 0.12 LSB on its
+schematic (doc/design-notes.md section 7). Settling is judged by the enob and
+function rows.
 
 ## 8. Threshold mismatch
 
@@ -309,19 +312,72 @@ sign-off run of adc.toml.
 ## 12. Crossed corners
 
 `make crossed` ran each block's shortest bench at four crossings outside CI
-(doc/runs/crossed-corners.md). refnet ran as the extraction of an earlier
-floorplan, before the last cut of tap wiring and the nested tracks, and the
-other blocks as schematic. Every comparator decided right and the encoder
-gave 0 wrong codes at every crossing. The misses besides refnet's bandwidth
-(232 to 259 MHz) are the preamp's bandwidth at slow_hot (ss, 1.62 V, 85 C,
+(doc/runs/crossed-corners.md). refnet ran as drawn and extracted (the nested
+tracks), and the other blocks as schematic. Every comparator decided right
+and the encoder gave 0 wrong codes at every crossing. The misses besides
+refnet's bandwidth (253 to 287 MHz) are the preamp's bandwidth at slow_hot (ss, 1.62 V, 85 C,
 res high, 1102 MHz) and at fast_passives_high (ff, 1.98 V, 85 C, res high,
 1189 MHz), and the StrongARM's 530 ps at slow_passives_low (ss, 1.62 V,
 -40 C, res low).
 
+## 13. Real-number model
+
+model/adc_model.sv is the converter in SystemVerilog real numbers, for the
+radar chip's simulations. It runs in Icarus Verilog 13, which takes real
+ports and `$exp` and compiles in under a second, so a 4096-sample record runs
+in about 12 s. Its equations follow the circuit.
+
+| stage | model |
+|---|---|
+| tap k of each branch | its DC transfer against its pin, piece by piece, then one pole: v += (1 - exp(-dt 2 pi f_k)) (v_dc - v) |
+| comparator t | decides (P_a - N_b) + (P_c - N_d) + offset_t > 0 at the rising clock edge, with the tap map of cells/bank.spice |
+| encoder | rtl/encoder.sv itself, so the latency and the bubble rule are the RTL's |
+
+Its parameters come from block runs inside the bench that uses them, at the
+same corner (measure/blockruns.py): refnet's DC taps and each tap's pole with
+the 15 preamps attached, on refnet's extraction, and each comparator's offset
+from a clocked bisection of the comparators with ideal taps at its decision
+level. The linearity bench bisects the model's transitions beside the
+transistors' (model_agreement), each level held for three cycles. The model
+bench takes the histogram DNL and INL of a slow ramp (80 hits an ideal code,
+so 1/80 LSB resolution) and ENOB against input frequency on 4096-sample
+coherent records at -1 dBFS. The figures below are from the sign-off run of
+adc.toml.
+
+| figure | range | tt | slow | fast | limit |
+|---|---|---|---|---|---|
+| model against transistor transitions (LSB) | 800 / 400 mV | 0.017 / 0.017 | 0.058 / 0.017 | 0.025 / 0.019 | <= 0.1 |
+| model histogram DNL (LSB) | 800 / 400 mV | 0.000 / 0.012 | 0.010 / 0.012 | 0.012 / 0.013 | <= 0.5 (own row) |
+| model histogram INL (LSB) | 800 / 400 mV | 0.000 / 0.012 | 0.008 / 0.012 | 0.009 / 0.012 | <= 0.5 (own row) |
+| model ENOB at 149.93 MHz (bit) | 800 mV | 4.093 | 4.087 | 4.094 | >= 3.8 (stretch) |
+| slowest tap pole (MHz) | 800 / 400 mV | 309 / 368 | 263 / 346 | 341 / 378 | |
+
+ENOB against input frequency is shown below for the three corners
+(doc/plots/model_enob.png, `make plots`). It stays near 3.9 bits to 60 MHz
+and rises to 4.09 bits near Nyquist, because the tap poles lower the sine's
+amplitude a little and an ideal 4-bit quantiser's ENOB depends on the
+amplitude (3.85 to 4.12 bits on these records).
+
+![Model ENOB against frequency](plots/model_enob.png)
+
+The histogram DNL and INL at tt are shown below
+(doc/plots/model_linearity_tt.png, `make plots`).
+
+![Model DNL and INL at tt](plots/model_linearity_tt.png)
+
+The model leaves out noise, clock jitter, comparator metastability, the 50
+ohm sources with the pins' own pole, and a tap's fast feed-through of a step.
+The planted fault of tap p5's chain one unit short puts the model's INL at
+1.008 LSB and its DNL at 0.511 LSB (model bench at tt, patched layout
+extracted), and its ENOB at 3.65 bits. Each comparator averages two tap
+pairs, so one short unit moves one threshold by 1 LSB and its neighbours by
+0.5 LSB, which sets the DNL on its limit and the INL at 1 LSB. The fault
+therefore names the INL row.
+
 ## 14. Not met or not built
 
-The items below are open. The first seven stand on signoff/pending with their
-best figures and reasons.
+The items below are open and stand on signoff/pending with their best
+figures and reasons.
 
 1. bandwidth, 246.9 MHz at slow/800 against 600 MHz (section 10). The preamp
    inputs are sized for the thresholds row, and bandwidth gives way to it
@@ -330,12 +386,11 @@ best figures and reasons.
 3. delay-spread (R10), 9.1 to 12.9 ps against the 6 ps share of the skew budget.
 4. crossed-preamp-bandwidth, 1102 and 1189 MHz against 1200 MHz (section 12).
 5. crossed-strongarm-resolve, 530 ps against 500 ps (section 12).
-6. clock-skew. clki is one schematic net, so the 5 ps budget waits for a drawn
+6. power-encoder. The encoder's estimate of 1.68 mW puts the converter at
+   about 22.4 mW at tt against 22 mW, since the power row's bench leaves the
+   encoder out (section 9).
+7. clock-skew. clki is one schematic net, so the 5 ps budget waits for a drawn
    clock tree.
-7. model. The real-number model is being added, with the rows model_agreement
-   and model_enob_long and the planted resistor fault.
-8. The comparators, bias, clock buffer and top level are not drawn, so their
-   areas are estimates (section 9).
-9. Power with the encoder. Its estimate of 1.68 mW puts the converter at about
-   22.4 mW at tt against 22 mW, since the power row's bench leaves the encoder
-   out (section 9). This item is not yet on signoff/pending.
+
+The comparators, bias, clock buffer and top level are not drawn, so their
+areas are estimates (section 9).
