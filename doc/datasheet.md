@@ -99,11 +99,13 @@ times the routed encoder.
 | range_step | <= 10 cycles at slow | 1 | | range_step | met |
 | fs_tt | <= 2 % at tt | 0.60 (tt/400) | 0.04 at 800 mV | refnet | met |
 
-The run's verdict is OPEN, with the bandwidth rows on signoff/pending. All
-four planted faults were caught. Swapped taps at comparator P3 gave 5 code
-faults in function_tt, a one-input majority gave 19483 mismatches in
-encoder_bench, and tap p5's chain one unit short (drawn and schematic alike,
-so LVS still matches) moved the model's INL to about 1 LSB (section 13).
+Every row but the bandwidth rows, which stand on signoff/pending, is met.
+The three planted faults of adc.toml were caught in the same run. Swapped
+taps at comparator P3 gave 5 code faults in function_tt, a one-input majority
+gave 19483 mismatches in encoder_bench, and tap p5's chain one unit short
+(drawn and schematic alike, so LVS still matches) put the model's INL at
+0.996 to 1.008 LSB over the corners and ranges (section 13). The layout
+fault of refnet.toml is caught by LVS (section 10).
 
 ## 5. Full scale, latency and input capacitance
 
