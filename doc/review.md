@@ -11,11 +11,11 @@ every other block as schematic, which is what adc.toml simulates;
 
 | id | finding | test or run that covers it | state |
 |---|---|---|---|
-| R1 | followers on pfet_01v8 cannot reach their V_SG | refnet bench prints each follower's V_SG, V_dec per threshold and each source half's V_DS, V_ov and V_SD margin at its decision, every corner and range (CI) | covered: pfet_01v8_lvt followers; V_SG 0.518 V, V_dec 0.884 V at tt/800 (refnet, schematic) |
+| R1 | followers on pfet_01v8 cannot reach their V_SG | refnet bench prints each follower's V_SG, V_dec per threshold and each source half's V_DS, V_ov and V_SD margin at its decision, every corner and range (CI) | covered: pfet_01v8_lvt followers; V_SG 0.518 V, V_dec 0.884 V at tt/800 (refnet, extracted, CI) |
 | R2 | tap capacitance budget left out the sized devices | refnet bench: each tap's -3 dB bandwidth at the input where its comparators decide, loaded by the 15 schematic comparators (row bandwidth, CI) | open: see R11 |
 | R3 | spending current cannot close bandwidth | refnet bench prints each half's V_ov and V_SD margin; row bandwidth | open with R11: at 512 uA the drains and switches alone carry 112-115 fF a tap at 800 mV |
 | R4 | mismatch budget judged against the wrong line and mode | thresholds bench, 20 fixed-seed samples at slow, 400 mV, -40 and 85 C, against each sample's endpoint line (row thresholds, CI); `make thresholds-sweep` (100 samples at each end) | covered: worst 0.382 LSB over 40 runs (thresholds, schematic); 100 samples at each end: worst 0.437 LSB, 0 of 200 above 0.5 LSB (make thresholds-sweep, doc/runs/thresholds-sweep.txt) |
-| R5 | clipping sources kick the shared VBP | refnet transient with the -1 dBFS sine prints vbp_ripple_mv (own row vbp_ripple, CI); range_step bench toggles RANGE while converting (own row range_step, CI, slow) | covered: ripple 0.40 mV at slow/800 (refnet, schematic); RANGE step settles in 1 cycle (range_step, slow, schematic) |
+| R5 | clipping sources kick the shared VBP | refnet transient with the -1 dBFS sine prints vbp_ripple_mv (own row vbp_ripple, CI); range_step bench toggles RANGE while converting (own row range_step, CI, slow) | covered: ripple 0.40 mV at slow/800 (refnet, extracted, CI); RANGE step settles in 1 cycle (range_step, slow, extracted, CI) |
 | R6 | the function row could not see slow recovery | function bench: ramp, then +-1.1 FS alternating and levels half an LSB inside each threshold (rows function_tt and function, CI) | covered: 0 code faults at tt, slow and fast with refnet extracted (function, CI). It missed 2-5 codes after overdrive on the first floorplan, where P and N follower nodes coupled through crossing tracks (doc/design-notes.md 6) |
 | R7 | encoder decoded in half a cycle | rtl/encoder.sv pipeline; the flow's slack rows need the OpenROAD script | covered: pipeline run in ngspice at every corner (own row encoder_cosim, CI); encoder bench and reset test in Icarus (rows encoder_bench, encoder_reset); routed at 300 MHz with +0.321 ns setup (slow) and +0.266 ns hold (fast) slack, 5% derate (encoder_flow, CI) |
 | R8 | res_high_po spread left out its temperature coefficient | refnet bench prints fs_mv and lsb_mv at every corner; converter benches take the LSB from their own DC taps | covered: per-corner full scale in the datasheet |
