@@ -208,10 +208,12 @@ doc/blocks/refnet.md and doc/blocks/comparator.md.
 
 ## 9. Power and area by block
 
-The power of each block is listed below. The analog blocks were measured on a
-scratch copy of the sign-off run's enob deck at each corner (refnet extracted,
-the rest schematic, the same sine), each block's supply through its own 0 V
-source, averaged over the six cycles from 20 ns. The encoder is an estimate.
+The power of each block is listed below. The analog blocks were measured by
+`make block-power` (benches/block_power.py, record doc/runs/block-power.txt),
+which reruns the sign-off run's enob deck at each corner (refnet extracted,
+the rest schematic, the same sine) with each block's supply through its own
+0 V source, averaged over the six cycles from 20 ns. The encoder is an
+estimate.
 
 | block | tt (mW) | slow (mW) | fast (mW) | method |
 |---|---|---|---|---|
