@@ -126,6 +126,8 @@ and hold slack, worst of the slow and fast Liberty with a 5 % derate, route
 violations, area, cell count and power.
 `make sim BENCH=enob CORNER=slow` runs one bench at one corner on refnet's
 merged extraction, as sign-off does, or on its schematic with `SCHEMATIC=1`.
+`make block-power` splits the supply power by block from the last whole
+sign-off run's enob decks and records it in doc/runs/.
 `make thresholds-sweep` runs the thresholds row with 100 mismatch samples at
 each temperature and records the result in doc/runs/. `make crossed` runs
 each block's shortest bench at four crossed corners (benches/crossed.toml)
