@@ -133,9 +133,13 @@ The attempts, all with the refnet bench:
    preamp tails on the 80/0.5 unit, 355 MHz at tt/800 and 322 at slow/800
    (schematic, no wire estimates, the CI run), and on the extracted refnet
    with the last tap-wiring cut 252 MHz at tt/800 and 239 MHz at slow/800
-   (`make sim BENCH=refnet CORNER=slow EXTRACTED=1`). A narrower preamp
-   input of the same area (12/0.6) reached 304 MHz at tt/800 extracted but
-   cut the preamp gain at fast to 4.75 against 6.
+   (`make sim BENCH=refnet CORNER=slow EXTRACTED=1`, the flag of the time). A
+   narrower preamp input of the same area (12/0.6) reached 304 MHz at tt/800
+   extracted but cut the preamp gain at fast to 4.75 against 6. On the
+   nested-track floorplan the extracted figures are 265.5 MHz at tt/800 and
+   246.9 MHz at slow/800 (signoff run signoff/adc.toml): the layout change
+   moved the follower wiring, not the taps' load, so this row stays where
+   attempt 8 left it.
 
 ### 5.3 Preamp tail headroom at fast/400
 
