@@ -199,11 +199,19 @@ sign-off run of adc.toml (thresholds, refnet extracted, the rest schematic).
 | mean of the worst threshold error (LSB) | 0.219 | 0.201 | |
 | samples above 0.5 LSB | 0 of 20 | 0 of 20 | 0 |
 
-`make thresholds-sweep` runs 100 samples at each end. Its record,
-doc/runs/thresholds-sweep.txt, was made on refnet's schematic. The worst
-threshold error there is 0.437 LSB at -40 C and 0.412 LSB at 85 C, its mean
-and sigma 0.228 and 0.067 LSB at -40 C and 0.210 and 0.059 LSB at 85 C, with
-no sample above 0.5 LSB. The sigma by device class is broken down in
+`make thresholds-sweep` runs 100 samples at each end (refnet extracted, the
+rest schematic, record doc/runs/thresholds-sweep.txt). Its figures are given
+below. On refnet's schematic the same sweep gave 0.437 and 0.412 LSB worst.
+
+| figure, 100 samples | -40 C | 85 C |
+|---|---|---|
+| worst threshold error (LSB) | 0.423 | 0.384 |
+| mean of the worst threshold error (LSB) | 0.235 | 0.214 |
+| sigma of the worst threshold error (LSB) | 0.062 | 0.057 |
+| samples above 0.5 LSB | 0 | 0 |
+
+The first 20 samples of the sweep are the CI run's, so its worst is the same
+sample. The sigma by device class is broken down in
 doc/blocks/refnet.md and doc/blocks/comparator.md.
 
 ## 9. Power and area by block

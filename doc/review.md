@@ -14,7 +14,7 @@ every other block as schematic, which is what adc.toml simulates;
 | R1 | followers on pfet_01v8 cannot reach their V_SG | refnet bench prints each follower's V_SG, V_dec per threshold and each source half's V_DS, V_ov and V_SD margin at its decision, every corner and range (CI) | covered: pfet_01v8_lvt followers; V_SG 0.518 V, V_dec 0.884 V at tt/800 (refnet, extracted, CI) |
 | R2 | tap capacitance budget left out the sized devices | refnet bench: each tap's -3 dB bandwidth at the input where its comparators decide, loaded by the 15 schematic comparators (row bandwidth, CI) | open: see R11 |
 | R3 | spending current cannot close bandwidth | refnet bench prints each half's V_ov and V_SD margin; row bandwidth | open with R11: at 512 uA the drains and switches alone carry 112-115 fF a tap at 800 mV |
-| R4 | mismatch budget judged against the wrong line and mode | thresholds bench, 20 fixed-seed samples at slow, 400 mV, -40 and 85 C, against each sample's endpoint line (row thresholds, CI); `make thresholds-sweep` (100 samples at each end) | covered: worst 0.382 LSB over 40 runs (thresholds, schematic); 100 samples at each end: worst 0.437 LSB, 0 of 200 above 0.5 LSB (make thresholds-sweep, doc/runs/thresholds-sweep.txt) |
+| R4 | mismatch budget judged against the wrong line and mode | thresholds bench, 20 fixed-seed samples at slow, 400 mV, -40 and 85 C, against each sample's endpoint line (row thresholds, CI); `make thresholds-sweep` (100 samples at each end) | covered: worst 0.423 LSB over 40 runs (thresholds, extracted, CI); 100 samples at each end: worst 0.423 LSB, 0 of 200 above 0.5 LSB (make thresholds-sweep, extracted, doc/runs/thresholds-sweep.txt) |
 | R5 | clipping sources kick the shared VBP | refnet transient with the -1 dBFS sine prints vbp_ripple_mv (own row vbp_ripple, CI); range_step bench toggles RANGE while converting (own row range_step, CI, slow) | covered: ripple 0.40 mV at slow/800 (refnet, extracted, CI); RANGE step settles in 1 cycle (range_step, slow, extracted, CI) |
 | R6 | the function row could not see slow recovery | function bench: ramp, then +-1.1 FS alternating and levels half an LSB inside each threshold (rows function_tt and function, CI) | covered: 0 code faults at tt, slow and fast with refnet extracted (function, CI). It missed 2-5 codes after overdrive on the first floorplan, where P and N follower nodes coupled through crossing tracks (doc/design-notes.md 6) |
 | R7 | encoder decoded in half a cycle | rtl/encoder.sv pipeline; the flow's slack rows need the OpenROAD script | covered: pipeline run in ngspice at every corner (own row encoder_cosim, CI); encoder bench and reset test in Icarus (rows encoder_bench, encoder_reset); routed at 300 MHz with +0.321 ns setup (slow) and +0.266 ns hold (fast) slack, 5% derate (encoder_flow, CI) |
@@ -22,7 +22,7 @@ every other block as schematic, which is what adc.toml simulates;
 | R9 | narrow res_high_po units are mostly head | three parallel 5.73/3.58 bars a unit, heads counted; rows tap_step (systematic) and thresholds (random) | covered: tap_step met in refnet.toml and in adc.toml on the extraction |
 | R10 | skew budget overran its own total | refnet bench prints delay_spread_ps | open: 9.9 ps at tt/800 and 9.1-12.9 ps over the corners and ranges (refnet, extracted; 21.7 ps on the schematic) against the 6 ps share; pending (delay-spread) |
 | R11 | tap capacitance went to the gates, power headroom unused | second allocation: I_seg 512 uA, no dummy gate; refnet bench prints R and C of taps 6 and 7 (row bandwidth, CI; power row) | open: bandwidth 246.9 MHz at slow/800 with refnet extracted (CI; 322 MHz on its schematic); analysis and eight attempts in doc/design-notes.md 5.2; pending |
-| R12 | mismatch plan used the wrong coefficient, never broken down | sigma tables by device class in cells/refnet.spice and cells/preamp.spice and the block notes; row thresholds; make thresholds-sweep | covered: thresholds met (0.382 LSB worst of 40, schematic) |
+| R12 | mismatch plan used the wrong coefficient, never broken down | sigma tables by device class in cells/refnet.spice and cells/preamp.spice and the block notes; row thresholds; make thresholds-sweep | covered: thresholds met (0.423 LSB worst of 40, extracted, CI) |
 | R13 | full scale at tt 5.5% under nominal | own row fs_tt (refnet.fs_error_pct at most 2%, tt, both ranges, CI) | covered: 799.7 mV and 402.4 mV at tt (refnet, extracted, CI) |
 | R14 | steering B to VSS halves the follower current at 400 mV | B steered into its own follower's source (cells/refnet.spice); row bandwidth at 400 mV; range_step | covered: follower current and V_SG equal in both ranges |
 | R15 | tap-path metal resistance invisible to a C-only extraction | layout/refnet.tcl computes every segment's series metal in its comments and `make layout` prints the worst | covered: 0.694 ohm worst (p1) against 0.92 ohm (1% of R_u), `make layout` on the nested-track floorplan |
