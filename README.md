@@ -76,8 +76,11 @@ refnet measures 811.9 x 339.2 um (0.2754 mm2), and the routed encoder's die
 devices, the converter comes to about 0.34 mm2 before top-level wiring.
 doc/datasheet.md has every figure per corner.
 
-The sign-off run of adc.toml spent 16.6 minutes on its rows on 8 cores and
-8.4 minutes on its three planted faults. The sign-off run of refnet.toml took 6.4 minutes
+The whole .ci/run on a clean clone of this tree took 29.6 minutes on 8 cores
+(exit 0, adc.toml SIGNOFF OPEN with the bandwidth rows on signoff/pending,
+refnet.toml SIGNOFF PASS). The sign-off run of adc.toml made to collect the
+figures spent 16.6 minutes on its rows and 8.4 minutes on its three planted
+faults. The sign-off run of refnet.toml took 6.4 minutes
 (DRC 2.0, LVS 1.1, extraction 0.9, taps 1.6 and its planted fault 0.8). The
 minutes a run of each bench below are read from the file times of that run's
 folders (refnet extracted, the rest schematic).

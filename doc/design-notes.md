@@ -159,6 +159,27 @@ inputs' V_GS, about 0.09 V at V_dec 0.615 V.
    The comparator still decides at 0.60 V at fast (0 decision errors, gain
    6.5 at 1.10 V).
 
+### 5.4 Power with the encoder
+
+The power row's bench (enob) runs the encoder in d_cosim, which draws no
+supply current, so its 20.70 mW at tt leaves the encoder out. The routed
+encoder takes 1.68 mW at tt by the flow's report_power, with 0.6 toggles a
+cycle on each thermometer bit (encoder_flow). The IP then takes about
+22.4 mW against 22 mW. No sizing attempt has been made yet. The split of
+`make block-power` (doc/runs/block-power.txt) shows where 0.4 mW could come
+from, and what each lever costs:
+
+- refnet, 14.98 mW: I_seg sets the full scale with R_u and the taps'
+  bandwidth. 0.4 mW is 3% of I_seg, which means 3% more R_u (a new bar
+  length) and about 3% less bandwidth on a row already missed.
+- preamps, 4.40 mW: a 9% cut of the tail current drops g_m. The gain at fast
+  (6.50 against 6) and the bandwidth at slow (1249 against 1200 MHz) have 8%
+  and 4% of margin.
+- clock buffer, 0.68 mW: its last stage was sized for a 47 ps clki edge at
+  slow; a smaller stage slows every StrongARM's decision.
+- encoder: 49 registers, most of its power in the clock. The half-cycle
+  retiming register (review R7) is 15 of them.
+
 ## 6. Layout of refnet
 
 | failure | cause | fix |
