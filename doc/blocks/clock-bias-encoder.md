@@ -79,8 +79,10 @@ rising edge with no logic between, majority-corrected and turned into a
 one-hot word in one full cycle, and encoded to binary into the output register
 in the next. Every register has the asynchronous active-low reset. The code
 changes on the third rising clk edge after the comparators' sampling edge,
-2.5 cycles after the capture. In Yosys the encoder maps to 15 falling-edge
-and 34 rising-edge flip-flops with 79 gates.
+2.5 cycles after the capture. Yosys's generic synthesis gives 15 falling-edge
+and 34 rising-edge flip-flops with 79 gates. The OpenROAD flow maps it to
+sky130_fd_sc_hd as the same 49 flip-flops and 39 gates, 117 cells with the
+port buffers and the clock tree (encoder_flow, `make flow`).
 
 The code equals the number of ones after correction whenever the corrected
 word is a thermometer. A single bubble or sparkle always gives one. Two
