@@ -623,7 +623,7 @@ proc under {s} {
     list [list [expr {[fx $i1] - $f_hw + 0.5}] [expr {[fx $i1] + $f_hw - 0.5}]] \
          [list [expr {[fx $i0] - $f_hw + 0.5}] [expr {[fx $i0] + $f_hw - 0.5}]]
 }
-proc join {s a b w} {
+proc join_down {s a b w} {
     global side sidel
     foreach r [concat [under $s] [list $side $sidel]] {
         if {![catch {link $a $b {*}$r $w}]} return
@@ -632,10 +632,10 @@ proc join {s a b w} {
 }
 foreach x $branches {
     foreach {a b w} [list fol_${x}0 tap_${x}0 $W_SIG fol_${x}0 sense_${x}0 $W_SNS] {
-        join ${x}0 $a $b $w
+        join_down ${x}0 $a $b $w
     }
     for {set k 1} {$k < 8} {incr k} {
-        join $x$k fol_$x$k sf_$x$k $W_SIG
+        join_down $x$k fol_$x$k sf_$x$k $W_SIG
     }
 }
 # decap: gate and body up
