@@ -37,8 +37,9 @@ SPLITS = [
 ]
 
 
-def split_deck(text):
-    """The run's deck with the split supplies and a 40 ns control block."""
+def split_deck(text, lsb):
+    """The run's deck with the split supplies and a 40 ns control block at the
+    run's LSB (volts)."""
     for old, new in SPLITS:
         count = text.count(old)
         if count != 1:
@@ -53,7 +54,7 @@ def split_deck(text):
     control = "\n".join([
         ".control",
         "set num_threads=1",
-        "alter vlsb dc = $lsb_text",
+        f"alter vlsb dc = {lsb:.9g}",
         "tran 50p 40n",
         "meas tran i_total avg i(vsupply) from=20n to=40n",
         "meas tran i_refnet avg i(v.xadc.vref_supply) from=20n to=40n",
@@ -109,7 +110,7 @@ def main(argv):
         output.mkdir(parents=True, exist_ok=True)
         (output / "cells.spice").write_text((run / "cells.spice").read_text())
         (output / ".spiceinit").write_text("set ngbehavior=hsa\n")
-        (output / "power.sp").write_text(split_deck(deck).replace("$lsb_text", f"{lsb:.9g}"))
+        (output / "power.sp").write_text(split_deck(deck, lsb))
         done = subprocess.run(["ngspice", "-b", "power.sp"], cwd=output, capture_output=True, text=True,
                               timeout=3600, env=dict(os.environ, HOME=str(output.resolve())))
         (output / "power.log").write_text(done.stdout + done.stderr)

@@ -38,16 +38,17 @@ def log(total_ma, refnet_ma, bank_ma, preamps_ma, clock_ma, bias_ma):
 
 
 def test_split_moves_every_supply():
-    deck = block_power.split_deck(DECK)
+    deck = block_power.split_deck(DECK, 0.05)
     for node in ("vdd_pre", "vdd_bias", "vdd_clock", "vdd_ref", "vdd_bank"):
         assert deck.count(f" {node} ") >= 1
     assert "aencoder" not in deck and "d_cosim" not in deck
     assert "tran 50p 40n" in deck and "460n" not in deck
+    assert "alter vlsb dc = 0.05" in deck
 
 
 def test_split_needs_each_line_once():
     with pytest.raises(MeasureError):
-        block_power.split_deck(DECK.replace("xclock clk clki clkd vdd vss clkbuf", "xclock clk clki clkd vdd2 vss clkbuf"))
+        block_power.split_deck(DECK.replace("xclock clk clki clkd vdd vss clkbuf", "xclock clk clki clkd vdd2 vss clkbuf"), 0.05)
 
 
 def test_powers_known_split():
