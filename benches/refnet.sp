@@ -337,7 +337,7 @@ foreach t -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7
     let i_inn = (v(minus_source) - v(inn)) / 50
     let cin_inp = imag(i_inp[1] / v(inp)[1]) / (2 * pi * frequency[1]) * 1e15
     let cin_inn = imag(i_inn[1] / v(inn)[1]) / (2 * pi * frequency[1]) * 1e15
-    let cin_ff = mag(0.5 * (cin_inp + cin_inn + abs(cin_inp - cin_inn)))
+    let cin_ff = real(0.5 * (cin_inp + cin_inn + abs(cin_inp - cin_inn)))
     print cin_inp cin_inn cin_ff
   end
 end
