@@ -76,8 +76,8 @@ refnet measures 811.9 x 339.2 um (0.2754 mm2), and the routed encoder's die
 devices, the converter comes to about 0.34 mm2 before top-level wiring.
 doc/datasheet.md has every figure per corner.
 
-The whole .ci/run on a clean clone took 29.6 and 31.1 minutes on 8 cores in
-two runs, the second on this tree (each exit 0, adc.toml SIGNOFF OPEN with the bandwidth rows on signoff/pending,
+The whole .ci/run on a clean clone took 29.6, 31.1 and 25.8 minutes on 8
+cores in three runs, the last on this tree's code (each exit 0, adc.toml SIGNOFF OPEN with the bandwidth rows on signoff/pending,
 refnet.toml SIGNOFF PASS). The sign-off run of adc.toml made to collect the
 figures spent 16.6 minutes on its rows and 8.4 minutes on its three planted
 faults. The sign-off run of refnet.toml took 6.4 minutes
