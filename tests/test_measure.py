@@ -99,8 +99,9 @@ def test_ramp_with_a_missing_code():
 
 def test_ramp_reversal_and_sparkle():
     ramp = [code for code in range(16) for _ in range(4)]
-    reversed_pair = ramp[:20] + [ramp[21], ramp[20]] + ramp[22:]
-    assert codes.ramp_faults(reversed_pair) == (0, 0, 0)
+    assert ramp[19] != ramp[20]
+    reversed_pair = ramp[:19] + [ramp[20], ramp[19]] + ramp[21:]
+    assert codes.ramp_faults(reversed_pair) == (0, 1, 0)
     ramp[30] = 12
     assert codes.ramp_faults(ramp) == (0, 1, 1)
     ramp = [code for code in range(16) for _ in range(4)]
