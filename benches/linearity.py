@@ -16,9 +16,9 @@ when q<t+7> is high.
 
 In the same run the model's block runs are made at the corner
 (measure/blockruns.py), and the real-number model's 15 transitions are bisected
-with settled probes (measure/modelrun.py); model_err_max_lsb is the largest
-distance between them and the transistor transitions, in the transistor run's
-LSB."""
+on the same schedule, one cycle a probe and the same rounds
+(measure/modelrun.py); model_err_max_lsb is the largest distance between them
+and the transistor transitions, in the transistor run's LSB."""
 import os
 import re
 import sys
@@ -30,8 +30,8 @@ sys.path.insert(0, str(ROOT))
 from measure import bisection, blockruns, linearity, modelrun, patterns, simulate  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
-ROUNDS = 7
-BRACKET = 2.0
+ROUNDS = bisection.CONVERTER_ROUNDS
+BRACKET = bisection.CONVERTER_BRACKET
 THRESHOLDS = list(range(-7, 8))
 PERIOD_NS = patterns.PERIOD * 1e9
 FIRST_EDGE_NS = patterns.FIRST_EDGE * 1e9
@@ -40,9 +40,7 @@ FIRST_EDGE_NS = patterns.FIRST_EDGE * 1e9
 def schedule():
     """(cycle, transition index) of every probe: up the 15 transitions in even
     rounds and down in odd ones, so that no probe follows one 14 LSB away."""
-    count = len(THRESHOLDS)
-    return [(patterns.LEAD_IN + step, step % count if (step // count) % 2 == 0 else count - 1 - step % count)
-            for step in range(ROUNDS * count)]
+    return bisection.converter_schedule(len(THRESHOLDS), ROUNDS)
 
 
 def control():
@@ -119,7 +117,7 @@ def model_transitions(folder, range_mv, corner, lsb_v):
     """The model's transition levels in LSB of lsb_v, with the parameters of this corner's block runs."""
     params, refnet, _ = blockruns.run_all(folder, range_mv, corner)
     program = modelrun.build(folder)
-    return modelrun.bisect_transitions(program, params, lsb_v), refnet["lsb"]
+    return modelrun.bisect_on_schedule(program, params, lsb_v, schedule(), BRACKET), refnet["lsb"]
 
 
 def main():

@@ -88,6 +88,7 @@ def main():
     print(f"lsb_mv = {lsb * 1e3:.6g}")
     print(f"offset_max_mv = {max(abs(value) for value in offsets.values()) * 1e3:.4g}")
     print(f"pole_min_mhz = {min(refnet['poles'].values()) / 1e6:.4g}")
+    print(f"feed_max = {max(refnet['feeds'].values()):.4g}")
     print("# hits a code: " + " ".join(str(value) for value in hits))
     print(f"model_dnl_max_lsb = {abs(linearity.worst(dnl)[0]):.5f}")
     print(f"model_inl_max_lsb = {abs(linearity.worst(inl)[0]):.5f}")

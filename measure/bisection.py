@@ -45,6 +45,20 @@ def check_inside(value, t):
         raise MeasureError(f"comparator {t:+d}: the search ran to the edge of its bracket (+-{BRACKET * 1e3:g} mV)")
 
 
+# ---- converter search schedule ----------------------------------------------------
+# One transition probed a clock cycle, up the 15 in even rounds and down in odd
+# ones, so no probe follows one 14 LSB away. The transistors' linearity bench
+# and the model's bisection both take their probes in this order.
+CONVERTER_ROUNDS = 7
+CONVERTER_BRACKET = 2.0
+
+
+def converter_schedule(count=15, rounds=CONVERTER_ROUNDS, first_cycle=patterns.LEAD_IN):
+    """(cycle, transition index) of every probe."""
+    return [(first_cycle + step, step % count if (step // count) % 2 == 0 else count - 1 - step % count)
+            for step in range(rounds * count)]
+
+
 class Bisection:
     """One bracket a transition. above(i) is True when the input at probes()[i] lies above transition i."""
 

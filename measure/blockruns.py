@@ -10,8 +10,10 @@ refnet   the reference network with its bias cell and the fifteen comparators
          level against its own pin, so the model has each tap's DC transfer,
          gain and offset piece by piece; two operating points give the corner's
          LSB as benches/scale.inc defines it; an AC run at each tap's own
-         decision level gives its -3 dB against its pin with the preamps attached
-         (the method of benches/refnet.sp).
+         decision level gives its response against its pin with the preamps
+         attached, fitted with one pole and one zero: the pole, and the
+         follower's feed-through through its C_gs (the response's value above
+         the pole, a fraction of its DC gain).
 comparators  the fifteen comparators on their clock buffer and bias cell, each
          driven by ideal sources at the four tap levels that it sees at its own
          decision (from the sweep, balanced to a zero sum), through 500 ohm. The differential sum x is
@@ -27,6 +29,8 @@ import os
 import re
 from pathlib import Path
 
+import numpy
+
 from . import bisection, patterns, simulate, tapmap
 from .errors import MeasureError
 
@@ -40,6 +44,14 @@ SWEEP_SPAN = 0.75
 SWEEP_STEPS = 60
 SCALE_STEP = 0.02
 AC_TOP_HZ = 1e11
+AC_POINTS_DECADE = 20
+# the pole-zero fit stops where the response has fallen to this fraction of
+# its low-frequency value, a little past -3 dB, before the pin's own pole and
+# the preamps' second-order terms bend it
+FIT_FLOOR = 0.5
+# the share of a step that reaches a tap at once; above 1 the tap would ring
+# over its new level by half a step, which no follower tap does
+FEED_MAX = 1.5
 SOURCE_OHMS = 500
 ROUNDS = bisection.ROUNDS
 BRACKET = bisection.BRACKET
@@ -115,18 +127,10 @@ def refnet_deck(range_mv):
     for level, p, n in pole_pairs():
         lines += [f"* taps p{p} and n{n} at their decision, {level:+d} LSB",
                   f"let vd = {level} * $lsb_text", "alter vdiff dc = $&vd",
-                  f"ac dec 20 1e6 {AC_TOP_HZ:g}"]
+                  f"ac dec {AC_POINTS_DECADE} 1e6 {AC_TOP_HZ:g}"]
         for tap, pin in ((f"p{p}", "inp"), (f"n{n}", "inn")):
-            lines += [f"let gain = mag(v({tap}) / v({pin}))",
-                      "let corner_gain = gain[0] / sqrt(2)",
-                      "let top_gain = gain[length(gain) - 1]",
-                      f"let lf_gain_{tap} = gain[0]",
-                      f"print lf_gain_{tap}",
-                      "if top_gain < corner_gain",
-                      f"  meas ac pole_{tap}_hz when gain=$&corner_gain fall=1",
-                      "else",
-                      f"  echo \"pole_{tap}_hz above the sweep\"",
-                      "end"]
+            lines += [f"let response_{tap} = v({tap}) / v({pin})",
+                      f"wrdata ac_{tap}.txt response_{tap}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -162,8 +166,9 @@ def read_table(path):
     return {name.lower(): [row[index] for row in data] for index, name in enumerate(names)}
 
 
-def read_refnet(text, table):
-    """{lsb, taps: {tap: (pin volts, tap volts) ascending in the pin}, poles: {tap: hz}}."""
+def read_refnet(text, table, folder):
+    """{lsb, taps: {tap: (pin volts, tap volts) ascending in the pin}, poles: {tap: hz},
+    feeds: {tap: feed-through}}, the responses read from FOLDER/ac_TAP.txt."""
     lsb = _number(text, "lsb_v")
     if not lsb > 0:
         raise MeasureError(f"the corner's LSB is not positive: {lsb}")
@@ -180,15 +185,67 @@ def read_refnet(text, table):
         if any(upper[0] - lower[0] <= 0 for lower, upper in zip(pairs, pairs[1:])):
             raise MeasureError(f"the pin voltages of {tap} do not rise through the sweep")
         taps[tap] = ([x for x, _ in pairs], [y for _, y in pairs])
-    poles = {}
+    poles, feeds = {}, {}
     for tap in TAPS:
-        if re.search(rf"(?m)^pole_{tap}_hz above the sweep", text):
-            poles[tap] = AC_TOP_HZ
-        else:
-            poles[tap] = _number(text, f"pole_{tap}_hz")
-        if not 1e6 < poles[tap] <= AC_TOP_HZ:
-            raise MeasureError(f"the pole of {tap} ({poles[tap]:.4g} Hz) is outside the sweep")
-    return {"lsb": lsb, "taps": taps, "poles": poles}
+        poles[tap], feeds[tap] = fit_pole_zero(*read_response(folder / f"ac_{tap}.txt"))
+    return {"lsb": lsb, "taps": taps, "poles": poles, "feeds": feeds}
+
+
+def read_response(path):
+    """(frequencies, complex response) from an ngspice wrdata file of one complex vector."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    try:
+        data = [[float(value) for value in row] for row in rows[1:]]
+    except ValueError:
+        raise MeasureError(f"{path} holds a value that is not a number") from None
+    if len(data) < 3 or any(len(row) != 3 for row in data):
+        raise MeasureError(f"{path} is not a table of frequency, real and imaginary part")
+    frequencies = [row[0] for row in data]
+    if any(upper <= lower for lower, upper in zip(frequencies, frequencies[1:])):
+        raise MeasureError(f"the frequencies of {path} do not rise")
+    return frequencies, [complex(row[1], row[2]) for row in data]
+
+
+def fit_pole_zero(frequencies, response):
+    """(pole Hz, feed-through) of H(s) = G (1 + s tau_z) / (1 + s tau_p) fitted to
+    RESPONSE by least squares on H (1 + s tau_p) = G + s G tau_z, which is linear
+    in tau_p, G and G tau_z, over the band down to FIT_FLOOR of the lowest
+    frequency's gain. The feed-through tau_z / tau_p is the step's share that
+    reaches the tap at once; the rest follows with tau_p."""
+    if len(frequencies) != len(response) or len(response) < 3:
+        raise MeasureError("a response needs three points or more, one a frequency")
+    if not all(math.isfinite(value.real) and math.isfinite(value.imag) for value in response):
+        raise MeasureError("a response holds a value that is not finite")
+    if abs(response[0]) == 0:
+        raise MeasureError("the response has no low-frequency gain")
+    band = []
+    for frequency, value in zip(frequencies, response):
+        if abs(value) < FIT_FLOOR * abs(response[0]):
+            break
+        band.append((2 * math.pi * frequency, value))
+    if len(band) < 3:
+        raise MeasureError("the response falls too soon for a fit")
+    # unknowns tau_p, G, G tau_z; real part a - w b tau_p - G = 0, imaginary part b + w a tau_p - w G tau_z = 0
+    rows = [[-w * h.imag, -1.0, 0.0] for w, h in band] + [[w * h.real, 0.0, -w] for w, h in band]
+    right = [-h.real for _, h in band] + [-h.imag for _, h in band]
+    matrix = numpy.array(rows)
+    scale = numpy.abs(matrix).max(axis=0)
+    if not numpy.all(scale > 0):
+        raise MeasureError("the response does not fix a pole and a zero")
+    solution, _, rank, _ = numpy.linalg.lstsq(matrix / scale, numpy.array(right), rcond=None)
+    if rank < 3:
+        raise MeasureError("the response does not fix a pole and a zero")
+    tau_p, gain, gain_tau_z = solution / scale
+    if not (tau_p > 0 and gain > 0 and math.isfinite(tau_p) and math.isfinite(gain_tau_z)):
+        raise MeasureError(f"the fit gave tau_p {tau_p:.4g} s and gain {gain:.4g}")
+    feed = gain_tau_z / gain / tau_p
+    # a feed-through of -1e-9 is a zero one in rounding; the model takes 0..FEED_MAX
+    if not -1e-9 <= feed <= FEED_MAX:
+        raise MeasureError(f"the fit gave a feed-through of {feed:.4g}, outside 0..{FEED_MAX}")
+    return 1 / (2 * math.pi * tau_p), max(feed, 0.0)
 
 
 def interpolate(xs, ys, x):
@@ -263,7 +320,7 @@ def read_offsets(text, levels):
 def write_params(path, corner, range_mv, refnet, offsets, bank):
     """The plain text file that model/adc_model.sv reads, in its fixed order."""
     xs0 = refnet["taps"][TAPS[0]][0]
-    lines = ["eggshell-ladder-model-parameters 1",
+    lines = ["eggshell-ladder-model-parameters 2",
              f"corner {corner}",
              f"range_mv {range_mv:g}",
              f"vcm {VCM:.9g}",
@@ -271,7 +328,7 @@ def write_params(path, corner, range_mv, refnet, offsets, bank):
              f"points {len(xs0)}"]
     for tap in TAPS:
         xs, ys = refnet["taps"][tap]
-        lines.append(f"tap {tap} {refnet['poles'][tap]:.6e}")
+        lines.append(f"tap {tap} {refnet['poles'][tap]:.6e} {refnet['feeds'][tap]:.6f}")
         lines.append("  " + " ".join(f"{x:.9f}" for x in xs))
         lines.append("  " + " ".join(f"{y:.9f}" for y in ys))
     for t in sorted(bank):
@@ -287,7 +344,7 @@ def run_all(folder, range_mv, corner):
     folder = Path(folder)
     bank = tapmap.bank_map()
     text = simulate.run_deck(folder, "model_refnet", refnet_deck(range_mv))
-    refnet = read_refnet(text, read_table(folder / "refnet_dc.txt"))
+    refnet = read_refnet(text, read_table(folder / "refnet_dc.txt"), folder)
     levels = decision_levels(refnet, bank)
     offsets = read_offsets(simulate.run_deck(folder, "model_comparators", comparator_deck(range_mv, levels)), levels)
     path = write_params(folder / "model_params.txt", corner, range_mv, refnet, offsets, bank)

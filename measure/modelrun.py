@@ -68,22 +68,31 @@ def sine_stimulus(count, amplitude, frequency, phase):
     return f"sine {count} {amplitude:.9g} {frequency:.9g} {phase:.9g}\n"
 
 
-def bisect_transitions(program, params, lsb, rounds=12, bracket=2.0, hold=3, name="bisection"):
-    """The model's 15 DC transition levels in LSB (of lsb volts). Each round is one
-    run: the 15 probes one after another, each held HOLD cycles so that every tap
-    pole has settled (the taps' slowest pole, ~0.5 GHz, settles 14 LSB to 1e-6 in
-    three cycles), decided on its last cycle. Transition t is above when that
-    code is t + 8 or more. Twelve rounds from +-2 LSB resolve 0.001 LSB."""
-    if hold < 1:
-        raise MeasureError("each probe needs at least one cycle")
+def bisect_on_schedule(program, params, lsb, schedule, bracket, name="bisection"):
+    """The model's 15 transition levels in LSB (of lsb volts), bisected as the
+    transistors are: one probe a clock cycle in the order of SCHEDULE ((cycle,
+    transition index) pairs, a round of 15 after another), each decided on its
+    own cycle, with the earlier probes' residue still on the taps. Each round is
+    one run that replays every earlier probe, so the taps enter the round in
+    the state the transistors' taps had. Transition t is above when the code
+    is t + 8 or more."""
     thresholds = list(range(-7, 8))
+    count = len(thresholds)
+    if not schedule or len(schedule) % count:
+        raise MeasureError(f"a schedule of {len(schedule)} probes is not whole rounds of {count}")
     search = bisection.Bisection([t - bracket for t in thresholds], [t + bracket for t in thresholds])
-    for round_index in range(rounds):
+    history = []
+    for round_index in range(len(schedule) // count):
+        order = [index for _, index in schedule[round_index * count:(round_index + 1) * count]]
+        if sorted(order) != list(range(count)):
+            raise MeasureError(f"round {round_index} of the schedule does not probe each transition once")
         probes = search.probes()
-        record = [level * lsb for level in probes for _ in range(hold)]
-        codes = run(program, params, levels_stimulus(record, lead=probes[0] * lsb), f"{name}_{round_index}")
-        decided = codes[hold - 1::hold]
-        search.update([code >= t + 8 for code, t in zip(decided, thresholds)])
+        record = history + [probes[index] for index in order]
+        codes = run(program, params, levels_stimulus([level * lsb for level in record], lead=0.0),
+                    f"{name}_{round_index}")
+        decided = dict(zip(order, codes[len(history):]))
+        search.update([decided[index] >= t + 8 for index, t in enumerate(thresholds)])
+        history = record
     return search.levels()
 
 

@@ -14,10 +14,12 @@
 //   DC tap     L_k(v) = g_k,j * v + o_k,j      for v in piece j of the tap's
 //                                              sweep (v: the tap's own pin,
 //                                              INP for p0..p7, INN for n0..n7)
-//   tap pole   tau_k dV_k/dt = L_k(v) - V_k    one pole at the tap's -3 dB with
-//                                              its preamps attached; the inputs
-//                                              hold between their changes, so
-//                                              V_k(t) = L + (V_k(t0) - L) e^-(t-t0)/tau_k
+//   tap        H_k(s) = (1 + s phi_k tau_k) / (1 + s tau_k), fitted to the
+//              tap's response with its preamps attached: one pole, and the
+//              follower's feed-through phi_k through its C_gs. The inputs
+//              hold between their changes, so a change of L by dL at t0 moves
+//              the tap at once by phi_k dL, and then
+//              V_k(t) = L + (V_k(t0+) - L) e^-(t-t0)/tau_k
 //   comparator q_t = (V_Pa - V_Nb) + (V_Pc - V_Nd) + offset_t > 0
 //                                              at each rising clk edge
 //                                              (StrongARM), held to the next
@@ -29,7 +31,7 @@
 //
 // Parameter file (one run, not kept): a header line, then in this order
 //   corner NAME / range_mv R / vcm V / lsb V / points N,
-//   16 x { tap NAME POLE_HZ, N pin volts ascending, N tap volts },
+//   16 x { tap NAME POLE_HZ FEED, N pin volts ascending, N tap volts },
 //   15 x { comparator T A B C D OFFSET_V }, end.
 // Anything else in its place stops the simulation with $fatal.
 
@@ -55,7 +57,8 @@ module adc_model #(
     real pin_at   [TAPS][POINTS_MAX];  // sweep points of each tap's DC transfer
     real gain     [TAPS][POINTS_MAX];  // g_k,j of piece j (pin_at[j] .. pin_at[j+1])
     real offset   [TAPS][POINTS_MAX];  // o_k,j
-    real tau      [TAPS];              // 1 / (2 pi f_-3dB), seconds
+    real tau      [TAPS];              // 1 / (2 pi f_pole), seconds
+    real feed     [TAPS];              // phi_k, the share of a step that passes at once
     int  tap_a [COMPARATORS], tap_b [COMPARATORS], tap_c [COMPARATORS], tap_d [COMPARATORS];
     real comparator_offset [COMPARATORS];
 
@@ -124,7 +127,7 @@ module adc_model #(
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "adc_model: can't open the parameter file '%s'", path);
         expect_key(fd, "eggshell-ladder-model-parameters");
-        if ($fscanf(fd, "%d", t) != 1 || t != 1) $fatal(1, "adc_model: parameter file of an unknown version");
+        if ($fscanf(fd, "%d", t) != 1 || t != 2) $fatal(1, "adc_model: parameter file of an unknown version");
         expect_key(fd, "corner");
         if ($fscanf(fd, "%s", name) != 1) $fatal(1, "adc_model: parameter file: no corner name");
         expect_key(fd, "range_mv"); read_real(fd, "range_mv", range_mv);
@@ -143,6 +146,9 @@ module adc_model #(
             read_real(fd, "a tap pole", pole);
             if (!(pole > 0)) $fatal(1, "adc_model: tap %s: pole %g Hz is not positive", name, pole);
             tau[k] = 1.0 / (2.0 * 3.141592653589793 * pole);
+            read_real(fd, "a tap feed-through", value);
+            if (!(value >= 0.0 && value <= 1.5)) $fatal(1, "adc_model: tap %s: feed-through %g outside 0..1.5", name, value);
+            feed[k] = value;
             // read through a scalar: Icarus 13 faults on an array element as a task output
             for (int j = 0; j < points; j++) begin
                 read_real(fd, "a pin voltage", value);
@@ -191,10 +197,15 @@ module adc_model #(
     end
 
     // ---- inputs: advance over the old values, then hold the new ones -------
+    // the feed-through share of the DC step reaches each tap at once
+    real level_before [TAPS];
+
     always @(vinp or vinn) if (loaded) begin
         advance();
+        for (int k = 0; k < TAPS; k++) level_before[k] = dc_level(k, pin_of(k));
         held_p = vinp;
         held_n = vinn;
+        for (int k = 0; k < TAPS; k++) tap_v[k] = tap_v[k] + feed[k] * (dc_level(k, pin_of(k)) - level_before[k]);
     end
 
     // ---- comparators: StrongARM decision at the rising edge, SR latch hold --
