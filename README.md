@@ -100,14 +100,14 @@ folders (refnet extracted, the rest schematic).
 
 The real-number model (model/adc_model.sv, Icarus) is fed at each corner by
 its own block runs (measure/blockruns.py): every tap's DC transfer against its
-pin, piece by piece, and its pole with the preamps attached, and each
-comparator's offset by clocked bisection with ideal taps at its decision
-level. The linearity bench bisects the model's transitions beside the
-transistors' (model_agreement); the model bench takes the histogram DNL and
-INL of a slow ramp and ENOB against frequency on 4096-sample records. The
-model starts at the input pins: the 50 ohm sources and the pins' own pole of
-the transistor benches are not in it, and its taps have one pole each, so a
-tap's fast feed-through of a step is not in it either.
+pin, piece by piece, its response with the preamps attached fitted with one
+pole and the follower's feed-through, and each comparator's offset by clocked
+bisection with ideal taps at its decision level. The linearity bench bisects
+the model's transitions beside the transistors' on the same schedule, one
+probe a clock cycle in the same order and rounds (model_agreement); the model
+bench takes the histogram DNL and INL of a slow ramp and ENOB against
+frequency on 4096-sample records. The model starts at the input pins: the 50
+ohm sources and the pins' own pole of the transistor benches are not in it.
 
 ## 2. Use
 

@@ -377,8 +377,11 @@ The histogram DNL and INL at tt are shown below
 
 ![Model DNL and INL at tt](plots/model_linearity_tt.png)
 
-The model leaves out noise, clock jitter, comparator metastability, the 50
-ohm sources with the pins' own pole, and a tap's fast feed-through of a step.
+Each tap's response is fitted with one pole and the follower's feed-through
+(the share of a step that passes through its C_gs at once), and the model's
+transitions are bisected on the transistors' own schedule. The model leaves
+out noise, clock jitter, comparator metastability, and the 50 ohm sources
+with the pins' own pole.
 The planted fault of tap p5's chain one unit short puts the model's INL at
 1.008 LSB and its DNL at 0.511 LSB (model bench at tt, patched layout
 extracted), and its ENOB at 3.65 bits. Each comparator averages two tap
