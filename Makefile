@@ -17,7 +17,7 @@ REFNET_SCHEMATIC := $(if $(SCHEMATIC),-D refnet_layout= -D refnet_extracted=)
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all python rtl layout extracted layout-plot test patterns encoder-bench block-power signoff sim flow model model-replay thresholds-sweep crossed plots clean
+.PHONY: all python rtl layout extracted encoder-netlist layout-plot test patterns encoder-bench block-power signoff sim flow model model-replay thresholds-sweep crossed plots clean
 
 all: signoff
 
@@ -50,6 +50,19 @@ build/extracted/refnet_merged.spice: build/layout/refnet.gds layout/merge_parall
 	    { tail -5 build/layout/extract.log; exit 1; }
 	$(PYTHON) layout/merge_parallel.py build/extracted/refnet.spice $@
 
+# The routed encoder as sky130_fd_sc_hd transistors, for the enob bench's
+# power at tt: the stock flow's final netlist, DEF and SPEF (flow/run.sh into
+# build/flow), written out by measure/encoder_netlist.py.
+FLOW_RESULTS := build/flow/orfs/results/sky130hd/encoder/base
+KIT_CELLS    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+encoder-netlist: build/encoder/encoder_routed.spice
+
+$(FLOW_RESULTS)/6_final.spef: rtl/encoder.sv flow/config.mk flow/encoder.sdc flow/io.tcl flow/run.sh flow/sta.tcl
+	bash flow/run.sh build/flow
+
+build/encoder/encoder_routed.spice: $(FLOW_RESULTS)/6_final.spef measure/encoder_netlist.py measure/flow.py
+	$(PYTHON) -m measure.encoder_netlist build/flow $(KIT_CELLS) $@
+
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/layout/refnet.gds doc/plots/refnet_layout.png
 
@@ -66,13 +79,13 @@ encoder-bench:
 	$(PYTHON) benches/encoder.py
 
 # ---- sign-off ----------------------------------------------------------------
-signoff: python rtl layout extracted
+signoff: python rtl layout extracted encoder-netlist
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
 
-sim: rtl layout extracted
+sim: rtl layout extracted encoder-netlist
 	$(SIGNOFF) sim signoff/adc.toml $(BENCH) --corner $(CORNER) $(REFNET_SCHEMATIC)
 
 # The encoder through the stock OpenROAD flow and STA at both corners
