@@ -7,8 +7,9 @@ run's folder) with each block's supply through its own 0 V source: refnet, the
 15 preamps, the rest of the comparator bank (StrongARMs, their buffers and SR
 latches), the clock buffer and the bias cell. The same sine, 40 ns, averaged
 over the last 20 ns. d_cosim's encoder draws no supply current, so it is left
-out of the deck. Prints each block's mW; what the supply gives besides the
-blocks must be the bench's bias current."""
+out of the deck; where the run had the routed encoder as transistors (tt),
+its own 0 V source vencoder_supply gives its share. Prints each block's mW;
+what the supply gives besides the blocks must be the bench's bias current."""
 import os
 import re
 import subprocess
@@ -51,6 +52,8 @@ def split_deck(text, lsb):
     if text.count(".control") != 1 or text.count(".endc") != 1:
         raise MeasureError("the deck has no single control block")
     preamps = " + ".join(f"i(v.xadc.xbank.xcmp_{name}.vpre)" for name in COMPARATORS)
+    encoder = (["meas tran i_encoder avg i(v.xadc.vencoder_supply) from=20n to=40n"]
+               if "vencoder_supply" in text else [])
     control = "\n".join([
         ".control",
         "set num_threads=1",
@@ -64,6 +67,7 @@ def split_deck(text, lsb):
         f"let preamp_sum = {preamps}",
         "meas tran i_preamps avg preamp_sum from=20n to=40n",
         "meas tran volts avg v(vdd) from=20n to=40n",
+        *encoder,
         ".endc"])
     start, end = text.index(".control"), text.index(".endc") + len(".endc")
     return text[:start] + control + text[end:]
@@ -84,8 +88,9 @@ def powers(log, bias_current=20e-6):
     bench's bias current, into the ibias pin, within 10%."""
     volts = read_result(log, "volts")
     currents = {name: read_result(log, f"i_{name}") for name in ("total", "refnet", "bank", "bias", "clock", "preamps")}
+    encoder = read_result(log, "i_encoder") if re.search(r"(?m)^\s*i_encoder\s*=", log) else None
     total = -currents["total"]
-    rest = total - (currents["refnet"] + currents["bank"] + currents["bias"] + currents["clock"])
+    rest = total - (currents["refnet"] + currents["bank"] + currents["bias"] + currents["clock"] + (encoder or 0))
     if abs(rest - bias_current) > 0.1 * bias_current:
         raise MeasureError(f"the blocks leave {rest * 1e6:.1f} uA of the supply's {total * 1e3:.3f} mA unaccounted "
                            f"(the bias current is {bias_current * 1e6:g} uA)")
@@ -96,6 +101,8 @@ def powers(log, bias_current=20e-6):
         "clock buffer": currents["clock"],
         "bias cell with I_BIAS": currents["bias"] + rest,
     }
+    if encoder is not None:
+        found["encoder (routed, transistors)"] = encoder
     return {name: current * volts * 1e3 for name, current in found.items()}
 
 

@@ -68,3 +68,19 @@ def test_powers_missing_block_fails():
 def test_powers_garbled_fails():
     with pytest.raises(MeasureError):
         block_power.powers(log(11.0, 8.0, 2.5, 2.0, 0.4, 0.08).replace("i_clock = ", "i_clock = x"))
+
+
+def test_powers_with_the_encoder():
+    # the transistor encoder's 0.9 mA is its own share, not left over
+    text = log(11.9, 8.0, 2.5, 2.0, 0.4, 0.08) + "i_encoder = 9.000000e-04 from= 2.0e-08 to= 4.0e-08\n"
+    found = block_power.powers(text)
+    assert found["encoder (routed, transistors)"] == pytest.approx(0.9 * 1.8)
+    assert sum(found.values()) == pytest.approx(11.9 * 1.8)
+    with pytest.raises(MeasureError):
+        block_power.powers(log(11.9, 8.0, 2.5, 2.0, 0.4, 0.08))
+
+
+def test_split_measures_the_encoder():
+    deck = DECK.replace(".ends adc", "vencoder_supply vdd vdd_encoder 0\n.ends adc")
+    assert "i(v.xadc.vencoder_supply)" in block_power.split_deck(deck, 0.05)
+    assert "vencoder_supply" not in block_power.split_deck(DECK, 0.05)

@@ -1,0 +1,90 @@
+# ---------------------------------------------------------------------------
+# test_enob_bench.py  power, encoder share and code comparison of enob
+# ---------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+from measure import patterns, report
+from measure.errors import MeasureError
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import enob  # noqa: E402
+
+LOG = """lsb_mv = 5.000000e+01
+fs_mv = 8.000000e+02
+follower_gain = 9.300000e-01
+v_dec_v = 1.100000e+00
+supply_current      =  -1.200000e-02 from=  2.100000e-08 to=  4.476670e-07
+supply_volts        =  1.800000e+00 from=  2.100000e-08 to=  4.476670e-07
+encoder_current     =  5.000000e-04 from=  2.100000e-08 to=  4.476670e-07
+"""
+
+
+def table(flip=None):
+    """Ideal codes of the enob sine at each period, the transistor encoder's
+    copy with one sample changed (flip: index into the read samples)."""
+    period = patterns.PERIOD
+    count = patterns.LEAD_IN + report.ENOB_SETTLE + report.ENOB_SAMPLES + report.LATENCY + 4
+    time = numpy.arange(0, count * period, period / 20)
+    index = numpy.floor((time - patterns.FIRST_EDGE) / period).astype(int) - report.LATENCY
+    phase = 2 * math.pi * enob.SINE_CYCLES / enob.SAMPLES * (index - patterns.LEAD_IN - report.ENOB_SETTLE)
+    codes = numpy.clip(numpy.floor(8 + 8 * 10 ** (-1 / 20) * numpy.sin(phase)), 0, 15).astype(int)
+    mine = codes.copy()
+    if flip is not None:
+        mine[index == patterns.LEAD_IN + report.ENOB_SETTLE + flip] ^= 1
+    columns = {"time": time}
+    for bit in range(4):
+        columns[f"v(d{bit})"] = 1.8 * ((codes >> bit) & 1)
+        columns[f"enc{bit}"] = 1.8 * ((mine >> bit) & 1)
+    return columns
+
+
+def test_power_and_encoder_share():
+    found = enob.figures(LOG, table(), 1.8, True)
+    assert found["power_mw"] == pytest.approx(21.6)
+    assert found["encoder_power_mw"] == pytest.approx(0.9)
+    assert found["power_converter_mw"] == pytest.approx(20.7)
+    assert found["encoder_code_mismatches"] == 0
+    assert found["enob_bits"] > 3.8
+
+
+def test_without_the_encoder_no_power_row():
+    found = enob.figures(LOG.replace("encoder_current", "other_current"), table(), 1.8, False)
+    assert "power_mw" not in found
+    assert found["power_converter_mw"] == pytest.approx(21.6)
+
+
+def test_one_code_apart_is_counted():
+    assert enob.figures(LOG, table(flip=5), 1.8, True)["encoder_code_mismatches"] == 1
+
+
+def test_failed_or_missing_measure_fails():
+    with pytest.raises(MeasureError, match="encoder_current"):
+        enob.figures(LOG.replace("5.000000e-04", "failed"), table(), 1.8, True)
+    with pytest.raises(MeasureError, match="supply_volts"):
+        enob.figures(LOG.replace("supply_volts", "supply_v"), table(), 1.8, True)
+
+
+def test_wrong_sign_fails():
+    with pytest.raises(MeasureError):
+        enob.figures(LOG.replace("encoder_current     =  5", "encoder_current     =  -5"), table(), 1.8, True)
+    with pytest.raises(MeasureError):
+        enob.figures(LOG.replace("-1.200000e-02", "1.200000e-02"), table(), 1.8, True)
+
+
+def test_flow_power_is_read():
+    assert enob.flow_power("* x\n.param encoder_flow_power_mw = 1.6800\n") == pytest.approx(1.68)
+    with pytest.raises(MeasureError):
+        enob.flow_power("* no parameter\n")
+
+
+def test_fixture_places_the_encoder_inside_the_converter():
+    text = enob.fixture(True)
+    adc = text[text.index(".subckt adc"):text.index(".ends adc")]
+    assert "vencoder_supply vdd vdd_encoder 0" in adc
+    assert "encoder_routed" in adc and "aencoder" in adc
+    assert "encoder_routed" not in enob.fixture(False)
