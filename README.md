@@ -62,7 +62,10 @@ reasons.
 
 The project's own rows in signoff/adc.toml (comparator, encoder_cosim,
 vbp_ripple, range_step, fs_tt, and the model's histogram DNL and INL, 0.013
-and 0.012 LSB worst) are all met. doc/datasheet.md section 4
+and 0.012 LSB worst) are all met. The noise row (an estimate from .noise,
+at most 0.11 LSB rms, which costs 0.1 bit) reads 0.0172 LSB worst, at
+fast/400 (`signoff sim signoff/adc.toml noise --corner tt,slow,fast`, refnet
+extracted; not yet in a sign-off run). doc/datasheet.md section 4
 lists them with their figures.
 
 The DNL and INL figures carry the bisection's resolution of 1/32 LSB. The
@@ -95,6 +98,7 @@ folders (refnet extracted, the rest schematic).
 | encoder_flow | 1.5 | once |
 | refnet | 1.2-1.5 | 3 corners x 2 ranges |
 | thresholds | 0.5 | 20 samples x 2 temperatures |
+| noise | 0.7-1.5 | 3 corners x 2 ranges (`signoff sim`, -j 1) |
 | encoder | 0.3 | once |
 | comparator, encoder_cosim | under 0.2 | 3 corners |
 

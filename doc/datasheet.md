@@ -98,6 +98,7 @@ times the routed encoder.
 | vbp_ripple | <= 0.5 mV | 0.398 (slow/800) | 0.108 | refnet | met |
 | range_step | <= 10 cycles at slow | 1 | | range_step | met |
 | fs_tt | <= 2 % at tt | 0.60 (tt/400) | 0.04 at 800 mV | refnet | met |
+| noise (estimate) | <= 0.11 LSB rms | 0.0172 (fast/400) | 0.0063 at 800 mV | noise, from `signoff sim`, not yet a sign-off run (section 6) | met |
 
 Every row but the bandwidth rows, which stand on signoff/pending, is met.
 The three planted faults of adc.toml were caught in the same run. Swapped
@@ -156,6 +157,51 @@ The spectrum of the tt record is shown below (`make plots`, same run). Its
 spurs are the quantisation harmonics of a 4-bit converter.
 
 ![Spectrum at tt](plots/spectrum_tt.png)
+
+### Noise (estimate)
+
+ngspice has no periodic noise analysis, so the converter's noise is an
+estimate from .noise at operating points (benches/noise.sp, measure/noise.py),
+referred to the differential input at comparator t = 0's decision level:
+
+- refnet and preamps: one .noise of refnet with its fifteen preamps, clock low
+  (StrongARMs in precharge), V_d = 0, output at comparator t = 0's preamp;
+  each device's output noise integrated over 10 kHz to 100 GHz, so the
+  preamp's own response sets the band, then divided by the gain at 10 kHz.
+  The poly resistors make noise in these runs (336 refnet resistors: 0.92
+  mV of refnet's 1.84 mV at the preamp output at tt/800).
+- StrongARM: its input pair's density with the integration nodes held at vdd
+  (clock high), weighted by an integrator's response over t_int (clock edge
+  to the latch nodes 10 % down, from a transient), its 1/f part included,
+  then divided by the same gain. The latch takes over about there, so the
+  window is short and this term high.
+- rest: bias cell, clock buffer, the other preamps' gates and the
+  StrongARMs and latches in precharge.
+
+The ENOB estimate adds the total to an ideal 4-bit quantiser's noise,
+4 - log2(1 + 12 (sigma / LSB)^2) / 2, in the same IEEE 1241 sense as the enob
+bench. Figures from `signoff sim signoff/adc.toml noise --corner
+tt,slow,fast -j 1` (refnet extracted, the rest schematic), in uV rms at the
+input:
+
+| term | tt/800 | tt/400 | slow/800 | slow/400 | fast/800 | fast/400 |
+|---|---|---|---|---|---|---|
+| refnet (followers, chains, sources) | 124.9 | 111.5 | 108.2 | 98.3 | 135.3 | 120.4 |
+| preamps | 283.6 | 285.2 | 212.6 | 211.5 | 366.6 | 372.3 |
+| StrongARM | 38.1 | 39.0 | 23.8 | 23.7 | 61.4 | 65.1 |
+| rest | 11.0 | 11.3 | 6.8 | 6.8 | 17.9 | 19.1 |
+| total | 312.4 | 308.9 | 239.8 | 234.5 | 396.0 | 397.1 |
+| total (LSB rms) | 0.0063 | 0.0123 | 0.0047 | 0.0090 | 0.0086 | 0.0172 |
+| ENOB estimate (bit) | 3.9997 | 3.9987 | 3.9998 | 3.9993 | 3.9994 | 3.9974 |
+| gain, input to preamp output (V/V) | 14.72 | 14.37 | 18.46 | 18.52 | 10.92 | 10.27 |
+| StrongARM t_int (ps) | 37.5 | 37.4 | 49.8 | 49.0 | 30.6 | 30.7 |
+
+The project's row noise (total at most 0.11 LSB rms, which costs 0.1 bit)
+holds with a margin of six at fast/400. Thermal noise is far below the 4-bit
+quantisation noise (0.29 LSB rms); the ENOB figures of the table above come
+from device-silent transients and stand. Not run: the crossed corners, the
+comparators other than t = 0 (same devices, other tap pairs), and noise
+folded by the clock's jitter (no jitter source in any bench).
 
 ## 7. Static performance
 

@@ -55,6 +55,9 @@ the second allocation name the run that made each figure.
 | Icarus warned that the encoder inherits the testbench's timescale | encoder.sv has no timescale of its own, and needs none (no delays) | the testbenches compile with `-Wno-timescale` |
 | setup slack of the routed encoder only +0.230 ns at slow | the flow buffered all 20 ports with clkdlybuf4s15_1, a delay cell of 0.42 ns at slow, and the platform's footprint matching kept timing repair from swapping it | `BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2`: +0.321 ns (`make flow`) |
 | STA of both corners in one OpenROAD session stopped with STA-0562 | OpenROAD 26Q2 has no `report_worst_slack -corner` | one STA session a corner (flow/sta.tcl), as sign-off times them |
+| the enob deck could not tell tt from the other corners, so it could not run the transistor encoder at tt alone | signoff gives a plain deck vdd and the corner's own parameters, and tt has none; SIGNOFF_CORNER reaches commands only | enob is a command bench (benches/enob.py) that writes its deck; the function bench keeps converter.inc with d_cosim alone |
+| the encoder netlist generator stopped at clkload0: "pin Y is not connected" | the flow's clock-tree load cells list only their input in 6_final.v | a pin that the netlist leaves out may be an output (X, Y, Q, ...) and is left open; a missing input still stops it |
+| a smoke run of the routed encoder alone took 5 min for 60 ns | 2,106 BSIM4 devices on 20 ps steps | no fix: the tt enob run carries them; its minutes are in README (R31) |
 
 ## 4. Whole converter
 
@@ -67,6 +70,8 @@ the second allocation name the run that made each figure.
 | the thresholds bisection drove the comparators with 0.47 V and failed to converge | a control vector named high0 was shadowed by the circuit node high0 of the same name | control vectors renamed (lower, upper, probe, decided), none named like a node |
 | the thresholds bisection ran each round from a new operating point, about 6 min a sample | `tran` per round restarts with gmin stepping | one transient with `stop when` and `resume`; the probes are altered while it is paused: 1.2-1.5 min a sample |
 | ENOB on a 64-sample record read 4.02 bits at tt | an ideal 4-bit quantiser reads 3.84 to 4.14 bits on 64 samples, depending on the sine's phase | 128 samples (63 cycles), where the ideal reads 3.88 to 4.12 |
+| the noise bench's `setplot noise1` found no plot | ngspice numbers plots on from the operating points before, so the first spectra were noise2 | `setplot previous` after each noise analysis, which leaves the integrated plot current |
+| the StrongARM's noise read 12 mV at the converter's input (0.24 LSB, noise bench, tt) | .noise at the clock-high DC point: every node discharged, the input pair in triode with almost no gain | its integration nodes held at vdd by 0 V sources, their currents the output: the pair as integration starts, 38 uV (same run) |
 
 ## 5. Rows not met, and their attempts
 
