@@ -3,18 +3,23 @@
 # enob.py  near-Nyquist ENOB and power of the converter
 # ---------------------------------------------------------------------------
 """Whole converter, coherent sine near Nyquist at -1 dBFS of the corner's own
-full scale, 300 MS/s: 63 cycles in 128 samples (147.66 MHz). Writes run.sp
-in $SIGNOFF_DIR, runs it and prints the figures.
+full scale, 300 MS/s: 63 cycles in 128 samples (147.66 MHz). Writes its
+decks in $SIGNOFF_DIR, runs them and prints the figures.
 
-The power row is judged at tt, so there the routed encoder runs as
-transistors (build/encoder/encoder_routed.spice, `make encoder-netlist`)
-inside the converter: driven by the SR latch outputs, clkd and rst_n as the
-d_cosim encoder is, and fed from the converter's supply node through its own
-0 V source, so that vsupply's current counts it. d_cosim still gives the
-codes; the transistor encoder's codes are compared with them. At the other
-corners d_cosim alone runs (about 4x shorter), so power_mw is printed at tt
-only and power_converter_mw (the converter without the encoder) at every
-corner. ENOB_ENCODER=cosim or =transistors overrides the choice."""
+run.sp: the 460 ns record with the encoder in d_cosim, which draws no
+supply current: ENOB, and power_converter_mw (the converter without the
+encoder) over the record.
+
+power.sp, at tt only, where the power row is judged: the same converter and
+sine with the routed encoder as transistors (build/encoder/encoder_routed
+.spice, `make encoder-netlist`) inside the converter, driven by the SR latch
+outputs, clkd and rst_n as the d_cosim encoder is, and fed from the
+converter's supply node through its own 0 V source, so that vsupply's
+current counts it. power_mw (the whole IP) and encoder_power_mw are taken
+over 12 cycles, 21 to 61 ns: with the encoder's 2,106 transistors the whole
+record would take about two hours. The transistor encoder's codes in that
+window are compared with d_cosim's. ENOB_ENCODER=cosim leaves power.sp out,
+=transistors runs it at any corner."""
 import os
 import re
 import sys
@@ -32,8 +37,11 @@ ENCODER_NETLIST = ROOT / "build" / "encoder" / "encoder_routed.spice"
 SINE_CYCLES = 63
 SAMPLES = 128
 STOP_NS = 460
-# power window: from the end of reset and lead-in to the last read sample
+# record's power window: from the end of reset and lead-in to the last read sample
 WINDOW = ("21n", "447.667n")
+# power deck: 12 cycles from the same start
+POWER_STOP_NS = 61
+POWER_WINDOW = ("21n", "61n")
 ENCODER_BITS = ["enc0", "enc1", "enc2", "enc3"]
 
 # inside the adc subcircuit, before its .ends: the routed encoder on the
@@ -64,34 +72,34 @@ def fixture(transistors):
     return text.replace(include, adc).replace("$ROOT", str(ROOT))
 
 
-def control(transistors):
-    start, stop = WINDOW
+def control(transistors, stop_ns, window, table):
+    start, stop = window
     lines = [(ROOT / "benches" / "scale.inc").read_text(),
              "save v(d0) v(d1) v(d2) v(d3) i(vsupply) v(vdd)"
              + (" i(v.xadc.vencoder_supply) v(xadc.enc_d0) v(xadc.enc_d1) v(xadc.enc_d2) v(xadc.enc_d3)"
                 if transistors else ""),
-             f"tran 50p {STOP_NS}n",
+             f"tran 50p {stop_ns}n",
              f"meas tran supply_current avg i(vsupply) from={start} to={stop}",
              f"meas tran supply_volts avg v(vdd) from={start} to={stop}"]
     if transistors:
         lines += [f"meas tran encoder_current avg i(v.xadc.vencoder_supply) from={start} to={stop}"]
         lines += [f"let enc{bit} = v(xadc.enc_d{bit})" for bit in range(4)]
     lines += ["set wr_singlescale", "set wr_vecnames",
-              "wrdata codes.txt v(d0) v(d1) v(d2) v(d3)" + (" " + " ".join(ENCODER_BITS) if transistors else "")]
+              f"wrdata {table} v(d0) v(d1) v(d2) v(d3)" + (" " + " ".join(ENCODER_BITS) if transistors else "")]
     return lines
 
 
-def deck(transistors):
+def deck(transistors, stop_ns=STOP_NS, window=WINDOW, table="codes.txt"):
     amplitude = 8 * 10 ** (-1 / 20)
     return "\n".join([
-        "* enob",
+        "* enob" + (", encoder as transistors" if transistors else ""),
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         *([f".include {ENCODER_NETLIST}"] if transistors else []),
         fixture(transistors),
         f"* {SINE_CYCLES} cycles in {SAMPLES} samples; v(shape) is the sine in LSB: 0.891 * 8",
         f"vshape shape 0 sin(0 {amplitude:.6f} {SINE_CYCLES / SAMPLES * patterns.SAMPLE_RATE:.6g} 0 0 10)",
-        ".control", "set num_threads=1", *control(transistors), ".endc", ".end", ""])
+        ".control", "set num_threads=1", *control(transistors, stop_ns, window, table), ".endc", ".end", ""])
 
 
 def value(log, name):
@@ -112,26 +120,38 @@ def flow_power(netlist_text):
     return float(found[1])
 
 
-def figures(log, table, vdd, transistors):
+def supply_mw(log):
+    """(supply power, volts) over the deck's window; a supply that takes power is an error."""
     volts = value(log, "supply_volts")
-    found = {name: value(log, name) for name in ("lsb_mv", "fs_mv", "follower_gain", "v_dec_v")}
     total = -value(log, "supply_current") * volts * 1e3
     if total <= 0:
         raise MeasureError(f"the supply gives {total:.4g} mW")
-    if transistors:
-        encoder = value(log, "encoder_current") * volts * 1e3
-        if encoder <= 0:
-            raise MeasureError(f"the encoder's supply takes {encoder:.4g} mW")
-        found |= {"power_mw": total, "encoder_power_mw": encoder, "power_converter_mw": total - encoder}
-    else:
-        found["power_converter_mw"] = total
+    return total, volts
+
+
+def figures(log, table, vdd):
+    """The record's figures: scale, converter power without the encoder, ENOB."""
+    found = {name: value(log, name) for name in ("lsb_mv", "fs_mv", "follower_gain", "v_dec_v")}
+    found["power_converter_mw"] = supply_mw(log)[0]
     found |= report.enob_figures(table, vdd)
-    if transistors:
-        times = report.read_times(patterns.LEAD_IN + report.ENOB_SETTLE, report.ENOB_SAMPLES)
-        cosim = codes.sample_codes(table, report.BITS, times, vdd)
-        mine = codes.sample_codes(table, ENCODER_BITS, times, vdd)
-        found["encoder_code_mismatches"] = int(sum(a != b for a, b in zip(cosim, mine)))
     return found
+
+
+def power_figures(log, table, vdd, stop_s):
+    """The power deck's figures: whole IP, the encoder's share, its codes against d_cosim's."""
+    total, volts = supply_mw(log)
+    encoder = value(log, "encoder_current") * volts * 1e3
+    if encoder <= 0:
+        raise MeasureError(f"the encoder's supply takes {encoder:.4g} mW")
+    times = [time for time in report.read_times(patterns.LEAD_IN + report.ENOB_SETTLE, report.ENOB_SAMPLES)
+             if time < stop_s]
+    if len(times) < 4:
+        raise MeasureError(f"the power deck reads only {len(times)} codes")
+    cosim = codes.sample_codes(table, report.BITS, times, vdd)
+    mine = codes.sample_codes(table, ENCODER_BITS, times, vdd)
+    return {"power_mw": total, "encoder_power_mw": encoder, "power_window_converter_mw": total - encoder,
+            "encoder_code_mismatches": int(sum(a != b for a, b in zip(cosim, mine))),
+            "encoder_codes_compared": len(times)}
 
 
 def main():
@@ -146,18 +166,22 @@ def main():
         if transistors:
             netlist = ENCODER_NETLIST.read_text()
         started = time.time()
-        log = simulate.run_deck(folder, "run", deck(transistors))
-        minutes = (time.time() - started) / 60
-        found = figures(log, codes.read_table(folder / "codes.txt"), vdd, transistors)
+        log = simulate.run_deck(folder, "run", deck(False))
+        found = figures(log, codes.read_table(folder / "codes.txt"), vdd)
+        minutes = [(time.time() - started) / 60]
         if transistors:
+            started = time.time()
+            log = simulate.run_deck(folder, "power", deck(True, POWER_STOP_NS, POWER_WINDOW, "power_codes.txt"))
+            found |= power_figures(log, codes.read_table(folder / "power_codes.txt"), vdd, POWER_STOP_NS * 1e-9)
             found["encoder_flow_power_mw"] = flow_power(netlist)
+            minutes.append((time.time() - started) / 60)
     except OSError as error:
         print(f"error: {error} (make encoder-netlist builds the encoder's netlist)", file=sys.stderr)
         return 1
     except (MeasureError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"# encoder: {choice}; ngspice took {minutes:.1f} min")
+    print(f"# ngspice minutes: record {minutes[0]:.1f}" + (f", power deck {minutes[1]:.1f}" if transistors else ""))
     for name, number in found.items():
         print(f"{name} = {number:.6g}" if isinstance(number, float) else f"{name} = {number}")
     return 0

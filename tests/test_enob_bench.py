@@ -43,37 +43,46 @@ def table(flip=None):
     return columns
 
 
+STOP = 61e-9
+
+
 def test_power_and_encoder_share():
-    found = enob.figures(LOG, table(), 1.8, True)
+    found = enob.power_figures(LOG, table(), 1.8, STOP)
     assert found["power_mw"] == pytest.approx(21.6)
     assert found["encoder_power_mw"] == pytest.approx(0.9)
-    assert found["power_converter_mw"] == pytest.approx(20.7)
+    assert found["power_window_converter_mw"] == pytest.approx(20.7)
     assert found["encoder_code_mismatches"] == 0
+    # read times 32.7 ns + n x 3.33 ns before 61 ns
+    assert found["encoder_codes_compared"] == 9
+
+
+def test_record_without_the_encoder():
+    found = enob.figures(LOG.replace("encoder_current", "other_current"), table(), 1.8)
+    assert "power_mw" not in found
+    assert found["power_converter_mw"] == pytest.approx(21.6)
     assert found["enob_bits"] > 3.8
 
 
-def test_without_the_encoder_no_power_row():
-    found = enob.figures(LOG.replace("encoder_current", "other_current"), table(), 1.8, False)
-    assert "power_mw" not in found
-    assert found["power_converter_mw"] == pytest.approx(21.6)
-
-
 def test_one_code_apart_is_counted():
-    assert enob.figures(LOG, table(flip=5), 1.8, True)["encoder_code_mismatches"] == 1
+    assert enob.power_figures(LOG, table(flip=5), 1.8, STOP)["encoder_code_mismatches"] == 1
+    # a difference after the power deck's window is not read
+    assert enob.power_figures(LOG, table(flip=20), 1.8, STOP)["encoder_code_mismatches"] == 0
 
 
 def test_failed_or_missing_measure_fails():
     with pytest.raises(MeasureError, match="encoder_current"):
-        enob.figures(LOG.replace("5.000000e-04", "failed"), table(), 1.8, True)
+        enob.power_figures(LOG.replace("5.000000e-04", "failed"), table(), 1.8, STOP)
     with pytest.raises(MeasureError, match="supply_volts"):
-        enob.figures(LOG.replace("supply_volts", "supply_v"), table(), 1.8, True)
+        enob.figures(LOG.replace("supply_volts", "supply_v"), table(), 1.8)
 
 
-def test_wrong_sign_fails():
+def test_wrong_sign_or_short_window_fails():
     with pytest.raises(MeasureError):
-        enob.figures(LOG.replace("encoder_current     =  5", "encoder_current     =  -5"), table(), 1.8, True)
+        enob.power_figures(LOG.replace("encoder_current     =  5", "encoder_current     =  -5"), table(), 1.8, STOP)
     with pytest.raises(MeasureError):
-        enob.figures(LOG.replace("-1.200000e-02", "1.200000e-02"), table(), 1.8, True)
+        enob.figures(LOG.replace("-1.200000e-02", "1.200000e-02"), table(), 1.8)
+    with pytest.raises(MeasureError, match="only"):
+        enob.power_figures(LOG, table(), 1.8, 40e-9)
 
 
 def test_flow_power_is_read():

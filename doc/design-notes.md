@@ -57,7 +57,7 @@ the second allocation name the run that made each figure.
 | STA of both corners in one OpenROAD session stopped with STA-0562 | OpenROAD 26Q2 has no `report_worst_slack -corner` | one STA session a corner (flow/sta.tcl), as sign-off times them |
 | the enob deck could not tell tt from the other corners, so it could not run the transistor encoder at tt alone | signoff gives a plain deck vdd and the corner's own parameters, and tt has none; SIGNOFF_CORNER reaches commands only | enob is a command bench (benches/enob.py) that writes its deck; the function bench keeps converter.inc with d_cosim alone |
 | the encoder netlist generator stopped at clkload0: "pin Y is not connected" | the flow's clock-tree load cells list only their input in 6_final.v | a pin that the netlist leaves out may be an output (X, Y, Q, ...) and is left open; a missing input still stops it |
-| a smoke run of the routed encoder alone took 5 min for 60 ns | 2,106 BSIM4 devices on 20 ps steps | no fix: the tt enob run carries them; its minutes are in README (R31) |
+| the tt enob run with the transistor encoder over the whole 460 ns record was still running after 76 min of ngspice, and was stopped (its 61 ns copy took 16.8 min) | 2,106 encoder devices, with their own edges, on every step of the record | the record keeps d_cosim for ENOB; power_mw comes from a second deck at tt with the transistor encoder over 12 cycles, 21 to 61 ns (R31) |
 
 ## 4. Whole converter
 
