@@ -91,6 +91,23 @@ one-hot to binary stage then returns the OR of both transition positions.
 The encoder bench's reference model must use the same rule, or keep to
 single-bubble words.
 
+## 4a. Transistor netlist for the power row
+
+`make encoder-netlist` writes build/encoder/encoder_routed.spice
+(measure/encoder_netlist.py) from the flow's final results in build/flow:
+the routed netlist 6_final.v (117 cells with the clock tree, its load cells
+and the port buffers), 6_final.def for the physical cells (48 well taps and
+300 fill cells, none with a device in the kit; no decap cell is placed, and
+one would be instantiated on the supply) and 6_final.spef, OpenRCX's
+extraction in the flow's final stage, whose total per net (289 fF over 131
+nets) is lumped to ground. The kit's cell netlists carry no junctions, so
+every MOS gets a drain and a source of W x 0.29 um with perimeter
+2 (W + 0.29 um), the contacted diffusion of the converter's own cells; a
+diffusion shared by two series devices is counted twice, so the junction
+charge reads a little high. The subcircuit has 2,106 transistors, about
+3.4 times the converter's analog devices. The enob bench runs it at tt only,
+inside the adc subcircuit on its own 0 V source (benches/enob.py).
+
 ## 5. Co-simulation
 
 The library is built with Verilator through ngspice's vlnggen script:
