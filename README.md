@@ -42,7 +42,7 @@ reasons.
 | function_tt | 0 code faults | 0 | 0 | function, refnet extracted, tt, 800 mV | met |
 | function | 0 code faults | 0 | 0 | function, refnet extracted, 3 corners, 800 mV | met |
 | enob | >= 3.5 bit | 3.81 | 4.00 | enob, refnet extracted, 3 corners, 147.7 MHz, -1 dBFS, 128 samples | met |
-| power | <= 22 mW | 20.70 | 20.70 | enob, refnet extracted, tt, 1.8 V, 800 mV; the encoder in d_cosim draws no supply | met without the encoder; about 22.4 mW with its 1.68 mW flow estimate (pending: power-encoder) |
+| power | <= 22 mW | 21.55 | 21.55 | enob, refnet extracted, tt, 1.8 V, 800 mV, the routed encoder as transistors (0.90 mW of it; the flow's report_power 1.68 mW) over 12 cycles; `signoff sim`, not yet a sign-off run | met |
 | dnl | <= 0.5 LSB | 0.065 | 0.031 | linearity, refnet extracted, 3 corners, both ranges | met |
 | inl | <= 0.5 LSB | 0.069 | 0.031 | linearity, refnet extracted, 3 corners, both ranges | met |
 | thresholds | <= 0.5 LSB | 0.423 | | thresholds, refnet extracted, slow, 400 mV, -40 and 85 C, 20 samples each | met |
@@ -81,7 +81,10 @@ doc/datasheet.md has every figure per corner.
 
 The whole .ci/run on a clean clone took 29.6, 31.1 and 25.8 minutes on 8
 cores in three runs, the last on this tree's code (each exit 0, adc.toml SIGNOFF OPEN with the bandwidth rows on signoff/pending,
-refnet.toml SIGNOFF PASS). The sign-off run of adc.toml made to collect the
+refnet.toml SIGNOFF PASS). Those runs predate the transistor encoder and
+the noise bench: the enob tt run now adds its 16.5-minute power deck, `make
+encoder-netlist` one flow run (about 2.5 minutes) and the noise bench six
+runs of 0.7-1.5 minutes; .ci/run has not been run again since. The sign-off run of adc.toml made to collect the
 figures spent 16.6 minutes on its rows and 8.4 minutes on its three planted
 faults. The sign-off run of refnet.toml took 6.4 minutes
 (DRC 2.0, LVS 1.1, extraction 0.9, taps 1.6 and its planted fault 0.8). The
@@ -90,7 +93,8 @@ folders (refnet extracted, the rest schematic).
 
 | bench | minutes a run | runs |
 |---|---|---|
-| enob | 7.2-7.4 | 3 corners |
+| enob | 7.2-7.4 | 3 corners, the record with d_cosim |
+| enob, tt with the transistor encoder | 31.3 | tt: the record (13.7) and the 12-cycle power deck (16.5), `signoff sim` on a loaded machine, where the record alone took 11.0 |
 | linearity | 5.5-6.8 | 3 corners x 2 ranges |
 | function | 5.2-5.6 | 3 corners, and once more for its planted fault at tt |
 | range_step | 2.8 | slow |
@@ -130,7 +134,11 @@ make test
 `make flow` runs the encoder through the stock OpenROAD flow (sky130hd,
 300 MHz) into build/flow and prints the encoder_flow bench's figures: setup
 and hold slack, worst of the slow and fast Liberty with a 5 % derate, route
-violations, area, cell count and power.
+violations, area, cell count and power. `make encoder-netlist` (run by `make`, `make sim`
+and CI before sign-off) writes the routed encoder from that flow run as
+sky130_fd_sc_hd transistors, with its wire capacitance and junction areas,
+to build/encoder/encoder_routed.spice, which the enob bench runs at tt for
+the power row.
 `make sim BENCH=enob CORNER=slow` runs one bench at one corner on refnet's
 merged extraction, as sign-off does, or on its schematic with `SCHEMATIC=1`.
 `make block-power` splits the supply power by block from the last whole
@@ -165,6 +173,6 @@ failure stands on signoff/pending.
 | flow/ | the encoder's OpenROAD flow: config.mk, encoder.sdc, pin sides (io.tcl), run.sh and the STA script sta.tcl |
 | model/ | adc_model.sv, the real-number model (Icarus), and adc_model_tb.sv, its stimulus and code recorder |
 | benches/ | ngspice decks, the bisection commands, the model's bench, and the encoder's Icarus benches with their reference model (encoder/, run by encoder.py) |
-| measure/ | FFT, endpoint line, DNL/INL, histogram DNL/INL, bisection, code-fault counting, the flow's figures, the model's block runs (blockruns.py) and its runner (modelrun.py), with tests in tests/ |
+| measure/ | FFT, endpoint line, DNL/INL, histogram DNL/INL, bisection, code-fault counting, the flow's figures, the routed encoder's transistor netlist (encoder_netlist.py), the noise bench's terms (noise.py), the model's block runs (blockruns.py) and its runner (modelrun.py), with tests in tests/ |
 | signoff/ | adc.toml (the converter), refnet.toml (the drawn refnet), the locked limits and the pending list |
 | doc/ | datasheet, design notes, block notes, the design review and its table, recorded sweeps and plots |

@@ -78,7 +78,7 @@ times the routed encoder.
 |---|---|---|---|---|---|
 | function_tt, function | 0 code faults | 0 | 0 | function | met |
 | enob | >= 3.5 bit | 3.81 (slow) | 4.00 | enob | met |
-| power | <= 22 mW at tt | 20.70 | 20.70 | enob | met without the encoder (section 9) |
+| power | <= 22 mW at tt | 21.55 | 21.55 | enob, with the routed encoder as transistors (`signoff sim`, not yet a sign-off run) | met (section 9) |
 | dnl, inl | <= 0.5 LSB | 0.065, 0.069 (slow/800) | 0.031 | linearity | met |
 | thresholds | <= 0.5 LSB | 0.423 (slow/400, -40 C, sample 6) | | thresholds | met |
 | bandwidth, bandwidth_1ghz (stretch) | >= 600, >= 1000 MHz | 246.9 (slow/800) | 265.5 | refnet | missed, signoff/pending |
@@ -152,6 +152,17 @@ from the enob bench (refnet extracted, the rest schematic).
 | ENOB (bit) | 4.00 | 3.81 | 4.02 | >= 3.5 |
 | SINAD (dB) | 24.3 | 23.3 | 24.5 | |
 | power without the encoder (mW) | 20.70 | 17.44 | 23.57 | <= 22 at tt |
+| power with the routed encoder as transistors (mW) | 21.55 | not run | not run | <= 22 at tt |
+
+The power row is read at tt from a second deck of the enob bench: the same
+converter and sine with the routed encoder as transistors on the converter's
+supply, averaged over 12 cycles (21 to 61 ns), since a run of the whole
+record with the encoder's 2,106 transistors was still going after 76 minutes
+of ngspice and was stopped. Over that window the
+converter without the encoder takes 20.66 mW against 20.70 mW over the
+record (`signoff sim signoff/adc.toml enob --corner tt`, refnet extracted, the rest schematic). The ENOB and the power without the encoder in the table
+are the sign-off run's; the tt record of this run repeats them (4.00 bits,
+20.70 mW).
 
 The spectrum of the tt record is shown below (`make plots`, same run). Its
 spurs are the quantisation harmonics of a 4-bit converter.
@@ -277,14 +288,25 @@ estimate.
 | clock buffer | 0.68 | 0.52 | 0.94 | measured |
 | bias cell with I_BIAS | 0.07 | 0.06 | 0.08 | measured |
 | sum of the analog blocks | 20.65 | 17.42 | 23.61 | measured |
-| encoder | 1.68 | 1.28 | 1.95 | estimate, routed netlist |
+| encoder, routed, as transistors | 0.90 | not run | not run | measured, 12 cycles of the enob sine, `signoff sim signoff/adc.toml enob --corner tt`, refnet extracted, the rest schematic |
+| encoder, the flow's report_power | 1.68 | 1.28 | 1.95 | estimate, routed netlist |
 
 The encoder's figures are OpenROAD's report_power on the routed encoder in
 the same run's encoder_flow bench, at 0.6 toggles a cycle on each thermometer
 bit (flow/sta.tcl), on the tt (1.80 V, 25 C), ss (1.60 V, -40 C) and ff
 (1.95 V, -40 C) Liberty. The flow's own default-activity estimate is 0.89 mW
-slow and 1.34 mW fast. The enob bench leaves the encoder out, since d_cosim
-draws no supply current. With it the converter takes about 22.4 mW at tt.
+slow and 1.34 mW fast. The enob bench measures the encoder at tt as
+transistors: the routed netlist of the same flow in the kit's cells, with
+its clock tree, port buffers and load cells, OpenRCX's wire capacitance
+lumped on each net and junction areas added (doc/blocks/clock-bias-encoder.md
+section 4a), on its own 0 V source from the converter's supply, over 12
+cycles of the near-Nyquist sine. It takes 0.90 mW against the flow's 1.68 mW,
+and the whole converter 21.55 mW. The flow's figure assumes 0.6 toggles a
+cycle on every thermometer bit and carries activity on through the
+registers, while the one-hot word changes two bits a cycle; that is the
+likely main part of the difference, which was not broken down further. Its
+9 codes in the window agree with d_cosim's in 9 of 9. Not run: the
+transistor encoder at slow and fast, and its share over the whole record.
 
 The area of each block is listed below. The comparators, bias and clock
 buffer are not drawn, so their areas are estimated from the devices in
@@ -444,10 +466,7 @@ figures and reasons.
 3. delay-spread (R10), 9.1 to 12.9 ps against the 6 ps share of the skew budget.
 4. crossed-preamp-bandwidth, 1102 and 1189 MHz against 1200 MHz (section 12).
 5. crossed-strongarm-resolve, 530 ps against 500 ps (section 12).
-6. power-encoder. The encoder's estimate of 1.68 mW puts the converter at
-   about 22.4 mW at tt against 22 mW, since the power row's bench leaves the
-   encoder out (section 9).
-7. clock-skew. clki is one schematic net, so the 5 ps budget waits for a drawn
+6. clock-skew. clki is one schematic net, so the 5 ps budget waits for a drawn
    clock tree.
 
 The comparators, bias, clock buffer and top level are not drawn, so their
