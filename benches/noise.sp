@@ -20,7 +20,10 @@ noise: input-referred noise of the converter, estimated from .noise at the decis
 *    nodes 10 % down, in a transient of a second, free StrongARM; the latch
 *    takes over about there, so the window is short and the estimate high.
 *    Then referred to the converter's input through the gain of step 1.
-* The 50 ohm source resistors are the bench's: noiseless (noisy=0).
+* The 50 ohm source resistors are the bench's: noiseless (noisy=0). The
+* res_high_po units do make noise here (body and head thermal terms of each
+* device in noise_terms.txt). The holding sources reach the StrongARM's
+* inner nodes by their hierarchical names, as refnet.sp reaches refnet's.
 
 .include $ROOT/cells/comparator.spice
 .include $ROOT/cells/bank.spice
