@@ -78,7 +78,7 @@ times the routed encoder.
 |---|---|---|---|---|---|
 | function_tt, function | 0 code faults | 0 | 0 | function | met |
 | enob | >= 3.5 bit | 3.81 (slow) | 4.00 | enob | met |
-| power | <= 22 mW at tt | 20.70 | 20.70 | enob | met without the encoder (section 9) |
+| power | <= 22 mW at tt | 21.55 | 21.55 | enob, with the routed encoder as transistors (`signoff sim`, not yet a sign-off run) | met (section 9) |
 | dnl, inl | <= 0.5 LSB | 0.065, 0.069 (slow/800) | 0.031 | linearity | met |
 | thresholds | <= 0.5 LSB | 0.423 (slow/400, -40 C, sample 6) | | thresholds | met |
 | bandwidth, bandwidth_1ghz (stretch) | >= 600, >= 1000 MHz | 246.9 (slow/800) | 265.5 | refnet | missed, signoff/pending |
@@ -98,6 +98,7 @@ times the routed encoder.
 | vbp_ripple | <= 0.5 mV | 0.398 (slow/800) | 0.108 | refnet | met |
 | range_step | <= 10 cycles at slow | 1 | | range_step | met |
 | fs_tt | <= 2 % at tt | 0.60 (tt/400) | 0.04 at 800 mV | refnet | met |
+| noise (estimate) | <= 0.11 LSB rms | 0.0172 (fast/400) | 0.0063 at 800 mV | noise, from `signoff sim`, not yet a sign-off run (section 6) | met |
 
 Every row but the bandwidth rows, which stand on signoff/pending, is met.
 The three planted faults of adc.toml were caught in the same run. Swapped
@@ -151,11 +152,67 @@ from the enob bench (refnet extracted, the rest schematic).
 | ENOB (bit) | 4.00 | 3.81 | 4.02 | >= 3.5 |
 | SINAD (dB) | 24.3 | 23.3 | 24.5 | |
 | power without the encoder (mW) | 20.70 | 17.44 | 23.57 | <= 22 at tt |
+| power with the routed encoder as transistors (mW) | 21.55 | not run | not run | <= 22 at tt |
+
+The power row is read at tt from a second deck of the enob bench: the same
+converter and sine with the routed encoder as transistors on the converter's
+supply, averaged over 12 cycles (21 to 61 ns), since a run of the whole
+record with the encoder's 2,106 transistors was still going after 76 minutes
+of ngspice and was stopped. Over that window the
+converter without the encoder takes 20.66 mW against 20.70 mW over the
+record (`signoff sim signoff/adc.toml enob --corner tt`, refnet extracted, the rest schematic). The ENOB and the power without the encoder in the table
+are the sign-off run's; the tt record of this run repeats them (4.00 bits,
+20.70 mW).
 
 The spectrum of the tt record is shown below (`make plots`, same run). Its
 spurs are the quantisation harmonics of a 4-bit converter.
 
 ![Spectrum at tt](plots/spectrum_tt.png)
+
+### Noise (estimate)
+
+ngspice has no periodic noise analysis, so the converter's noise is an
+estimate from .noise at operating points (benches/noise.sp, measure/noise.py),
+referred to the differential input at comparator t = 0's decision level:
+
+- refnet and preamps: one .noise of refnet with its fifteen preamps, clock low
+  (StrongARMs in precharge), V_d = 0, output at comparator t = 0's preamp;
+  each device's output noise integrated over 10 kHz to 100 GHz, so the
+  preamp's own response sets the band, then divided by the gain at 10 kHz.
+  The poly resistors make noise in these runs (336 refnet resistors: 0.92
+  mV of refnet's 1.84 mV at the preamp output at tt/800).
+- StrongARM: its input pair's density with the integration nodes held at vdd
+  (clock high), weighted by an integrator's response over t_int (clock edge
+  to the latch nodes 10 % down, from a transient), its 1/f part included,
+  then divided by the same gain. The latch takes over about there, so the
+  window is short and this term high.
+- rest: bias cell, clock buffer, the other preamps' gates and the
+  StrongARMs and latches in precharge.
+
+The ENOB estimate adds the total to an ideal 4-bit quantiser's noise,
+4 - log2(1 + 12 (sigma / LSB)^2) / 2, in the same IEEE 1241 sense as the enob
+bench. Figures from `signoff sim signoff/adc.toml noise --corner
+tt,slow,fast -j 1` (refnet extracted, the rest schematic), in uV rms at the
+input:
+
+| term | tt/800 | tt/400 | slow/800 | slow/400 | fast/800 | fast/400 |
+|---|---|---|---|---|---|---|
+| refnet (followers, chains, sources) | 124.9 | 111.5 | 108.2 | 98.3 | 135.3 | 120.4 |
+| preamps | 283.6 | 285.2 | 212.6 | 211.5 | 366.6 | 372.3 |
+| StrongARM | 38.1 | 39.0 | 23.8 | 23.7 | 61.4 | 65.1 |
+| rest | 11.0 | 11.3 | 6.8 | 6.8 | 17.9 | 19.1 |
+| total | 312.4 | 308.9 | 239.8 | 234.5 | 396.0 | 397.1 |
+| total (LSB rms) | 0.0063 | 0.0123 | 0.0047 | 0.0090 | 0.0086 | 0.0172 |
+| ENOB estimate (bit) | 3.9997 | 3.9987 | 3.9998 | 3.9993 | 3.9994 | 3.9974 |
+| gain, input to preamp output (V/V) | 14.72 | 14.37 | 18.46 | 18.52 | 10.92 | 10.27 |
+| StrongARM t_int (ps) | 37.5 | 37.4 | 49.8 | 49.0 | 30.6 | 30.7 |
+
+The project's row noise (total at most 0.11 LSB rms, which costs 0.1 bit)
+holds with a margin of six at fast/400. Thermal noise is far below the 4-bit
+quantisation noise (0.29 LSB rms); the ENOB figures of the table above come
+from device-silent transients and stand. Not run: the crossed corners, the
+comparators other than t = 0 (same devices, other tap pairs), and noise
+folded by the clock's jitter (no jitter source in any bench).
 
 ## 7. Static performance
 
@@ -231,14 +288,25 @@ estimate.
 | clock buffer | 0.68 | 0.52 | 0.94 | measured |
 | bias cell with I_BIAS | 0.07 | 0.06 | 0.08 | measured |
 | sum of the analog blocks | 20.65 | 17.42 | 23.61 | measured |
-| encoder | 1.68 | 1.28 | 1.95 | estimate, routed netlist |
+| encoder, routed, as transistors | 0.90 | not run | not run | measured, 12 cycles of the enob sine, `signoff sim signoff/adc.toml enob --corner tt`, refnet extracted, the rest schematic |
+| encoder, the flow's report_power | 1.68 | 1.28 | 1.95 | estimate, routed netlist |
 
 The encoder's figures are OpenROAD's report_power on the routed encoder in
 the same run's encoder_flow bench, at 0.6 toggles a cycle on each thermometer
 bit (flow/sta.tcl), on the tt (1.80 V, 25 C), ss (1.60 V, -40 C) and ff
 (1.95 V, -40 C) Liberty. The flow's own default-activity estimate is 0.89 mW
-slow and 1.34 mW fast. The enob bench leaves the encoder out, since d_cosim
-draws no supply current. With it the converter takes about 22.4 mW at tt.
+slow and 1.34 mW fast. The enob bench measures the encoder at tt as
+transistors: the routed netlist of the same flow in the kit's cells, with
+its clock tree, port buffers and load cells, OpenRCX's wire capacitance
+lumped on each net and junction areas added (doc/blocks/clock-bias-encoder.md
+section 4a), on its own 0 V source from the converter's supply, over 12
+cycles of the near-Nyquist sine. It takes 0.90 mW against the flow's 1.68 mW,
+and the whole converter 21.55 mW. The flow's figure assumes 0.6 toggles a
+cycle on every thermometer bit and carries activity on through the
+registers, while the one-hot word changes two bits a cycle; that is the
+likely main part of the difference, which was not broken down further. Its
+9 codes in the window agree with d_cosim's in 9 of 9. Not run: the
+transistor encoder at slow and fast, and its share over the whole record.
 
 The area of each block is listed below. The comparators, bias and clock
 buffer are not drawn, so their areas are estimated from the devices in
@@ -401,10 +469,7 @@ figures and reasons.
 3. delay-spread (R10), 9.1 to 12.9 ps against the 6 ps share of the skew budget.
 4. crossed-preamp-bandwidth, 1102 and 1189 MHz against 1200 MHz (section 12).
 5. crossed-strongarm-resolve, 530 ps against 500 ps (section 12).
-6. power-encoder. The encoder's estimate of 1.68 mW puts the converter at
-   about 22.4 mW at tt against 22 mW, since the power row's bench leaves the
-   encoder out (section 9).
-7. clock-skew. clki is one schematic net, so the 5 ps budget waits for a drawn
+6. clock-skew. clki is one schematic net, so the 5 ps budget waits for a drawn
    clock tree.
 
 The comparators, bias, clock buffer and top level are not drawn, so their

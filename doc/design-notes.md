@@ -75,6 +75,9 @@ none below it.
 | Icarus warned that the encoder inherits the testbench's timescale | encoder.sv has no timescale of its own, and needs none (no delays) | the testbenches compile with `-Wno-timescale` |
 | setup slack of the routed encoder only +0.230 ns at slow | the flow buffered all 20 ports with clkdlybuf4s15_1, a delay cell of 0.42 ns at slow, and the platform's footprint matching kept timing repair from swapping it | `BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2`: +0.321 ns (`make flow`) |
 | STA of both corners in one OpenROAD session stopped with STA-0562 | OpenROAD 26Q2 has no `report_worst_slack -corner` | one STA session a corner (flow/sta.tcl), as sign-off times them |
+| the enob deck could not tell tt from the other corners, so it could not run the transistor encoder at tt alone | signoff gives a plain deck vdd and the corner's own parameters, and tt has none; SIGNOFF_CORNER reaches commands only | enob is a command bench (benches/enob.py) that writes its deck; the function bench keeps converter.inc with d_cosim alone |
+| the encoder netlist generator stopped at clkload0: "pin Y is not connected" | the flow's clock-tree load cells list only their input in 6_final.v | a pin that the netlist leaves out may be an output (X, Y, Q, ...) and is left open; a missing input still stops it |
+| the tt enob run with the transistor encoder over the whole 460 ns record was still running after 76 min of ngspice, and was stopped (its 61 ns copy took 16.8 min) | 2,106 encoder devices, with their own edges, on every step of the record | the record keeps d_cosim for ENOB; power_mw comes from a second deck at tt with the transistor encoder over 12 cycles, 21 to 61 ns (R31) |
 
 ## 4. Whole converter
 
@@ -87,6 +90,8 @@ none below it.
 | the thresholds bisection drove the comparators with 0.47 V and failed to converge | a control vector named high0 was shadowed by the circuit node high0 of the same name | control vectors renamed (lower, upper, probe, decided), none named like a node |
 | the thresholds bisection ran each round from a new operating point, about 6 min a sample | `tran` per round restarts with gmin stepping | one transient with `stop when` and `resume`; the probes are altered while it is paused: 1.2-1.5 min a sample |
 | ENOB on a 64-sample record read 4.02 bits at tt | an ideal 4-bit quantiser reads 3.84 to 4.14 bits on 64 samples, depending on the sine's phase | 128 samples (63 cycles), where the ideal reads 3.88 to 4.12 |
+| the noise bench's `setplot noise1` found no plot | ngspice numbers plots on from the operating points before, so the first spectra were noise2 | `setplot previous` after each noise analysis, which leaves the integrated plot current |
+| the StrongARM's noise read 12 mV at the converter's input (0.24 LSB, noise bench, tt) | .noise at the clock-high DC point: every node discharged, the input pair in triode with almost no gain | its integration nodes held at vdd by 0 V sources, their currents the output: the pair as integration starts, 38 uV (same run) |
 
 ## 5. Rows not met, and their attempts
 
@@ -185,7 +190,14 @@ The power row's bench (enob) runs the encoder in d_cosim, which draws no
 supply current, so its 20.70 mW at tt leaves the encoder out. The routed
 encoder takes 1.68 mW at tt by the flow's report_power, with 0.6 toggles a
 cycle on each thermometer bit (encoder_flow). The IP then takes about
-22.4 mW against 22 mW. No sizing attempt has been made yet. The split of
+22.4 mW against 22 mW. No sizing attempt has been made yet.
+
+Measured since with the routed encoder as transistors on the converter's
+supply (enob bench, power deck at tt, 12 cycles, `signoff sim
+signoff/adc.toml enob --corner tt`, refnet extracted, the rest schematic):
+the encoder takes 0.90 mW and the converter 21.55 mW, so the row is met
+with 0.45 mW to spare and no lever below was used. The split below stays
+as the record of what each lever would cost. The split of
 `make block-power` (doc/runs/block-power.txt) shows where 0.4 mW could come
 from, and what each lever costs:
 
