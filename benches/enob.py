@@ -24,6 +24,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -154,6 +155,12 @@ def power_figures(log, table, vdd, stop_s):
             "encoder_codes_compared": len(times)}
 
 
+def timed(function, *args):
+    """function(*args) and the minutes it took."""
+    started = time.time()
+    return function(*args), (time.time() - started) / 60
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -165,23 +172,30 @@ def main():
         transistors = choice == "transistors"
         if transistors:
             netlist = ENCODER_NETLIST.read_text()
+        # the record and the power deck run side by side, one ngspice each
         started = time.time()
-        log = simulate.run_deck(folder, "run", deck(False))
-        found = figures(log, codes.read_table(folder / "codes.txt"), vdd)
-        minutes = [(time.time() - started) / 60]
-        if transistors:
-            started = time.time()
-            log = simulate.run_deck(folder, "power", deck(True, POWER_STOP_NS, POWER_WINDOW, "power_codes.txt"))
-            found |= power_figures(log, codes.read_table(folder / "power_codes.txt"), vdd, POWER_STOP_NS * 1e-9)
-            found["encoder_flow_power_mw"] = flow_power(netlist)
-            minutes.append((time.time() - started) / 60)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            record = pool.submit(timed, simulate.run_deck, folder, "run", deck(False))
+            if transistors:
+                power = pool.submit(timed, simulate.run_deck, folder, "power",
+                                    deck(True, POWER_STOP_NS, POWER_WINDOW, "power_codes.txt"))
+            log, record_minutes = record.result()
+            found = figures(log, codes.read_table(folder / "codes.txt"), vdd)
+            minutes = [record_minutes]
+            if transistors:
+                log, power_minutes = power.result()
+                found |= power_figures(log, codes.read_table(folder / "power_codes.txt"), vdd, POWER_STOP_NS * 1e-9)
+                found["encoder_flow_power_mw"] = flow_power(netlist)
+                minutes.append(power_minutes)
+        minutes.append((time.time() - started) / 60)
     except OSError as error:
         print(f"error: {error} (make encoder-netlist builds the encoder's netlist)", file=sys.stderr)
         return 1
     except (MeasureError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"# ngspice minutes: record {minutes[0]:.1f}" + (f", power deck {minutes[1]:.1f}" if transistors else ""))
+    print(f"# ngspice minutes: record {minutes[0]:.1f}" + (f", power deck {minutes[1]:.1f}" if transistors else "")
+          + f", wall {minutes[-1]:.1f}")
     for name, number in found.items():
         print(f"{name} = {number:.6g}" if isinstance(number, float) else f"{name} = {number}")
     return 0
