@@ -49,9 +49,11 @@ AC_POINTS_DECADE = 20
 # its low-frequency value, a little past -3 dB, before the pin's own pole and
 # the preamps' second-order terms bend it
 FIT_FLOOR = 0.5
-# the share of a step that reaches a tap at once; above 1 the tap would ring
-# over its new level by half a step, which no follower tap does
-FEED_MAX = 1.5
+# the share of a step that reaches a tap at once. The extracted taps fit a
+# small negative share (a step first moves them the wrong way by a few
+# percent, the excess phase of the pin and wiring poles); below -0.5 or
+# above 1.5 the fit has failed
+FEED_MIN, FEED_MAX = -0.5, 1.5
 SOURCE_OHMS = 500
 ROUNDS = bisection.ROUNDS
 BRACKET = bisection.BRACKET
@@ -242,10 +244,9 @@ def fit_pole_zero(frequencies, response):
     if not (tau_p > 0 and gain > 0 and math.isfinite(tau_p) and math.isfinite(gain_tau_z)):
         raise MeasureError(f"the fit gave tau_p {tau_p:.4g} s and gain {gain:.4g}")
     feed = gain_tau_z / gain / tau_p
-    # a feed-through of -1e-9 is a zero one in rounding; the model takes 0..FEED_MAX
-    if not -1e-9 <= feed <= FEED_MAX:
-        raise MeasureError(f"the fit gave a feed-through of {feed:.4g}, outside 0..{FEED_MAX}")
-    return 1 / (2 * math.pi * tau_p), max(feed, 0.0)
+    if not FEED_MIN <= feed <= FEED_MAX:
+        raise MeasureError(f"the fit gave a feed-through of {feed:.4g}, outside {FEED_MIN}..{FEED_MAX}")
+    return 1 / (2 * math.pi * tau_p), feed
 
 
 def interpolate(xs, ys, x):

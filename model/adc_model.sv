@@ -147,7 +147,7 @@ module adc_model #(
             if (!(pole > 0)) $fatal(1, "adc_model: tap %s: pole %g Hz is not positive", name, pole);
             tau[k] = 1.0 / (2.0 * 3.141592653589793 * pole);
             read_real(fd, "a tap feed-through", value);
-            if (!(value >= 0.0 && value <= 1.5)) $fatal(1, "adc_model: tap %s: feed-through %g outside 0..1.5", name, value);
+            if (!(value >= -0.5 && value <= 1.5)) $fatal(1, "adc_model: tap %s: feed-through %g outside -0.5..1.5", name, value);
             feed[k] = value;
             // read through a scalar: Icarus 13 faults on an array element as a task output
             for (int j = 0; j < points; j++) begin

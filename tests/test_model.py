@@ -110,7 +110,7 @@ def test_a_slow_pole_lowers_enob(program):
                                     lambda text: text.replace("comparator 2 ", "comparator 9 ", 1),
                                     lambda text: text.rsplit("end", 1)[0],
                                     lambda text: text.replace("points 41", "points 40x", 1),
-                                    lambda text: text.replace(" 0.000000\n", " -0.5\n", 1),
+                                    lambda text: text.replace(" 0.000000\n", " -2.0\n", 1),
                                     lambda text: text.replace("parameters 2", "parameters 1", 1),
                                     lambda text: ""])
 def test_a_garbled_parameter_file_fails(program, garble):
@@ -184,7 +184,7 @@ def test_refnet_read_back_refuses_a_missing_tap_or_response(tmp_path):
 
 # ---- pole and feed-through fit -----------------------------------------------------
 
-@pytest.mark.parametrize("pole, feed", [(4e8, 0.15), (2.5e8, 0.0), (9e8, 0.6)])
+@pytest.mark.parametrize("pole, feed", [(4e8, 0.15), (2.5e8, 0.0), (9e8, 0.6), (3e8, -0.06)])
 def test_fit_recovers_pole_and_feed_through(pole, feed):
     found_pole, found_feed = blockruns.fit_pole_zero(*response(pole, feed))
     assert found_pole == pytest.approx(pole, rel=1e-3)
