@@ -239,3 +239,5 @@ from, and what each lever costs:
 | the comparator offset run stopped with an error under the planted chain-short fault | it drove the comparators at the network's own tap levels; under the fault their sum sat 94 mV off zero and the search left its +-40 mV bracket | the four ideal tap levels are balanced to a zero sum at each pin's common mode, so the run measures the comparator alone and tap errors stay in the tap tables |
 | vvp 13 crashed when an array element was a task's output argument; a `case` on a string stopped with "operand width mismatch" | Icarus 13 faults | a plain variable is read first; an if-chain replaces the case |
 | the planted chain-short fault puts the model's DNL at 0.50045 LSB, on its limit | each comparator averages two tap pairs, so one tap a step off moves one threshold by 1 LSB and its neighbours by 0.5 LSB: any single short unit gives DNL of exactly +-0.5 LSB | the fault names the model's INL row, which reads 0.996 LSB under it (model bench, tt, schematic) |
+| model_agreement compared two stimuli: the model held each probe three cycles, the transistors one, and on the same schedule the model read 0.094 LSB from the transistors at slow/800 (review R23) | the three-cycle hold hid the residue of the previous probe that the transistors carry, and a one-pole tap has the wrong sign of that residue where the follower's C_gs feeds a step straight through | the model is bisected on the transistors' own schedule (measure.bisection.converter_schedule: one probe a cycle, up and down, 7 rounds), each round replaying the earlier probes; each tap's response is fitted with a pole and a feed-through (measure/blockruns.py, fit_pole_zero), and the model passes that share of a step at once. 0.0625 LSB at slow/800 on the schematic with the third-allocation preamp (`signoff sim signoff/adc.toml linearity --corner slow --schematic`); the sign-off figures are in the datasheet |
+| the first pole-zero fit read 492 MHz for a 500 MHz test response | the response was normalised by its value at 1 MHz, whose phase is not zero, which tilted the fit | the DC gain is a third unknown of the linear fit: recovered within 0.1% in the tests |
