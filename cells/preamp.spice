@@ -77,12 +77,12 @@ xbleedn vdd drainn vss sky130_fd_pr__res_high_po w=0.69 l=41.29
 xbleedp vdd drainp vss sky130_fd_pr__res_high_po w=0.69 l=41.29
 
 * ---- loads ----------------------------------------------------------------
-* 12.7 kohm at tt (11.6 fast, 13.6 slow), at the kit's narrowest width:
-* half the area of a 0.69 um bar, so less capacitance on each output, and
-* the narrow bar's corner spread lifts the gain at fast. Set at the
-* decision levels for equal margins: gain 6.33 at fast/400 (V_CM 0.26 V),
-* bandwidth 1254 MHz at slow/800 (V_CM 0.30 V). 0.69/23.7 gave 5.43.
-xloadp vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=11.85
-xloadn vdd outn vss sky130_fd_pr__res_high_po w=0.35 l=11.85
+* about 12.9 kohm at tt, at the kit's narrowest width: half the area of a
+* 0.69 um bar, so less capacitance on each output, and the narrow bar's
+* corner spread lifts the gain at fast. Set at the decision levels (V_CM
+* 0.20 V) for margins of 2% and 5%: gain 6.13 at fast/400, bandwidth 1257
+* MHz at slow/400. 0.69/23.7 gave 5.43 at fast/400.
+xloadp vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=12.1
+xloadn vdd outn vss sky130_fd_pr__res_high_po w=0.35 l=12.1
 
 .ends preamp

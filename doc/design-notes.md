@@ -55,12 +55,14 @@ at each corner's decision level (gain at fast/400, bandwidth at slow/800):
 | 27/0.267 inputs, 6/0.25 cascodes | 0.30 V | 6.24 | 1129 MHz |
 | 0.35/11.58 loads | 0.30 V | 6.33 | 1273 MHz |
 | 20/0.36 inputs, 0.35/11.58 loads | 0.30 V | 6.03 | 1320 MHz |
-| 24/0.3 inputs, 0.35/11.85 loads (built) | 0.26 V / 0.30 V | 6.33 / 6.47 | 1271 / 1254 MHz |
+| 24/0.3 inputs, 0.35/11.85 loads | 0.26 V / 0.30 V | 6.33 / 6.47 | 1271 / 1254 MHz |
+| the same, second-allocation refnet | 0.20 V | 6.02 | 1279 MHz (slow/800) |
+| 24/0.3 inputs, 0.35/12.1 loads (built) | 0.20 V | 6.13 | 1257 MHz (slow/400) |
 
-The built preamp holds gain >= 6.33 and bandwidth >= 1254 MHz at every
-corner and range for V_CM from 0.26 to 0.30 V. 20/0.36 inputs would cut
-the overlap by a sixth, but leave 0.5% of gain margin at V_CM 0.30 V and
-none below it.
+The built preamp holds gain >= 6.13 and bandwidth >= 1257 MHz at every
+corner and range at V_CM 0.20 V (`signoff sim signoff/adc.toml comparator
+--corner tt,fast,slow --schematic`). 20/0.36 inputs would cut the overlap by
+a sixth, but leave 0.5% of gain margin at V_CM 0.30 V and none below it.
 
 ## 3. Clock, bias and encoder
 
