@@ -168,6 +168,15 @@ The attempts, all with the refnet bench:
    moved the follower wiring, not the taps' load, so this row stays where
    attempt 8 left it.
 
+Attempts 9 to 13, third allocation (5.5): cascoded halves with no switch on a tap,
+   V_CM 0.26 V, preamp inputs 24/0.3. On refnet's schematic: 368.7 MHz at
+   tt/800, 371.5 at slow/800, 430.0 at slow/400 and 416.0 at fast/800, the
+   slowest tap p6 at t = -6 with 774 ohm against 554 fF at slow/800, about
+   400 fF of it preamp gates at their worst input (R26). Redrawn in the
+   comparators' order and extracted: 317.2 MHz at tt/800 and 331.1 at
+   slow/800 (sign-off run of that tree). The allocation was not adopted
+   (ENOB at slow, 5.5), so the row stands at attempt 8's figure.
+
 ### 5.3 Preamp tail headroom at fast/400
 
 The review asks the t = 0 comparator's tail to keep V_DS >= V_DSsat + 50 mV
@@ -214,6 +223,51 @@ from, and what each lever costs:
 - encoder: 49 registers, most of its power in the clock. The half-cycle
   retiming register (review R7) is 15 of them.
 
+### 5.5 Third allocation of refnet: built, signed off, not adopted
+
+The third allocation was built on the schematic and drawn: main source
+halves 161/1.2 in a common-centroid column, one pfet_01v8 cascode of 50/0.15
+per half at its tap, B steered by two cascodes (tap or follower source) with
+no switch on a tap, a cascode bias VBC from the bias cell (I_BIAS through a
+1.41/47 res_high_po and a 1/0.15 replica diode, no loop), 150 pF on VBP and
+110 pF on VBC, R_u bars 5.73/3.78 for about 2 x 249 uA, and the bench V_CM
+at 0.26 V. refnet was redrawn in the comparators' order (16 segment rows at a
+20 um comparator pitch, taps within 1.7 pitches of their gates, 485.2 x
+374.1 um, R15 worst 0.433 ohm), DRC clean and LVS matched, with tap_step
+0.0036 LSB at 400 mV on its extraction (`signoff run signoff/refnet.toml`,
+SIGNOFF PASS on that tree).
+
+Its gains and its failure, from one whole `signoff run signoff/adc.toml` of
+that tree (refnet extracted, the rest schematic, 46 minutes):
+
+| figure | second allocation (landed) | third allocation |
+|---|---|---|
+| tap wiring, taps 1-7 (fF) | 131-180 | 38.6-51.7 |
+| bandwidth, worst (MHz) | 246.9 (slow/800) | 317.2 (tt/800), 331.1 at slow/800 |
+| t = 0 preamp tail margin at fast/400 (mV) | +34.3 | +76.5 |
+| mean tap delay spread (ps) | 9.1-12.9 | 23.6-39.6 |
+| ENOB (bit), tt / slow / fast | 4.00 / 3.81 / 4.02 | 3.87 / **3.02** / 3.78 |
+| power with the encoder as transistors, tt (mW) | 21.55 | 21.03 |
+| thresholds worst of 40 (LSB) | 0.423 | 0.355 |
+
+ENOB at slow fell to 3.02 bits against the specification's 3.5, a row met
+before, so the allocation was not adopted and the landed refnet is the
+second allocation's. The same run on refnet's schematic gave 2.99 bits
+(`signoff sim signoff/adc.toml enob --corner slow --schematic`), and 3.33
+bits with V_CM at 0.22 V on the extraction. The codes against a fitted sine
+carry an error that alternates with each sample and grows with amplitude
+(rms 0.57 LSB at slow against 0.32 at tt), so the converter reads the
+near-Nyquist sine about 6% larger than its small-signal response, which
+shows no peaking (each tap's .ac within 1.00 of its DC gain up to 150 MHz).
+VBC, VBP and the steering line held within 3 mV during the sine. The tap
+cascodes leave saturation over the top of the sine at 1.62 V (P7 clips at
+1.43 V, and its line rises to 1.48 V, taking the main half into triode),
+and a lower V_CM, which gives them headroom, recovers part of the loss. The
+cause was not isolated further: the next step is a transient of one tap
+pair's recovery from the clipped state at slow, and a cascode of lower
+V_SDsat or a V_CM below the preamp tail's window, which R29 does not allow.
+The bandwidth attempts 9 to 13 of 5.2 belong to this allocation.
+
 ## 6. Layout of refnet
 
 | failure | cause | fix |
@@ -243,3 +297,4 @@ from, and what each lever costs:
 | the planted chain-short fault puts the model's DNL at 0.50045 LSB, on its limit | each comparator averages two tap pairs, so one tap a step off moves one threshold by 1 LSB and its neighbours by 0.5 LSB: any single short unit gives DNL of exactly +-0.5 LSB | the fault names the model's INL row, which reads 0.996 LSB under it (model bench, tt, schematic) |
 | model_agreement compared two stimuli: the model held each probe three cycles, the transistors one, and on the same schedule the model read 0.094 LSB from the transistors at slow/800 (review R23) | the three-cycle hold hid the residue of the previous probe that the transistors carry, and a one-pole tap has the wrong sign of that residue where the follower's C_gs feeds a step straight through | the model is bisected on the transistors' own schedule (measure.bisection.converter_schedule: one probe a cycle, up and down, 7 rounds), each round replaying the earlier probes; each tap's response is fitted with a pole and a feed-through (measure/blockruns.py, fit_pole_zero), and the model passes that share of a step at once. 0.0625 LSB at slow/800 on the schematic with the third-allocation preamp (`signoff sim signoff/adc.toml linearity --corner slow --schematic`); the sign-off figures are in the datasheet |
 | the first pole-zero fit read 492 MHz for a 500 MHz test response | the response was normalised by its value at 1 MHz, whose phase is not zero, which tilted the fit | the DC gain is a third unknown of the linear fit: recovered within 0.1% in the tests |
+| the linearity and model benches stopped at five of six runs on the third allocation's extraction: "the fit gave a feed-through of -0.062" | the extracted taps' response lags a little more than one pole above its corner (the pin's pole and the wiring), which the fit reads as a small negative feed-through; the fit had been bounded at 0 | the fit and the model take -0.5 to 1.5, and a test recovers -0.06 |
