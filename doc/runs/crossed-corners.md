@@ -33,6 +33,7 @@ marked.
 | refnet worst-tap bandwidth, MHz (bandwidth, >= 600) | 287 | 253 | 264 | 254 |
 | refnet tap step at 400 mV, LSB (tap_step, <= 0.1) | 0.003 | 0.005 | 0.005 | 0.003 |
 | VBP ripple at 800 mV, mV (vbp_ripple, <= 0.5) | 0.10 | 0.24 | 0.19 | 0.13 |
+| t = 0 preamp tail V_DS - V_DSsat at 400 / 800 mV, mV (review R19, >= 50) | 20.3, missed / 67.5 | 135.2 / 202.6 | 249.0 / 295.9 | 50.7 / 121.3 |
 | clock_bias bench: one VBN tail, uA; one VBP source half, uA | 84.5; 248 | 84.2; 257 | 82.1; 246 | 84.5; 266 |
 
 What failed, and what was done:
@@ -47,6 +48,12 @@ What failed, and what was done:
   listed on signoff/pending (crossed-preamp-bandwidth,
   crossed-strongarm-resolve).
 - refnet's bandwidth misses as at the locked corners (signoff/pending).
+- The t = 0 preamp tail keeps only 20.3 mV over V_DSsat at fast_hot_low,
+  400 mV (decision level 0.603 V), and 50.7 mV at fast_passives_high. It
+  stands with the locked corners' figure on signoff/pending (tail-margin).
+- The preamp's loads have since moved to 0.35 um (doc/design-notes.md 2);
+  the comparator figures here are of the 0.69 um loads, and `make crossed`
+  has not been run again.
 - The full-scale row fs_tt is judged at tt only; its figure at a crossing
   (14-22% off nominal) follows res_high_po and is not a miss.
 - The clock_bias bench's tail and source figures follow the cells as built
