@@ -9,8 +9,8 @@ comparator bench: preamp gain, bandwidth, decisions, StrongARM resolve, offset
 .include $ROOT/cells/bias.spice
 
 .param range_mv = 800
-.param vcm      = 0.20
-.param range_v  = {range_mv > 600 ? vdd : 0}
+.param vcm_dec  = 1.10
+.param vdec_low = 0.60  $ lowest decision level: fast corner, 400 mV range
 .param period   = 3.333n
 .param edge     = 50p
 .param delay    = 1n
@@ -22,15 +22,6 @@ vcomparator vddc 0 {vdd}
 ibench      vdd  ibias 20u
 xbias ibias vbn vbp vdd 0 bias
 
-* ---- decision level ---------------------------------------------------------
-* refnet at the bench V_CM, both inputs equal, its taps unloaded at DC; every
-* comparator decides where the mean of the 16 taps sits (a + b + c + d = 14)
-vrange range 0 {range_v}
-vrefsource refsource 0 {vcm}
-rrefinp refsource refinp 50
-rrefinn refsource refinn 50
-xref refinp refinn p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vbp range vdd 0 refnet
-
 * ---- clock ----------------------------------------------------------------
 vclock clocksource 0 pulse(0 {vdd} {delay} {edge} {edge} {period/2-edge} {period})
 rclock clocksource clk 50
@@ -41,7 +32,7 @@ rclock clocksource clk 50
 * once the StrongARM has decided
 * cycle       0    1    2    3    4       5    6       7
 * a - b, mV  +1   -1   +1   -1   +100    -1   -100    +1
-vcommon common 0 {vcm + 0.9}
+vcommon common 0 {vcm_dec}
 vinputa sourcea common dc 0 ac 1 pwl(0 0.5m
 + {delay+0.25*period} 0.5m {delay+0.25*period+edge} -0.5m
 + {delay+1.25*period} -0.5m {delay+1.25*period+edge} 0.5m
@@ -74,6 +65,9 @@ vinputd sourced common dc 0 pwl(0 -0.5m
 + {delay+4.25*period} -50m {delay+4.25*period+edge} 0.5m
 + {delay+5.25*period} 0.5m {delay+5.25*period+edge} 50m
 + {delay+6.25*period} 50m {delay+6.25*period+edge} -0.5m)
+* the two decision levels as node voltages, for the control section
+vdecnominal decnominal 0 {vcm_dec}
+vdeclow     declow     0 {vdec_low}
 rinputa sourcea a 500
 rinputb sourceb b 500
 rinputc sourcec c 500
@@ -89,7 +83,7 @@ cencoder q 0 10f  $ wire estimate, route to the encoder's input register
 * +1 mV on even cycles and -1 mV on odd ones
 vclockalone clockalonesource 0 pulse(0 {vdd} {delay} {edge} {edge} {period/2-edge} {period})
 rclockalone clockalonesource clkalone 50
-vsacommon sacommon 0 {vcm + 0.9}
+vsacommon sacommon 0 {vcm_dec}
 vsainput sasource sacommon dc 0 pwl(0 0.5m
 + {delay+0.25*period} 0.5m {delay+0.25*period+edge} -0.5m
 + {delay+1.25*period} -0.5m {delay+1.25*period+edge} 0.5m
@@ -112,18 +106,9 @@ set num_threads=1
 save v(a) v(b) v(clk) v(q) v(vdd) v(xcomparator.preampp) v(xcomparator.preampn)
 + v(sourcea) i(vcomparator) v(xcomparator.xpreamp.tail1)
 + v(xcomparator.xpreamp.drainp) v(clkalone) v(saoutp) v(saoutn)
-+ v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
-+ v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
++ v(decnominal) v(declow)
 
-* ---- decision level ---------------------------------------------------------
-* the comparator's pins start near it, so the first op converges; the second
-* holds every pin at the level itself
-op
-let vdec_v = (v(p0)+v(p1)+v(p2)+v(p3)+v(p4)+v(p5)+v(p6)+v(p7)+v(n0)+v(n1)+v(n2)+v(n3)+v(n4)+v(n5)+v(n6)+v(n7))/16
-echo "vdec_v = $&vdec_v"
-alter vcommon dc = $&vdec_v
-
-* ---- operating point at the decision level --------------------------------
+* ---- operating point ------------------------------------------------------
 op
 let half = v(vdd)/2
 set halfvdd = "$&half"
@@ -137,6 +122,11 @@ let cascode_vdsat = @m.xcomparator.xpreamp.xcascodep.msky130_fd_pr__nfet_01v8[vd
 let tail_margin_mv = 1e3*(tail_vds - tail_vdsat)
 let input_margin_mv = 1e3*(input_vds - input_vdsat)
 let cascode_margin_mv = 1e3*(cascode_vds - cascode_vdsat)
+let vdec_nominal = v(decnominal)
+let vdec_low = v(declow)
+set nominaltext = "$&vdec_nominal"
+set lowtext = "$&vdec_low"
+echo "vdec_v = $&vdec_nominal"
 echo "tail_vds_v = $&tail_vds"
 echo "tail_vdsat_v = $&tail_vdsat"
 echo "tail_margin_mv = $&tail_margin_mv"
@@ -145,6 +135,22 @@ echo "cascode_vds_v = $&cascode_vds"
 echo "cascode_margin_mv = $&cascode_margin_mv"
 echo "preamp_out_cm_v = $&preamp_cm"
 alter vsacommon dc = $&preamp_cm
+
+* ---- tail headroom at the lowest decision level --------------------------
+* the same preamp with all four pins at vdec_low; the margin is
+* V_DS - V_DSsat of the tail (>= 50 mV wanted at fast), then back to vcm_dec
+alter vcommon dc = $lowtext
+op
+let tail_vds_low = v(xcomparator.xpreamp.tail1)
+let tail_vdsat_low = @m.xcomparator.xpreamp.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_margin_low_mv = 1e3*(tail_vds_low - tail_vdsat_low)
+let tail_current_low_ua = 1e6*@m.xcomparator.xpreamp.xtail1.msky130_fd_pr__nfet_01v8[id]
+echo "vdec_low_v = $lowtext"
+echo "tail_vds_low_v = $&tail_vds_low"
+echo "tail_vdsat_low_v = $&tail_vdsat_low"
+echo "tail_margin_low_mv = $&tail_margin_low_mv"
+echo "tail_current_low_ua = $&tail_current_low_ua"
+alter vcommon dc = $nominaltext
 
 * ---- gain, bandwidth, input capacitance -----------------------------------
 * the ac stimulus is on pin a alone; b sits at ac ground behind its 500 ohm

@@ -13,7 +13,7 @@
 *   class (count)            sigma a device           sens.   sum   input
 *   preamp inputs (4)        V_T 2.03 mV (5.46 mV um)  1       4.07  2.19 mV
 *   cascodes (2)             V_T 3.88 mV (3.36)        0.081   0.44  0.24
-*   loads (2)                body 0.51 %, head 7.6 %   3.1 mV  0.42  0.22 (0.69 um bars)
+*   loads (2)                body 0.51 %, head 7.6 %   3.1 mV  0.42  0.22
 *   bleeds (2)               body 0.39 %, head 7.6 %   1.8 mV  0.24  0.13
 *   tails (2)                V_T 0.75 mV (3.36)        0       0     0    (common mode)
 *   StrongARM inputs (2)     V_T 7.04 mV (5.46)        1/G     0.95  0.51
@@ -31,10 +31,9 @@
 
 * ---- input pairs ----------------------------------------------------------
 * W*L = 7.2 um2 for 2.03 mV per device at 5.46 mV um, 2.2 mV input-referred
-* for the comparator's two pairs. W/L from the gain at the fast decision
-* level: 20/0.36 (less overlap, wider linear range) gave 6.03 at fast/400
-* with V_CM 0.30 V, 30/0.24 cost 5% of the bandwidth at slow. Drain and
-* overlap capacitance sit on the cascode sources, not the outputs.
+* for the comparator's two pairs; L 0.3 keeps gm/Id near 19 at 40 uA (tt).
+* Their drain and overlap capacitance sits on the cascode sources instead of
+* the outputs.
 xpair1a drainn a tail1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=4
 + ad=3.48 as=5.22 pd=25.16 ps=37.74
 xpair1b drainp b tail1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=4
@@ -77,12 +76,10 @@ xbleedn vdd drainn vss sky130_fd_pr__res_high_po w=0.69 l=41.29
 xbleedp vdd drainp vss sky130_fd_pr__res_high_po w=0.69 l=41.29
 
 * ---- loads ----------------------------------------------------------------
-* about 12.9 kohm at tt, at the kit's narrowest width: half the area of a
-* 0.69 um bar, so less capacitance on each output, and the narrow bar's
-* corner spread lifts the gain at fast. Set at the decision levels (V_CM
-* 0.20 V) for margins of 2% and 5%: gain 6.13 at fast/400, bandwidth 1257
-* MHz at slow/400. 0.69/23.7 gave 5.43 at fast/400.
-xloadp vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=12.1
-xloadn vdd outn vss sky130_fd_pr__res_high_po w=0.35 l=12.1
+* 11.7 kohm each: heads 409 ohm + body 325 ohm/sq * (23.7 + 0.247) / 0.69;
+* w 0.69 puts 1.0 fF on each output. Set so that gain at fast (6.39) and
+* bandwidth at slow (1.26 GHz) keep about the same margin, 6.5% and 5%.
+xloadp vdd outp vss sky130_fd_pr__res_high_po w=0.69 l=23.7
+xloadn vdd outn vss sky130_fd_pr__res_high_po w=0.69 l=23.7
 
 .ends preamp

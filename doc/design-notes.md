@@ -41,28 +41,37 @@ the second allocation name the run that made each figure.
 | preamp tail in triode at fast with V_dec 0.60 V (-76 mV of V_DS - V_DSsat) | a wider tail on the same 5/1 VBN diode only takes more current; V_DSsat is the diode's | VBN unit 40/0.5, then 80/0.5 (W/L 160, tails 4.25 units): +34 mV at fast/400 in the refnet bench; +50 mV not reached, on the pending list |
 | lvt cascode 7 mV into triode, preamp 852 MHz, at ff/1.98 V/85 C with res and cap high (a crossed corner) | high res_high_po raises the loads' drop and lowers the bleed current together | cascode on nfet_01v8 (higher V_T): 211 mV of margin there, inputs keep 113 mV at slow and V_dec 1.16 V; rows cascode_margin and input_margin |
 | the comparator bench stopped with "no assignment found" at fast | the new decision-level nodes were not in the save list | nodes added to save |
-| preamp gain 5.43 at fast/400 and 5.77 at fast/800, below 6, once the comparator bench took each corner's decision level (0.617 and 0.693 V with V_CM 0.20 V) instead of 1.10 V | at the low decision level the tails sit at V_DS 0.10-0.17 V and lose current to channel-length modulation, and g_m/I_D is lowest hot; the bench at 1.10 V had read 6.50 | a higher V_CM lifts the tails (5.83 at fast/400 with V_CM 0.30 V), and the loads went to the kit's narrowest res_high_po (0.35/11.85, 12.7 kohm at tt): less capacitance on the outputs, and a corner spread that favours the fast corner. Runs below |
+| preamp gain 5.43 at fast/400 and 5.77 at fast/800, below 6, when the comparator bench takes each corner's decision level (0.617 and 0.693 V with V_CM 0.20 V) instead of 1.10 V (review R20) | at the low decision level the tails sit at V_DS 0.10-0.17 V and lose current to channel-length modulation, and g_m/I_D is lowest hot; the bench at 1.10 V reads 6.50 | not mended: the loads that hold the gain there cost ENOB at slow (below), so the preamp stays as built and the rows stay at 1.10 V; listed on signoff/pending (preamp-decision-level) |
 
-The preamp attempts, all `signoff sim signoff/adc.toml comparator --schematic`
-at each corner's decision level (gain at fast/400, bandwidth at slow/800):
+The preamp attempts at each corner's decision level, all `signoff sim
+signoff/adc.toml comparator --schematic` with the bench of commit 2baead3,
+which took the common mode from refnet's mean tap (gain at fast/400,
+bandwidth at slow/800 unless marked):
 
 | preamp | V_CM | gain fast/400 | bandwidth slow/800 |
 |---|---|---|---|
-| 24/0.3 inputs, 3/0.25 cascodes, 0.69/23.7 loads (second allocation) | 0.20 V | 5.43 | |
+| 24/0.3 inputs, 3/0.25 cascodes, 0.69/23.7 loads (as built) | 0.20 V | 5.43 | |
 | the same | 0.30 V | 5.83 | 1227 MHz |
 | 30/0.24 inputs | 0.30 V | 5.98 | 1171 MHz |
 | 6/0.25 cascodes | 0.30 V | 6.12 | 1152 MHz |
 | 27/0.267 inputs, 6/0.25 cascodes | 0.30 V | 6.24 | 1129 MHz |
 | 0.35/11.58 loads | 0.30 V | 6.33 | 1273 MHz |
 | 20/0.36 inputs, 0.35/11.58 loads | 0.30 V | 6.03 | 1320 MHz |
-| 24/0.3 inputs, 0.35/11.85 loads | 0.26 V / 0.30 V | 6.33 / 6.47 | 1271 / 1254 MHz |
-| the same, second-allocation refnet | 0.20 V | 6.02 | 1279 MHz (slow/800) |
-| 24/0.3 inputs, 0.35/12.1 loads (built) | 0.20 V | 6.13 | 1257 MHz (slow/400) |
+| 0.35/11.85 loads | 0.26 V / 0.30 V | 6.33 / 6.47 | 1271 / 1254 MHz |
+| 0.35/12.1 loads | 0.20 V | 6.13 | 1257 MHz (slow/400) |
 
-The built preamp holds gain >= 6.13 and bandwidth >= 1257 MHz at every
-corner and range at V_CM 0.20 V (`signoff sim signoff/adc.toml comparator
---corner tt,fast,slow --schematic`). 20/0.36 inputs would cut the overlap by
-a sixth, but leave 0.5% of gain margin at V_CM 0.30 V and none below it.
+Every load that holds the gain at fast raises the load resistance at slow,
+and ENOB at slow falls with it. The enob bench at slow on refnet's
+schematic (`ENOB_ENCODER=cosim signoff sim signoff/adc.toml enob --corner
+slow --schematic`, V_CM 0.20 V) reads 3.81 bits with the 0.69/23.7 loads,
+3.29 with 0.69/26.2, 3.73 with 0.35/11.0 and 3.39 with 0.35/12.1, against
+the specification's 3.5. At slow the preamp's gain is above 10, so the
+comparators far from their threshold saturate their preamps on one sample
+and must recover for the next, opposite one at Nyquist; the larger swing
+and time constant of a larger load leave a residue that alternates with
+each sample. A gain of 6 at fast and ENOB at slow need a load that falls
+at slow, or a tail current that holds at the fast decision level, and
+neither was built.
 
 ## 3. Clock, bias and encoder
 

@@ -31,7 +31,7 @@ every other block as schematic, which is what adc.toml simulates;
 | R17 | planned layout fault could not be caught by its row | [[fault]] refnet_tap7_unit_strap in signoff/refnet.toml, fails = "lvs", build = "make layout" (CI) | covered: caught by LVS |
 | R18 | B half loses saturation at slow/800 | refnet bench prints every half's V_SD margin at its decision (vdsm_*, vds_margin_min_mv) | covered: 153 mV minimum at slow/800 (refnet, extracted, CI), at least 100 mV |
 | R19 | wider followers put the preamp tails in triode at fast/400 | refnet bench prints the t = 0 tail V_DS and V_DSsat; comparator bench prints the tail margin at a low decision level | open: +34.3 mV at fast/400 (refnet, extracted, CI) against +50 mV after three attempts (doc/design-notes.md 5.3); pending (tail-margin) |
-| R20 | preamp gain and bandwidth rows measured at a fixed 1.10 V | comparator bench takes each corner's decision level, per range, from an .op of bias and refnet at the bench V_CM; every comparator row at both ranges (CI) | covered: gain 6.13 at fast/400 (5.43 with the second allocation's loads), bandwidth 1257 MHz at slow/400 (`signoff sim signoff/adc.toml comparator --corner tt,fast,slow --schematic`; CI figures in the datasheet) |
+| R20 | preamp gain and bandwidth rows measured at a fixed 1.10 V | comparator bench with its common mode from refnet's mean tap at each corner and range (commit 2baead3, `signoff sim signoff/adc.toml comparator --schematic`); the rows of adc.toml stay at 1.10 V | open: gain 5.43 at fast/400 and 5.77 at fast/800 at the decision level with the preamp as built; loads that reach 6.13 cost ENOB at slow (3.39 bits, doc/design-notes.md 2); signoff/pending (preamp-decision-level) |
 | R21 | power row leaves the encoder out | enob bench at tt: a power deck with the routed encoder as transistors on the converter's supply, driven by the SR latch outputs and clkd; its share and the flow's figure printed (row power, CI) | covered: 21.55 mW with the encoder's 0.90 mW (flow 1.68 mW), over 12 cycles of the sine (`signoff sim signoff/adc.toml enob --corner tt`, extracted); the whole record with the transistor encoder is not run |
 | R22 | tap and q nets of the undrawn bank carry no wire estimate | wire estimates from the redrawn floorplan in the comparators' order (doc/design-notes.md 5.5) | open: that floorplan was not adopted; the landed floorplan's tap nets carry no estimate (signoff/pending, bank-wire-estimates) |
 | R23 | model_agreement compared different stimuli | the model is bisected on the transistors' own schedule (one probe a cycle, the same order and rounds), each tap fitted with a pole and the follower's feed-through (row model_agreement, CI) | covered: 0.0625 LSB at slow/800 on the schematic (`signoff sim signoff/adc.toml linearity --corner slow --schematic`); CI figures in the datasheet |
@@ -39,7 +39,7 @@ every other block as schematic, which is what adc.toml simulates;
 | R25 | a pending row quotes a figure no run made | signoff/pending and doc/runs/crossed-corners.md against recorded runs | covered: pending rows quote the clean-clone CI run or a named run; the crossed table carries the tail margin of the recorded `make crossed` run |
 | R26 | preamp gates load a tap with about 100 fF at its worst input | refnet bench of the third allocation printed the slowest tap's R and C at its worst input (774 ohm, 554 fF at slow/800, schematic) | open: that bench came with the third allocation, which was not adopted (doc/design-notes.md 5.5) |
 | R27 | bandwidth row out of reach under the specification's constraints | attempts in doc/design-notes.md 5.2 (9 to 13 on the third allocation); row bandwidth (CI) | open: 246.9 MHz at slow/800 landed; 331 MHz at slow/800 with the third allocation drawn; signoff/pending |
-| R28 | lower-overlap preamp inputs cannot hold the gain at fast | inputs sized from the gain at the fast decision level (20/0.36 gave 6.03 at V_CM 0.30 V, 24/0.3 kept), loads at 0.35 um (rows preamp_gain, preamp_bandwidth at every decision level, CI) | covered: 6.13 at fast/400, 1257 MHz at slow/400 (comparator, schematic) |
+| R28 | lower-overlap preamp inputs cannot hold the gain at fast | inputs sized from the gain at the fast decision level: 20/0.36 gave 6.03 at V_CM 0.30 V, 30/0.24 and wider cascodes cost bandwidth at slow (doc/design-notes.md 2) | open with R20: the inputs stay 24/0.3 |
 | R29 | V_CM window drawn too wide | refnet runs at both ends of the window on the third allocation (0.246-0.29 V); vbp_ripple row (CI) | open for the landed refnet: its V_CM stays 0.20 V, where the t = 0 tail keeps +34 mV at fast/400 (pending tail-margin); the window was measured on the third allocation only |
 | R30 | a synthesized encoder netlist reads its power low | routed netlist (6_final.v) with its clock tree and port buffers, SPEF wire capacitance lumped a net, junction areas added (measure/encoder_netlist.py, make encoder-netlist) | covered: 2,106 transistors, 289 fF of wire over 131 nets |
 | R31 | a transistor encoder in every enob run pushes CI time up | the transistor encoder runs in the tt power deck only, beside the record; README bench minutes; CI wall time | covered: minutes in the README from the clean-clone CI run |
