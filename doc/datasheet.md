@@ -471,6 +471,12 @@ figures and reasons.
 5. crossed-strongarm-resolve, 530 ps against 500 ps (section 12).
 6. clock-skew. clki is one schematic net, so the 5 ps budget waits for a drawn
    clock tree.
+7. preamp-decision-level (review R20). At each corner's own decision level
+   the preamp's gain is 5.43 at fast/400 and 5.77 at fast/800 against 6.
+   Loads that reach 6.13 take ENOB at slow to 3.39 bits, so the preamp rows
+   stay at 1.10 V (doc/design-notes.md section 2).
+8. bank-wire-estimates (review R22). The tap and q nets of the undrawn bank
+   carry no wire estimate from the landed floorplan.
 
 The comparators, bias, clock buffer and top level are not drawn, so their
 areas are estimates (section 9).
