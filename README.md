@@ -42,7 +42,7 @@ reasons.
 | function_tt | 0 code faults | 0 | 0 | function, refnet extracted, tt, 800 mV | met |
 | function | 0 code faults | 0 | 0 | function, refnet extracted, 3 corners, 800 mV | met |
 | enob | >= 3.5 bit | 3.81 | 4.00 | enob, refnet extracted, 3 corners, 147.7 MHz, -1 dBFS, 128 samples | met |
-| power | <= 22 mW | 21.55 | 21.55 | enob, refnet extracted, tt, 1.8 V, 800 mV, the routed encoder as transistors (0.90 mW of it; the flow's report_power 1.68 mW) over 12 cycles; `signoff sim`, not yet a sign-off run | met |
+| power | <= 22 mW | 21.55 | 21.55 | enob, refnet extracted, tt, 1.8 V, 800 mV, the routed encoder as transistors (0.90 mW of it; the flow's report_power 1.68 mW) over 12 cycles; also 21.55 mW (0.898 mW) in the sign-off run of the clean-clone .ci/run of commit 56618ac | met |
 | dnl | <= 0.5 LSB | 0.065 | 0.031 | linearity, refnet extracted, 3 corners, both ranges | met |
 | inl | <= 0.5 LSB | 0.069 | 0.031 | linearity, refnet extracted, 3 corners, both ranges | met |
 | thresholds | <= 0.5 LSB | 0.423 | | thresholds, refnet extracted, slow, 400 mV, -40 and 85 C, 20 samples each | met |
@@ -84,7 +84,10 @@ cores in three runs, the last on this tree's code (each exit 0, adc.toml SIGNOFF
 refnet.toml SIGNOFF PASS). Those runs predate the transistor encoder and
 the noise bench: the enob tt run now adds its 16.5-minute power deck, `make
 encoder-netlist` one flow run (about 2.5 minutes) and the noise bench six
-runs of 0.7-1.5 minutes; .ci/run has not been run again since. The sign-off run of adc.toml made to collect the
+runs of 0.7-1.5 minutes. In the clean-clone .ci/run of commit 56618ac the
+enob runs took 19.0 (fast), 21.3 (slow) and 22.0 minutes (tt, the record
+and the power deck side by side, 20.5 and 21.9 minutes of ngspice) on 8
+cores shared with the other benches. The sign-off run of adc.toml made to collect the
 figures spent 16.6 minutes on its rows and 8.4 minutes on its three planted
 faults. The sign-off run of refnet.toml took 6.4 minutes
 (DRC 2.0, LVS 1.1, extraction 0.9, taps 1.6 and its planted fault 0.8). The

@@ -78,7 +78,7 @@ times the routed encoder.
 |---|---|---|---|---|---|
 | function_tt, function | 0 code faults | 0 | 0 | function | met |
 | enob | >= 3.5 bit | 3.81 (slow) | 4.00 | enob | met |
-| power | <= 22 mW at tt | 21.55 | 21.55 | enob, with the routed encoder as transistors (`signoff sim`, not yet a sign-off run) | met (section 9) |
+| power | <= 22 mW at tt | 21.55 | 21.55 | enob, with the routed encoder as transistors (21.55 mW, 0.898 mW of it, in the sign-off run of the clean-clone .ci/run of commit 56618ac) | met (section 9) |
 | dnl, inl | <= 0.5 LSB | 0.065, 0.069 (slow/800) | 0.031 | linearity | met |
 | thresholds | <= 0.5 LSB | 0.423 (slow/400, -40 C, sample 6) | | thresholds | met |
 | bandwidth, bandwidth_1ghz (stretch) | >= 600, >= 1000 MHz | 246.9 (slow/800) | 265.5 | refnet | missed, signoff/pending |
