@@ -34,7 +34,7 @@ every other block as schematic, which is what adc.toml simulates;
 | R20 | preamp gain and bandwidth rows measured at a fixed 1.10 V | comparator bench with its common mode from refnet's mean tap at each corner and range (commit 2baead3, `signoff sim signoff/adc.toml comparator --schematic`); the rows of adc.toml stay at 1.10 V | open: gain 5.43 at fast/400 and 5.77 at fast/800 at the decision level with the preamp as built; loads that reach 6.13 cost ENOB at slow (3.39 bits, doc/design-notes.md 2); signoff/pending (preamp-decision-level) |
 | R21 | power row leaves the encoder out | enob bench at tt: a power deck with the routed encoder as transistors on the converter's supply, driven by the SR latch outputs and clkd; its share and the flow's figure printed (row power, CI) | covered: 21.55 mW with the encoder's 0.90 mW (flow 1.68 mW), over 12 cycles of the sine (`signoff sim signoff/adc.toml enob --corner tt`, extracted); the whole record with the transistor encoder is not run |
 | R22 | tap and q nets of the undrawn bank carry no wire estimate | wire estimates from the redrawn floorplan in the comparators' order (doc/design-notes.md 5.5) | open: that floorplan was not adopted; the landed floorplan's tap nets carry no estimate (signoff/pending, bank-wire-estimates) |
-| R23 | model_agreement compared different stimuli | the model is bisected on the transistors' own schedule (one probe a cycle, the same order and rounds), each tap fitted with a pole and the follower's feed-through (row model_agreement, CI) | covered: 0.0625 LSB at slow/800 on the schematic (`signoff sim signoff/adc.toml linearity --corner slow --schematic`); CI figures in the datasheet |
+| R23 | model_agreement compared different stimuli | the model is bisected on the transistors' own schedule (one probe a cycle, the same order and rounds), each tap fitted with a pole and the follower's feed-through (row model_agreement, CI) | covered: 0.094 LSB worst at slow/800, 0.031 LSB at the other corners and ranges that had printed (sign-off run of the clean-clone .ci/run of 56618ac, extracted); 0.0625 LSB at slow/800 on the schematic |
 | R24 | no noise estimate | noise bench: .noise of refnet and the preamp at the decision level, StrongARM over its integration window, referred to the input (own row noise, CI) | covered: 0.0172 LSB rms worst at fast/400 (`signoff sim signoff/adc.toml noise`, extracted); an estimate, and the datasheet says so |
 | R25 | a pending row quotes a figure no run made | signoff/pending and doc/runs/crossed-corners.md against recorded runs | covered: pending rows quote the clean-clone CI run or a named run; the crossed table carries the tail margin of the recorded `make crossed` run |
 | R26 | preamp gates load a tap with about 100 fF at its worst input | refnet bench of the third allocation printed the slowest tap's R and C at its worst input (774 ohm, 554 fF at slow/800, schematic) | open: that bench came with the third allocation, which was not adopted (doc/design-notes.md 5.5) |
