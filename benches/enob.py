@@ -73,6 +73,16 @@ def fixture(transistors):
     return text.replace(include, adc).replace("$ROOT", str(ROOT))
 
 
+def corner_params(fixture_text, environment):
+    """The corner's own value of every .param that the fixture sets, as .param
+    lines to follow it: ngspice keeps the last .param of a name, and
+    converter.inc sets range_mv and vcm after the header has given the
+    corner's (SIGNOFF_RANGE_MV, SIGNOFF_VCM, ...)."""
+    names = dict.fromkeys(re.findall(r"(?m)^\.param\s+(\w+)", fixture_text))
+    return [f".param {name} = {environment[key]}" for name in names
+            if (key := f"SIGNOFF_{name.upper()}") in environment]
+
+
 def control(transistors, stop_ns, window, table):
     start, stop = window
     lines = [(ROOT / "benches" / "scale.inc").read_text(),
@@ -92,12 +102,14 @@ def control(transistors, stop_ns, window, table):
 
 def deck(transistors, stop_ns=STOP_NS, window=WINDOW, table="codes.txt"):
     amplitude = 8 * 10 ** (-1 / 20)
+    text = fixture(transistors)
     return "\n".join([
         "* enob" + (", encoder as transistors" if transistors else ""),
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         *([f".include {ENCODER_NETLIST}"] if transistors else []),
-        fixture(transistors),
+        text,
+        *corner_params(text, os.environ),
         f"* {SINE_CYCLES} cycles in {SAMPLES} samples; v(shape) is the sine in LSB: 0.891 * 8",
         f"vshape shape 0 sin(0 {amplitude:.6f} {SINE_CYCLES / SAMPLES * patterns.SAMPLE_RATE:.6g} 0 0 10)",
         ".control", "set num_threads=1", *control(transistors, stop_ns, window, table), ".endc", ".end", ""])

@@ -97,3 +97,23 @@ def test_fixture_places_the_encoder_inside_the_converter():
     assert "vencoder_supply vdd vdd_encoder 0" in adc
     assert "encoder_routed" in adc and "aencoder" in adc
     assert "encoder_routed" not in enob.fixture(False)
+
+
+def test_corner_params_follow_the_fixture():
+    text = enob.fixture(False)
+    environment = {"SIGNOFF_RANGE_MV": "400", "SIGNOFF_VCM": "0.22", "SIGNOFF_CORNER": "slow"}
+    assert enob.corner_params(text, environment) == [".param range_mv = 400", ".param vcm = 0.22"]
+    assert enob.corner_params(text, {"SIGNOFF_CORNER": "tt"}) == []
+
+
+def test_deck_carries_the_corner_range_after_the_fixture(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    monkeypatch.setenv("SIGNOFF_RANGE_MV", "400")
+    monkeypatch.setenv("SIGNOFF_VCM", "0.18")
+    lines = enob.deck(False).splitlines()
+    last = {name: max(index for index, line in enumerate(lines) if line.startswith(f".param {name} "))
+            for name in ("range_mv", "vcm")}
+    assert lines[last["range_mv"]] == ".param range_mv = 400"
+    assert lines[last["vcm"]] == ".param vcm = 0.18"
+    assert last["range_mv"] > lines.index(".param range_v  = {range_mv > 600 ? vdd : 0}")
