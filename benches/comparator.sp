@@ -7,10 +7,12 @@ comparator bench: preamp gain, bandwidth, decisions, StrongARM resolve, offset
 .include $ROOT/cells/srlatch.spice
 .include $ROOT/cells/comparator.spice
 .include $ROOT/cells/bias.spice
+.include $ROOT/cells/refnet.spice
 
 .param range_mv = 800
-.param vcm_dec  = 1.10
-.param vdec_low = 0.60  $ lowest decision level: fast corner, 400 mV range
+.param vcm      = 0.20
+.param range_v  = {range_mv > 600 ? vdd : 0}
+.param vcm_dec  = 1.10  $ fixed level of the margin rows and the *_1v10 figures
 .param period   = 3.333n
 .param edge     = 50p
 .param delay    = 1n
@@ -21,6 +23,15 @@ vsupply     vdd  0 {vdd}
 vcomparator vddc 0 {vdd}
 ibench      vdd  ibias 20u
 xbias ibias vbn vbp vdd 0 bias
+
+* ---- decision level ---------------------------------------------------------
+* refnet at the bench V_CM, both inputs equal, taps unloaded at DC: every
+* comparator decides where the mean of the 16 taps sits (a + b + c + d = 14)
+vrange range 0 {range_v}
+vrefsource refsource 0 {vcm}
+rrefinp refsource refinp 50
+rrefinn refsource refinn 50
+xref refinp refinn p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 vbp range vdd 0 refnet
 
 * ---- clock ----------------------------------------------------------------
 vclock clocksource 0 pulse(0 {vdd} {delay} {edge} {edge} {period/2-edge} {period})
@@ -65,9 +76,8 @@ vinputd sourced common dc 0 pwl(0 -0.5m
 + {delay+4.25*period} -50m {delay+4.25*period+edge} 0.5m
 + {delay+5.25*period} 0.5m {delay+5.25*period+edge} 50m
 + {delay+6.25*period} 50m {delay+6.25*period+edge} -0.5m)
-* the two decision levels as node voltages, for the control section
-vdecnominal decnominal 0 {vcm_dec}
-vdeclow     declow     0 {vdec_low}
+* the fixed level as a node voltage, for the control section
+vdecfixed decfixed 0 {vcm_dec}
 rinputa sourcea a 500
 rinputb sourceb b 500
 rinputc sourcec c 500
@@ -106,10 +116,16 @@ set num_threads=1
 save v(a) v(b) v(clk) v(q) v(vdd) v(xcomparator.preampp) v(xcomparator.preampn)
 + v(sourcea) i(vcomparator) v(xcomparator.xpreamp.tail1)
 + v(xcomparator.xpreamp.drainp) v(clkalone) v(saoutp) v(saoutn)
-+ v(decnominal) v(declow)
++ v(decfixed) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
++ v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7)
 
-* ---- operating point ------------------------------------------------------
+* ---- operating point at 1.10 V --------------------------------------------
+* the margin rows' fixed level; the decision level is read off the taps here
 op
+let vdec = (v(p0)+v(p1)+v(p2)+v(p3)+v(p4)+v(p5)+v(p6)+v(p7)+v(n0)+v(n1)+v(n2)+v(n3)+v(n4)+v(n5)+v(n6)+v(n7))/16
+set dectext = "$&vdec"
+let vdec_fixed = v(decfixed)
+set fixedtext = "$&vdec_fixed"
 let half = v(vdd)/2
 set halfvdd = "$&half"
 let tail_vds = v(xcomparator.xpreamp.tail1)
@@ -122,42 +138,60 @@ let cascode_vdsat = @m.xcomparator.xpreamp.xcascodep.msky130_fd_pr__nfet_01v8[vd
 let tail_margin_mv = 1e3*(tail_vds - tail_vdsat)
 let input_margin_mv = 1e3*(input_vds - input_vdsat)
 let cascode_margin_mv = 1e3*(cascode_vds - cascode_vdsat)
-let vdec_nominal = v(decnominal)
-let vdec_low = v(declow)
-set nominaltext = "$&vdec_nominal"
-set lowtext = "$&vdec_low"
-echo "vdec_v = $&vdec_nominal"
+echo "vdec_fixed_v = $fixedtext"
 echo "tail_vds_v = $&tail_vds"
 echo "tail_vdsat_v = $&tail_vdsat"
 echo "tail_margin_mv = $&tail_margin_mv"
 echo "input_margin_mv = $&input_margin_mv"
 echo "cascode_vds_v = $&cascode_vds"
 echo "cascode_margin_mv = $&cascode_margin_mv"
-echo "preamp_out_cm_v = $&preamp_cm"
-alter vsacommon dc = $&preamp_cm
+echo "preamp_out_cm_fixed_v = $&preamp_cm"
 
-* ---- tail headroom at the lowest decision level --------------------------
-* the same preamp with all four pins at vdec_low; the margin is
-* V_DS - V_DSsat of the tail (>= 50 mV wanted at fast), then back to vcm_dec
-alter vcommon dc = $lowtext
-op
-let tail_vds_low = v(xcomparator.xpreamp.tail1)
-let tail_vdsat_low = @m.xcomparator.xpreamp.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_margin_low_mv = 1e3*(tail_vds_low - tail_vdsat_low)
-let tail_current_low_ua = 1e6*@m.xcomparator.xpreamp.xtail1.msky130_fd_pr__nfet_01v8[id]
-echo "vdec_low_v = $lowtext"
-echo "tail_vds_low_v = $&tail_vds_low"
-echo "tail_vdsat_low_v = $&tail_vdsat_low"
-echo "tail_margin_low_mv = $&tail_margin_low_mv"
-echo "tail_current_low_ua = $&tail_current_low_ua"
-alter vcommon dc = $nominaltext
-
-* ---- gain, bandwidth, input capacitance -----------------------------------
+* ---- gain and bandwidth at 1.10 V -------------------------------------------
 * the ac stimulus is on pin a alone; b sits at ac ground behind its 500 ohm
 ac dec 40 1meg 20g
 let outdiff = mag(v(xcomparator.preampp)-v(xcomparator.preampn))
 let indiff = mag(v(a)-v(b))
 let ratio = outdiff/indiff
+let gain_fixed = -1
+meas ac gain_fixed find ratio at=1meg
+let ratio_3db = gain_fixed/sqrt(2)
+let bw_fixed = -1
+meas ac bw_fixed when ratio=ratio_3db fall=1
+let preamp_gain_1v10 = gain_fixed
+let preamp_bw_1v10_mhz = bw_fixed/1e6
+if (gain_fixed gt 0) and (bw_fixed gt 0)
+  echo "preamp_gain_1v10 = $&preamp_gain_1v10"
+  echo "preamp_bw_1v10_mhz = $&preamp_bw_1v10_mhz"
+end
+
+* ---- operating point at the decision level ---------------------------------
+* every later figure holds all four pins at the corner's own decision level
+alter vcommon dc = $dectext
+op
+let tail_vds_dec = v(xcomparator.xpreamp.tail1)
+let tail_vdsat_dec = @m.xcomparator.xpreamp.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_margin_dec_mv = 1e3*(tail_vds_dec - tail_vdsat_dec)
+let tail_current_dec_ua = 1e6*@m.xcomparator.xpreamp.xtail1.msky130_fd_pr__nfet_01v8[id]
+let input_vds_dec = v(xcomparator.xpreamp.drainp) - v(xcomparator.xpreamp.tail1)
+let input_vdsat_dec = @m.xcomparator.xpreamp.xpair1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let input_margin_dec_mv = 1e3*(input_vds_dec - input_vdsat_dec)
+let preamp_cm = (v(xcomparator.preampp)+v(xcomparator.preampn))/2
+echo "vdec_v = $dectext"
+echo "tail_vds_dec_v = $&tail_vds_dec"
+echo "tail_vdsat_dec_v = $&tail_vdsat_dec"
+echo "tail_margin_dec_mv = $&tail_margin_dec_mv"
+echo "tail_current_dec_ua = $&tail_current_dec_ua"
+echo "input_margin_dec_mv = $&input_margin_dec_mv"
+echo "preamp_out_cm_v = $&preamp_cm"
+alter vsacommon dc = $&preamp_cm
+
+* ---- gain, bandwidth, input capacitance at the decision level --------------
+ac dec 40 1meg 20g
+let outdiff = mag(v(xcomparator.preampp)-v(xcomparator.preampn))
+let indiff = mag(v(a)-v(b))
+let ratio = outdiff/indiff
+let preamp_gain = -1
 meas ac preamp_gain find ratio at=1meg
 let ratio_3db = preamp_gain/sqrt(2)
 let bw = -1
@@ -165,11 +199,14 @@ meas ac bw when ratio=ratio_3db fall=1
 let preamp_bw_mhz = bw/1e6
 let cin_current = (v(sourcea)-v(a))/500
 let cin = imag(cin_current/v(a))/(2*pi*frequency)
+let cin_at = -1
 meas ac cin_at find cin at=100meg
 let cin_ff = cin_at*1e15
-echo "preamp_gain = $&preamp_gain"
-echo "preamp_bw_mhz = $&preamp_bw_mhz"
-echo "cin_ff = $&cin_ff"
+if (preamp_gain gt 0) and (bw gt 0) and (cin_at gt 0)
+  echo "preamp_gain = $&preamp_gain"
+  echo "preamp_bw_mhz = $&preamp_bw_mhz"
+  echo "cin_ff = $&cin_ff"
+end
 
 * ---- decisions ------------------------------------------------------------
 * q is sampled where the encoder samples it, at each falling clk edge; a

@@ -41,7 +41,7 @@ the second allocation name the run that made each figure.
 | preamp tail in triode at fast with V_dec 0.60 V (-76 mV of V_DS - V_DSsat) | a wider tail on the same 5/1 VBN diode only takes more current; V_DSsat is the diode's | VBN unit 40/0.5, then 80/0.5 (W/L 160, tails 4.25 units): +34 mV at fast/400 in the refnet bench; +50 mV not reached, on the pending list |
 | lvt cascode 7 mV into triode, preamp 852 MHz, at ff/1.98 V/85 C with res and cap high (a crossed corner) | high res_high_po raises the loads' drop and lowers the bleed current together | cascode on nfet_01v8 (higher V_T): 211 mV of margin there, inputs keep 113 mV at slow and V_dec 1.16 V; rows cascode_margin and input_margin |
 | the comparator bench stopped with "no assignment found" at fast | the new decision-level nodes were not in the save list | nodes added to save |
-| preamp gain 5.43 at fast/400 and 5.77 at fast/800, below 6, when the comparator bench takes each corner's decision level (0.617 and 0.693 V with V_CM 0.20 V) instead of 1.10 V (review R20) | at the low decision level the tails sit at V_DS 0.10-0.17 V and lose current to channel-length modulation, and g_m/I_D is lowest hot; the bench at 1.10 V reads 6.50 | not mended: the loads that hold the gain there cost ENOB at slow (below), so the preamp stays as built and the rows stay at 1.10 V; listed on signoff/pending (preamp-decision-level) |
+| preamp gain 5.43 at fast/400 and 5.77 at fast/800, below 6, when the comparator bench takes each corner's decision level (0.617 and 0.693 V with V_CM 0.20 V) instead of 1.10 V (review R20) | at the low decision level the tails sit at V_DS 0.10-0.17 V and lose current to channel-length modulation, and g_m/I_D is lowest hot; the bench at 1.10 V reads 6.50 | not mended: the loads that hold the gain there cost ENOB at slow (below), so the preamp stays as built. The rows preamp_gain and preamp_bandwidth now measure at each corner's own decision level in both ranges (the comparator bench takes it from refnet's mean tap at the bench V_CM, and prints the 1.10 V figures as preamp_gain_1v10 and preamp_bw_1v10_mhz); preamp_gain stands on signoff/pending |
 
 The preamp attempts at each corner's decision level, all `signoff sim
 signoff/adc.toml comparator --schematic` with the bench of commit 2baead3,
