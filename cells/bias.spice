@@ -22,8 +22,10 @@ xfilter ibias vbn vss sky130_fd_pr__res_high_po w=2.85 l=20
 xmirror vbp   ibias vss vss sky130_fd_pr__nfet_01v8
 +       w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* source unit, W/L 6/0.7: V_ov ~0.28 V at 20 uA
+* source unit, W/L 6.4/0.7: V_ov ~0.27 V at 20 uA. 6.4 rather than 6 sets
+* the segment halves 5.5% lower (2 x 246 uA at tt) for the power row's
+* margin; refnet's bars are longer by as much, so FS holds
 xsource vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8
-+       w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
++       w=6.4 l=0.7 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 .ends bias

@@ -39,7 +39,7 @@ set F_W   490   ;# follower total W; two halves of F_NF/2 fingers
 set F_L   0.49
 set F_NF  56
 set R_W   5.73  ;# unit resistor bar, res_high_po at a kit width (5.73, 2.85)
-set R_L   3.58
+set R_L   3.86
 set R_BARS 3    ;# bars in parallel a unit, side by side in one row
 set S_W   164   ;# source half (A or B)
 set S_L   1.2
