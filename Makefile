@@ -17,7 +17,7 @@ REFNET_SCHEMATIC := $(if $(SCHEMATIC),-D refnet_layout= -D refnet_extracted=)
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all python rtl layout extracted encoder-netlist layout-plot test patterns encoder-bench block-power signoff sim flow model model-replay thresholds-sweep crossed plots clean
+.PHONY: all python rtl layout extracted encoder-cells encoder-netlist layout-plot test patterns encoder-bench block-power signoff sim flow model model-replay thresholds-sweep crossed plots clean
 
 all: signoff
 
@@ -52,16 +52,23 @@ build/extracted/refnet_merged.spice: build/layout/refnet.gds layout/merge_parall
 
 # The routed encoder as sky130_fd_sc_hd transistors, for the enob bench's
 # power at tt: the stock flow's final netlist, DEF and SPEF (flow/run.sh into
-# build/flow), written out by measure/encoder_netlist.py.
+# build/flow), written out by measure/encoder_netlist.py. Its cells are
+# Magic's capacitance-only extractions of the kit's layouts
+# (measure/kit_cells.py, make encoder-cells), checked against the kit's SPICE.
 FLOW_RESULTS := build/flow/orfs/results/sky130hd/encoder/base
 KIT_CELLS    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+encoder-cells: build/encoder/cells/cells.spice
 encoder-netlist: build/encoder/encoder_routed.spice
 
 $(FLOW_RESULTS)/6_final.spef: rtl/encoder.sv flow/config.mk flow/encoder.sdc flow/io.tcl flow/run.sh flow/sta.tcl
 	bash flow/run.sh build/flow
 
-build/encoder/encoder_routed.spice: $(FLOW_RESULTS)/6_final.spef measure/encoder_netlist.py measure/flow.py
-	$(PYTHON) -m measure.encoder_netlist build/flow $(KIT_CELLS) $@
+build/encoder/cells/cells.spice: $(FLOW_RESULTS)/6_final.spef measure/kit_cells.py measure/encoder_netlist.py
+	mkdir -p build/encoder/cells
+	$(PYTHON) -m measure.kit_cells build/flow $(KIT_CELLS) $@
+
+build/encoder/encoder_routed.spice: build/encoder/cells/cells.spice $(FLOW_RESULTS)/6_final.spef measure/encoder_netlist.py measure/flow.py
+	$(PYTHON) -m measure.encoder_netlist build/flow build/encoder/cells/cells.spice $@
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/layout/refnet.gds doc/plots/refnet_layout.png

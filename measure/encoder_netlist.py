@@ -2,24 +2,25 @@
 # encoder_netlist.py  routed encoder as a transistor-level SPICE netlist
 # ---------------------------------------------------------------------------
 """Writes the routed encoder of a flow/run.sh folder as one SPICE subcircuit
-in the kit's sky130_fd_sc_hd cells, for the converter's power bench.
+in sky130_fd_sc_hd cells extracted from the kit's layouts, for the power
+bench.
 
 - Cells and their connections: the routed netlist 6_final.v, with the clock
   tree, the port buffers and the clock-tree load cells.
 - Physical-only cells: 6_final.def. Fill and well-tap cells hold no device in
   the kit and are counted only; decap cells are instantiated on the supply.
+- Cell bodies: the library of measure/kit_cells.py (`make encoder-cells`),
+  Magic's capacitance-only extraction of each cell's layout: the devices with
+  their junction areas and perimeters, and each internal net's wiring
+  capacitance. A MOS without ad, as, pd and ps (the kit's SPICE cells) is
+  refused.
 - Wire capacitance: the routed design's SPEF (6_final.spef, OpenRCX in the
   flow's final stage), each net's total lumped to ground. Coupling to other
   nets is counted as ground capacitance in both nets.
-- Junctions: the kit's cell netlists carry no ad, as, pd, ps. Each MOS gets
-  a drain and a source of W x 0.29 um (contacted diffusion, the length the
-  converter's own cells use), perimeter 2 (W + 0.29 um). A diffusion that two
-  series devices share is counted on both, so junction charge reads a little
-  high.
 - The flow's typical report_power (flow/sta.tcl) goes into the file as the
   parameter encoder_flow_power_mw, for the bench to print beside its own.
 
-usage: python3 -m measure.encoder_netlist FLOW_RUN KIT_SPICE OUTPUT"""
+usage: python3 -m measure.encoder_netlist FLOW_RUN CELLS_SPICE OUTPUT"""
 import re
 import sys
 from pathlib import Path
@@ -28,7 +29,6 @@ from . import flow
 from .errors import MeasureError
 
 RESULTS = Path("orfs") / "results" / "sky130hd" / "encoder" / "base"
-DIFFUSION_UM = 0.29
 TOP = "encoder_routed"
 # the subcircuit's pins: bus bits flattened, the two supplies last
 PORTS = (["clk", "rst_n"] + [f"therm[{bit}]" for bit in range(15)]
@@ -150,9 +150,9 @@ def read_spef(text):
     return caps
 
 
-# ---- kit cells ------------------------------------------------------------------
+# ---- cell libraries ----------------------------------------------------------------
 def read_kit(text):
-    """{cell: (ports, [device or instance lines])} of the kit's SPICE, continuations joined."""
+    """{cell: (ports, [device or instance lines])} of a SPICE cell library, continuations joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -182,18 +182,28 @@ def number(text):
     return float(found[1]) * (1e-6 if found[2] else 1.0)
 
 
-def with_junctions(line):
-    """A kit MOS line with W, L in um and its junction areas and perimeters."""
+JUNCTIONS = {"w", "l", "ad", "as", "pd", "ps"}
+
+
+def extracted_mos(line):
+    """An extracted MOS line as it stands; one without its junctions is refused."""
     words = line.split()
     if len(words) < 7 or not MOS.match(words[5]):
-        raise MeasureError(f"kit: '{line}' is not a MOS line")
-    sizes = dict(word.split("=", 1) for word in words[6:])
-    if set(sizes) != {"w", "l"}:
-        raise MeasureError(f"kit: '{line}' has other parameters than w and l")
-    width, length = number(sizes["w"]), number(sizes["l"])
-    area, perimeter = width * DIFFUSION_UM, 2 * (width + DIFFUSION_UM)
-    return (" ".join(words[:6]) + f" w={width:.6g} l={length:.6g}"
-            + f" ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
+        raise MeasureError(f"cells: '{line}' is not a MOS line")
+    sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+    if set(sizes) != JUNCTIONS or len(sizes) != len(words) - 6:
+        raise MeasureError(f"cells: '{line}' is not an extracted MOS (w, l, ad, as, pd, ps)")
+    for key in JUNCTIONS:
+        number(sizes[key])
+    return line
+
+
+def capacitor(line):
+    """An extracted capacitor line, two nodes and a value in fF."""
+    words = line.split()
+    if len(words) != 4 or not re.fullmatch(r"[0-9.]+(e[-+]?\d+)?f", words[3]):
+        raise MeasureError(f"cells: '{line}' is not a capacitor in fF")
+    return line
 
 
 def kit_subcircuits(kit, used):
@@ -204,7 +214,7 @@ def kit_subcircuits(kit, used):
         if cell in written:
             return
         if cell not in kit:
-            raise MeasureError(f"kit: no cell {cell}")
+            raise MeasureError(f"cells: no cell {cell}")
         written.add(cell)
         ports, body = kit[cell]
         lines = [f".subckt {cell} {' '.join(ports)}"]
@@ -212,14 +222,16 @@ def kit_subcircuits(kit, used):
             words = line.split()
             model = next((word for word in words[1:] if word.startswith(CELL_PREFIX)), None)
             if MOS.match(words[5] if len(words) > 5 else ""):
-                lines.append(with_junctions(line))
+                lines.append(extracted_mos(line))
+            elif words[0][0] in "Cc":
+                lines.append(capacitor(line))
             elif model and words[0][0] in "Xx":
                 visit(model)
                 lines.append(line)
             elif words[0][0] in "Xx" and len(words) > 1 and "sky130_fd_pr__" in line:
                 lines.append(line)  # diodes and poly resistors as the kit gives them
             else:
-                raise MeasureError(f"kit: line '{line}' of {cell} is not read")
+                raise MeasureError(f"cells: line '{line}' of {cell} is not read")
         lines.append(".ends")
         order.append("\n".join(lines))
 
@@ -229,14 +241,14 @@ def kit_subcircuits(kit, used):
 
 
 # ---- the netlist ------------------------------------------------------------------
-def build(verilog, def_text, spef, kit_text, flow_power_mw, source="flow run"):
+def build(verilog, def_text, spef, cells_text, flow_power_mw, source="flow run"):
     """The generated netlist's text and a summary {name: count}."""
     module, ports, instances = read_verilog(verilog)
     if sorted(ports) != sorted(PORTS):
         raise MeasureError(f"routed netlist: ports {sorted(ports)} are not the encoder's")
     placed = read_def_cells(def_text)
     caps = read_spef(spef)
-    kit = read_kit(kit_text)
+    kit = read_kit(cells_text)
     logical = {name for _, name, _ in instances}
     missing = logical - set(placed)
     if missing:
@@ -247,10 +259,8 @@ def build(verilog, def_text, spef, kit_text, flow_power_mw, source="flow run"):
         if cell not in kit or any(port not in SUPPLIES for port in kit[cell][0]):
             raise MeasureError(f"DEF: physical cell {name} ({cell}) is neither fill, tap nor decap")
         if not any(MOS.search(line) for line in kit[cell][1]):
-            raise MeasureError(f"kit: {cell} placed as a decap holds no MOS")
-    for cell in {cell for cell in physical.values() if NO_DEVICE.match(cell)}:
-        if kit.get(cell, (None, ["missing"]))[1]:
-            raise MeasureError(f"kit: {cell} is not empty, or missing")
+            raise MeasureError(f"cells: {cell} placed as a decap holds no MOS")
+    # fill and well-tap cells: measure/kit_cells.py holds them empty in the kit's SPICE
 
     nodes = {port: spice_name(port) for port in PORTS}
     lines = [f".subckt {TOP} {' '.join(nodes[port] for port in PORTS)} vpwr vgnd"]
@@ -258,7 +268,7 @@ def build(verilog, def_text, spef, kit_text, flow_power_mw, source="flow run"):
     for cell, name, pins in instances:
         cell_ports, _ = kit.get(cell, (None, None))
         if cell_ports is None:
-            raise MeasureError(f"kit: no cell {cell} for instance {name}")
+            raise MeasureError(f"cells: no cell {cell} for instance {name}")
         connected = []
         for port in cell_ports:
             if port in SUPPLIES:
@@ -309,8 +319,8 @@ def build(verilog, def_text, spef, kit_text, flow_power_mw, source="flow run"):
         f"* {counts['decap cells']} decap cells, {counts['fill and tap cells (no device)']} fill and well-tap cells"
         " left out (no device in the kit),",
         f"* {counts['transistors']} transistors. Wire capacitance: the SPEF's total of each net to",
-        f"* ground, {total * 1e15:.1f} fF over {len(nets)} nets. Junctions: W x {DIFFUSION_UM} um a drain",
-        "* and a source on every MOS (the kit's cell netlists carry none).",
+        f"* ground, {total * 1e15:.1f} fF over {len(nets)} nets. Cells: Magic's capacitance-only",
+        "* extraction of the kit's layouts (measure/kit_cells.py): junctions and internal wiring.",
         f"* The flow's report_power at tt (flow/sta.tcl): {flow_power_mw:.4f} mW.",
         f".param encoder_flow_power_mw = {flow_power_mw:.4f}",
         "",
@@ -321,14 +331,14 @@ def build(verilog, def_text, spef, kit_text, flow_power_mw, source="flow run"):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3:
-        print("usage: python3 -m measure.encoder_netlist FLOW_RUN KIT_SPICE OUTPUT", file=sys.stderr)
+        print("usage: python3 -m measure.encoder_netlist FLOW_RUN CELLS_SPICE OUTPUT", file=sys.stderr)
         return 2
-    run, kit, output = Path(argv[0]), Path(argv[1]), Path(argv[2])
+    run, cells, output = Path(argv[0]), Path(argv[1]), Path(argv[2])
     results = run / RESULTS
     try:
         texts = [(results / name).read_text() for name in ("6_final.v", "6_final.def", "6_final.spef")]
         power = flow.figures(run)["power_tt_mw"]
-        text, counts = build(*texts, kit.read_text(), power, source=str(results).replace(str(Path.cwd()) + '/', ''))
+        text, counts = build(*texts, cells.read_text(), power, source=str(results).replace(str(Path.cwd()) + '/', ''))
     except OSError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
