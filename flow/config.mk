@@ -49,6 +49,6 @@ export NUM_CORES = 2
 
 # ---- clock tree ------------------------------------------------------------------
 # The flow's own choice, clkbuf_16 at the root and the four leaves, took 0.45 of
-# the 1.68 mW at tt (report_power); clkbuf_4 takes 0.26 mW with more setup
-# slack at slow. clkbuf_2 skews the leaves: 0.111 ns of setup slack at slow.
+# the 1.68 mW at tt (report_power); clkbuf_4 takes 0.24 of 1.46 mW, with more
+# setup slack at slow. clkbuf_2 skews the leaves: +0.111 ns setup at slow.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4

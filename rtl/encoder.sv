@@ -28,10 +28,11 @@ module encoder (
     end
 
     // ---- retime to the rising edge ------------------------------------------
-    // No logic here: this stage has only half a cycle. No reset here or in
-    // one_hot: two rising edges in reset fill both from the cleared capture
-    // register, and code holds 0 under its own reset until then.
-    always_ff @(posedge clk) therm_rise <= therm_fall;
+    // No logic here: this stage has only half a cycle.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) therm_rise <= '0;
+        else        therm_rise <= therm_fall;
+    end
 
     // ---- majority bubble correction and transition detect -------------------
     // therm[-1] reads as 1 and therm[15] as 0.
@@ -47,7 +48,10 @@ module encoder (
             one_hot_next[i] = corrected[i] & ~corrected[i + 1];
     end
 
-    always_ff @(posedge clk) one_hot <= one_hot_next;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) one_hot <= '0;
+        else        one_hot <= one_hot_next;
+    end
 
     // ---- one-hot to binary ----------------------------------------------------
     // one_hot[i] marks code i + 1; an all-zero word is code 0.
