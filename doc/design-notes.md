@@ -89,6 +89,13 @@ neither was built.
 | the enob deck could not tell tt from the other corners, so it could not run the transistor encoder at tt alone | signoff gives a plain deck vdd and the corner's own parameters, and tt has none; SIGNOFF_CORNER reaches commands only | enob is a command bench (benches/enob.py) that writes its deck; the function bench keeps converter.inc with d_cosim alone |
 | the encoder netlist generator stopped at clkload0: "pin Y is not connected" | the flow's clock-tree load cells list only their input in 6_final.v | a pin that the netlist leaves out may be an output (X, Y, Q, ...) and is left open; a missing input still stops it |
 | the tt enob run with the transistor encoder over the whole 460 ns record was still running after 76 min of ngspice, and was stopped (its 61 ns copy took 16.8 min) | 2,106 encoder devices, with their own edges, on every step of the record | the record keeps d_cosim for ENOB; power_mw comes from a second deck at tt with the transistor encoder over 12 cycles, 21 to 61 ns (R31) |
+| the routed encoder read 0.90 mW as transistors inside the converter, against 1.68 mW from the flow's report_power | the kit's SPICE cells carry W and L alone: no junction areas and none of the cell's own wiring; dfrtp_1 with only its clock reads 0.020 pJ a cycle from them, 0.044 pJ extracted and 0.041 pJ in the tt Liberty | cells from Magic's capacitance-only extraction of the kit's layouts (measure/kit_cells.py, make encoder-cells), checked against the kit's ports and devices; tests/test_kit_cells.py holds dfrtp_1 within 10% of the Liberty (0.0441 against 0.0408 pJ). The same routed encoder reads 1.70 mW (deck below) |
+| the 12-cycle power deck toggled the thermometer 0.50 a bit a cycle, the record 0.61 | 21 to 61 ns is a stretch of the sine's slow beat with small swings | the encoder runs in its own deck over the 24 cycles of the sine whose rate is closest to the record's: 0.614 against 0.607 (benches/enob.py) |
+| the tt enob run held two ngspice at once, the record and a 16.5-minute whole-converter power deck | the whole converter was simulated a second time to add the encoder's transistors | the encoder alone on the converter's supply voltage, its pins driven by copies of the converter's SR latches and clkbuf on a measured supply, less a copy of them with no encoder (0.024 mW of pin charge); the two decks run one after the other |
+| the routed encoder took 1.70 mW in its own deck, so the IP took about 22.4 mW against 22 mW (20.70 mW converter record at tt) | five clkbuf_16 in the encoder's clock tree, chosen by the flow for 49 sinks, took 0.45 mW of the flow's 1.68 mW | CTS_BUF_LIST = clkbuf_4: 1.454 mW in the enob bench (flow 1.46 mW), setup +0.354 ns, hold +0.274 ns; the row is still missed (5.4) |
+| encoder_cosim failed one code (tt) with no reset on the retiming and one-hot registers, a lever the Icarus reset test had passed | its reset spans one rising edge, at which one_hot took the word still in the unreset retiming register; the reset test holds reset over two edges or more | every register back on reset; the lever saved nothing anyway (1.474 mW in the deck against 1.454, flow 1.48 against 1.46 mW) |
+| registering the 4-bit binary word in place of the 15-bit one-hot word missed setup by 0.724 ns at slow | majority, one-hot and the OR tree in one cycle: or3 and or4 at 1.0-1.4 ns each at ss, 1.60 V, -40 C after a 1.0 ns clock-to-Q | not taken; the one-hot register stays |
+| a clock tree of clkbuf_2 left setup +0.111 ns at slow | the weak leaves skew the capture and launch clocks | clkbuf_4 |
 
 ## 4. Whole converter
 
@@ -206,31 +213,41 @@ inputs' V_GS, about 0.09 V at V_dec 0.615 V.
 
 ### 5.4 Power with the encoder
 
-The power row's bench (enob) runs the encoder in d_cosim, which draws no
-supply current, so its 20.70 mW at tt leaves the encoder out. The routed
-encoder takes 1.68 mW at tt by the flow's report_power, with 0.6 toggles a
-cycle on each thermometer bit (encoder_flow). The IP then takes about
-22.4 mW against 22 mW. No sizing attempt has been made yet.
+The power row's record runs the encoder in d_cosim, which draws no supply
+current: 20.70 mW at tt without the encoder (enob, record). The routed
+encoder takes 1.68 mW at tt by the flow's report_power (encoder_flow, 0.6
+toggles a cycle on each thermometer bit).
 
-Measured since with the routed encoder as transistors on the converter's
-supply (enob bench, power deck at tt, 12 cycles, `signoff sim
-signoff/adc.toml enob --corner tt`, refnet extracted, the rest schematic):
-the encoder takes 0.90 mW and the converter 21.55 mW, so the row is met
-with 0.45 mW to spare and no lever below was used. The split below stays
-as the record of what each lever would cost. The split of
-`make block-power` (doc/runs/block-power.txt) shows where 0.4 mW could come
-from, and what each lever costs:
+A 12-cycle deck with the routed encoder as transistors inside the converter
+read 0.90 mW for it and 21.55 mW for the IP, and the row was taken as met.
+That figure was low: the kit's SPICE cells carry no junctions and none of
+the cells' own wiring (dfrtp_1's clock energy 0.020 pJ against 0.041 pJ in
+the tt Liberty), and its window toggled the thermometer 0.50 a cycle against
+the record's 0.61 (section 3).
 
-- refnet, 14.98 mW: I_seg sets the full scale with R_u and the taps'
-  bandwidth. 0.4 mW is 3% of I_seg, which means 3% more R_u (a new bar
-  length) and about 3% less bandwidth on a row already missed.
-- preamps, 4.40 mW: a 9% cut of the tail current drops g_m. The gain at fast
-  (6.50 against 6) and the bandwidth at slow (1249 against 1200 MHz) have 8%
-  and 4% of margin.
-- clock buffer, 0.68 mW: its last stage was sized for a 47 ps clki edge at
-  slow; a smaller stage slows every StrongARM's decision.
-- encoder: 49 registers, most of its power in the clock. The half-cycle
-  retiming register (review R7) is 15 of them.
+With the cells extracted from the kit's layouts and the encoder in its own
+deck over a window that toggles as the record (doc/blocks/
+clock-bias-encoder.md 4a and 4b), the same routed encoder takes 1.703 mW
+(the deck of benches/enob.py run by hand at tt on that netlist), and the IP
+about 22.40 mW. The encoder's clock tree of clkbuf_4 (flow/config.mk) brings
+the encoder to 1.454 mW. `signoff sim signoff/adc.toml enob --corner tt
+--out build/sim/enob_tt` at commit 68b4024 (refnet extracted, the rest
+schematic, the encoder as transistors from its routed netlist with extracted
+cells) gives power_mw = 22.15: power_converter_mw 20.70, encoder_power_mw
+1.454, of which 0.021 mW is its pins' charge, against encoder_flow_power_mw
+1.46; ENOB 4.00 bits; 16.2 and 10.2 minutes of ngspice one after the other.
+The row (22 mW) is missed by 0.15 mW.
+
+The encoder's other levers gave nothing or broke a row (doc/blocks/
+clock-bias-encoder.md 4c): registers without reset saved nothing and let a
+word through a one-edge reset; registering the binary word missed setup by
+0.724 ns at slow; a clkbuf_2 tree and unbuffered ports cost slack or power.
+What is left lies in the converter, none of it run: the clock buffer's
+stages 3 and 4 at 0.6 save 0.18 mW (clock_bias deck on a scaled copy, tt)
+with clki edges of 63 ps at slow against 47 ps; a 3% cut of I_seg with R_u
+re-centred saves 0.45 mW and about 3% of tap bandwidth on a row already
+missed; a 9% cut of the preamp tails saves 0.4 mW against 8% gain margin at
+fast and 4% bandwidth margin at slow.
 
 ### 5.5 Third allocation of refnet: built, signed off, not adopted
 

@@ -77,12 +77,16 @@ delays (10 ps, 100 ps, half of a 50 ps output edge) and the clock edge.
 The thermometer word is captured on the falling clk edge, retimed on the next
 rising edge with no logic between, majority-corrected and turned into a
 one-hot word in one full cycle, and encoded to binary into the output register
-in the next. Every register has the asynchronous active-low reset. The code
-changes on the third rising clk edge after the comparators' sampling edge,
-2.5 cycles after the capture. Yosys's generic synthesis gives 15 falling-edge
-and 34 rising-edge flip-flops with 79 gates. The OpenROAD flow maps it to
-sky130_fd_sc_hd as the same 49 flip-flops and 39 gates, 117 cells with the
-port buffers and the clock tree (encoder_flow, `make flow`).
+in the next. Every register has the asynchronous active-low reset, so a
+reset of any length clears every word in flight (encoder_cosim's reset spans
+one rising edge). The code changes on the third rising clk edge after the
+comparators' sampling edge, 2.5 cycles after the capture. The OpenROAD flow
+maps it to sky130_fd_sc_hd as 15 dfrtn_1 and 34 dfrtp_1 with 39 gates,
+117 cells with the port buffers (19 buf_2, 2 buf_4 on rst_n) and a clock
+tree of five clkbuf_4 (flow/config.mk sets CTS_BUF_LIST; the flow's own
+choice was five clkbuf_16). Slack at slow and fast with the 5% derate:
++0.354 ns setup (slow), +0.274 ns hold (fast), no route violation (`make
+flow`; +0.321 and +0.266 ns with the clkbuf_16 tree).
 
 The code equals the number of ones after correction whenever the corrected
 word is a thermometer. A single bubble or sparkle always gives one. Two
@@ -95,18 +99,83 @@ single-bubble words.
 
 `make encoder-netlist` writes build/encoder/encoder_routed.spice
 (measure/encoder_netlist.py) from the flow's final results in build/flow:
-the routed netlist 6_final.v (117 cells with the clock tree, its load cells
-and the port buffers), 6_final.def for the physical cells (48 well taps and
-300 fill cells, none with a device in the kit; no decap cell is placed, and
-one would be instantiated on the supply) and 6_final.spef, OpenRCX's
-extraction in the flow's final stage, whose total per net (289 fF over 131
-nets) is lumped to ground. The kit's cell netlists carry no junctions, so
-every MOS gets a drain and a source of W x 0.29 um with perimeter
-2 (W + 0.29 um), the contacted diffusion of the converter's own cells; a
-diffusion shared by two series devices is counted twice, so the junction
-charge reads a little high. The subcircuit has 2,106 transistors, about
-3.4 times the converter's analog devices. The enob bench runs it at tt only,
-inside the adc subcircuit on its own 0 V source (benches/enob.py).
+the routed netlist 6_final.v (117 cells with the clock tree, its two load
+cells and the port buffers), 6_final.def for the physical cells (48 well taps
+and 311 fill cells, none with a device in the kit; no decap cell is placed,
+and one would be instantiated on the supply) and 6_final.spef, OpenRCX's
+extraction in the flow's final stage, whose total per net (271 fF over 131
+nets) is lumped to ground. The subcircuit has 1,956 transistors.
+
+The cells are not the kit's SPICE cells, which carry W and L alone: no
+junction areas and none of the cell's own wiring. `make encoder-cells`
+(measure/kit_cells.py, a prerequisite of encoder-netlist) extracts each cell
+type that the routed netlist places from the kit's Magic layout,
+capacitance only with coupling and no resistance, and checks each against
+the kit's SPICE cell: the same ports (written in the kit's order) and the
+same devices by model, W and L. With only its clock at 300 MHz, 1.8 V, tt,
+27 C (D low, RESET_B high), dfrtp_1 takes 0.0441 pJ a cycle from its
+extraction against 0.0408 pJ (rise plus fall at a 30 ps transition) from the
+tt Liberty's CLK internal power, and 0.020 pJ from the kit's SPICE cell
+(tests/test_kit_cells.py, which runs Magic and ngspice and holds it within
+10%). The same routed encoder (every register on reset, clkbuf_16 tree)
+read 0.90 mW with the kit's cells inside the converter and 1.70 mW with the
+extracted cells in the deck of 4b; the flow's report_power gave 1.68 mW.
+
+## 4b. The encoder's power deck
+
+benches/enob.py runs the record with the encoder in d_cosim (no supply
+current) for ENOB and the converter's power, then, at tt, encoder.sp: the
+routed encoder as transistors alone on the converter's supply voltage.
+
+- Thermometer pins: fifteen copies of the converter's SR latch (srlatch),
+  each set or reset once a cycle as its StrongARM does, low from 0.35 ns
+  after clk's rising edge (clki 0.19 ns, a decision about 0.15 ns later) to
+  0.25 ns after the falling edge. The words are those of an ideal 4-bit flash
+  on the record's sine (63 in 128, -1 dBFS, phase 10 degrees) at clk's rising
+  edges.
+- Clock: clkd of a copy of the converter's clock buffer (clkbuf) on the same
+  50 ohm clock source as converter.inc; reset as converter.inc, released at
+  5 ns.
+- Pin charge: the latches and the buffer run on vpins, and a second set of
+  them with no encoder on vpins_ref, on the same set and reset sources. The
+  difference of the two supplies is what the encoder's pins draw.
+- Window: 24 cycles from the rising edge of sample 4, when every register
+  holds a word taken after reset. The deck's sample k is the record's
+  sample k + shift, and the shift is the first whose window toggles the
+  thermometer closest to the record's 128 read samples: 0.614 against 0.607
+  toggles a bit a cycle (shift 23). The record's first 12 cycles after
+  21 ns, the window of the deck this one replaces, toggle 0.50.
+- Codes: samples 1 to 24 are read 3.5 cycles after their sampling edge and
+  compared with the ideal codes; any mismatch, fewer than 24 codes, or a code
+  bit that never moves fails the run with no figure.
+
+The deck takes 11.5 minutes of ngspice on a loaded machine, most of it the
+1,956 transistors with their extracted cells; ngspice's maximum step at
+200 ps in place of 50 ps read the same power within 0.05% and saved only 10%.
+
+## 4c. Power levers
+
+The power row is judged at tt: power_mw = power_converter_mw (the record,
+20.70 mW) + encoder_power_mw (4b). The encoder's flow variants below were
+run with `bash flow/run.sh FOLDER` on a copy of rtl/encoder.sv or
+flow/config.mk as named, and measured in the deck of 4b on netlists written
+from each folder (measure/kit_cells.py, measure/encoder_netlist.py); the
+clock buffer's variants with benches/clock_bias.sp on a scaled copy of
+cells/clkbuf.spice under signoff's tt and slow headers (schematic). The
+clkbuf_2, binary-register and port-buffer rows were run with the registers
+without reset of the second row.
+
+| lever | saves at tt | costs | state |
+|---|---|---|---|
+| clock tree of clkbuf_4 in place of the flow's clkbuf_16 | 0.25 mW in the enob bench: 1.454 against 1.703 mW; flow 1.46 against 1.68 mW | none found: setup +0.354 ns, hold +0.274 ns | taken (flow/config.mk) |
+| registers without reset: therm_rise and one_hot (30 of 49), with the clkbuf_4 tree | nothing: 1.474 mW in the deck (flow 1.48 mW) against 1.454 with every reset | a reset with one rising edge inside let a word through one_hot: encoder_cosim failures = 1 at tt | not taken |
+| clock tree of clkbuf_2 | flow 1.44 mW | leaf skew: setup +0.111 ns at slow | not taken |
+| binary word registered (4 flip-flops) in place of the one-hot word (15) | none: flow 1.58 mW, timing repair added 20 buf_4 and two bufinv_16 | setup -0.724 ns at slow: majority, one-hot and the OR tree in one cycle, or3 and or4 at 1.0-1.4 ns each at ss, 1.60 V, -40 C | not taken |
+| no port buffers (DONT_BUFFER_PORTS=1) | none: flow 1.55 mW | antenna diodes placed, which measure/kit_cells.py does not read | not taken |
+| clock buffer's last stage at 0.6 (24/96 um, nf 2/10) | 73.5 uA, 0.13 mW | clki 46.3 ps rise at tt; 60.1 ps rise and 56.7 ps fall at slow against 46.6 and 45.2 ps; ENOB, decisions and skew not run | not taken |
+| clock buffer's stages 3 and 4 at 0.6 | 98.7 uA, 0.18 mW | clki 50.4/56.0 ps at tt, 63.2/61.1 ps at slow; as above | not taken |
+| segment current, R_u re-centred for fs_tt | 0.4 mW is 3% of I_seg (refnet 14.98 mW) | 3% more R_u (a new bar length) and about 3% less tap bandwidth on a row already missed | estimate from doc/runs/block-power.txt, not run |
+| preamp tails | 0.4 mW is a 9% cut of the tails (preamps 4.40 mW) | gain at fast (6.50 against 6) and bandwidth at slow (1249 against 1200 MHz) have 8% and 4% of margin | estimate, as above, not run |
 
 ## 5. Co-simulation
 
@@ -169,3 +238,11 @@ abridge_encoder_out [d3_d d2_d d1_d d0_d] [d3 d2 d1 d0] encoder_bridge_out
 - clkd's falling edge (the encoder capture) comes 96 ps (tt) to 126 ps (slow)
   before clki's, so the SR latch outputs must settle within 1.57 ns of the
   rising clki edge at slow.
+- The power row is missed at tt: 22.15 mW against 22 mW, the encoder
+  1.454 mW of it (section 4c, doc/design-notes.md 5.4). The encoder's
+  own levers are spent; the clock buffer's stages 3 and 4 at 0.6 save
+  0.18 mW at the cost of 63 ps clki edges at slow, not yet run through the
+  comparator, function and enob benches.
+- The encoder deck's StrongARM decision time (0.35 ns after clk) and release
+  (0.25 ns after the falling edge) are taken from the clock_bias and
+  comparator figures at tt, not from a converter run.
