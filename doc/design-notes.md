@@ -236,7 +236,10 @@ schematic, the encoder as transistors from its routed netlist with extracted
 cells) gives power_mw = 22.15: power_converter_mw 20.70, encoder_power_mw
 1.454, of which 0.021 mW is its pins' charge, against encoder_flow_power_mw
 1.46; ENOB 4.00 bits; 16.2 and 10.2 minutes of ngspice one after the other.
-The row (22 mW) is missed by 0.15 mW.
+The row (22 mW) is missed by 0.15 mW. With the thermometer held at one code
+(the same deck by hand) the encoder still takes 0.884 mW: its clock tree and
+the clock of its 49 registers, which alone take the 0.9 mW that the row
+leaves the encoder for a margin of 0.4 mW.
 
 The encoder's other levers gave nothing or broke a row (doc/blocks/
 clock-bias-encoder.md 4c): registers without reset saved nothing and let a

@@ -157,13 +157,20 @@ The deck takes 11.5 minutes of ngspice on a loaded machine, most of it the
 
 The power row is judged at tt: power_mw = power_converter_mw (the record,
 20.70 mW) + encoder_power_mw (4b). The encoder's flow variants below were
-run with `bash flow/run.sh FOLDER` on a copy of rtl/encoder.sv or
-flow/config.mk as named, and measured in the deck of 4b on netlists written
-from each folder (measure/kit_cells.py, measure/encoder_netlist.py); the
-clock buffer's variants with benches/clock_bias.sp on a scaled copy of
-cells/clkbuf.spice under signoff's tt and slow headers (schematic). The
-clkbuf_2, binary-register and port-buffer rows were run with the registers
-without reset of the second row.
+run with `bash flow/run.sh FOLDER` on rtl/encoder.sv or flow/config.mk as
+named. The first two rows and the flow's own tree were also measured in the
+deck of 4b (benches/enob.py's encoder deck by hand, on netlists written from
+each folder with measure/kit_cells.py and measure/encoder_netlist.py); the
+others have the flow's report_power alone. The clkbuf_2, binary-register and
+port-buffer rows were run with the registers without reset of the second
+row. The clock buffer's variants ran benches/clock_bias.sp on a scaled copy
+of cells/clkbuf.spice under signoff's tt and slow headers (schematic).
+
+With the thermometer held at code 8 (the same deck by hand, every sample's
+level 0.5 LSB), the encoder takes 0.884 mW, 0.007 mW of it at its clock
+pin: the clock tree and the 49 registers' clock alone (49 x 0.044 pJ at
+300 MHz is 0.65 mW). The sine's data add 0.57 mW. A register costs about
+18 uW of clock at tt, so the encoder's floor is set by its 49 registers.
 
 | lever | saves at tt | costs | state |
 |---|---|---|---|
