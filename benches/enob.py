@@ -50,6 +50,10 @@ WINDOW = ("21n", "447.667n")
 ENCODER_BITS = ["enc0", "enc1", "enc2", "enc3"]
 THRESHOLDS = 15
 
+# KLU in place of the default sparse solver: the same supply current to 1e-6 in
+# both decks, at 0.55 (encoder) and 0.7 (record) of the CPU time
+KLU = ".options klu"
+
 # ---- encoder deck ---------------------------------------------------------------
 # Samples k = 0, 1, ... at the clock's rising edges 1 ns + k T, as converter.inc.
 # Reset ends at 5 ns; sample 1 is the first captured after it.
@@ -111,7 +115,7 @@ def deck():
         f"* {SINE_CYCLES} cycles in {SAMPLES} samples; v(shape) is the sine in LSB: 0.891 * 8",
         f"vshape shape 0 sin(0 {AMPLITUDE_LSB:.6f} {SINE_CYCLES / SAMPLES * patterns.SAMPLE_RATE:.6g} 0 0 "
         f"{SINE_PHASE_DEG})",
-        ".control", "set num_threads=1", *control(), ".endc", ".end", ""])
+        KLU, ".control", "set num_threads=1", *control(), ".endc", ".end", ""])
 
 
 # ---- thermometer codes of the sine -------------------------------------------------
@@ -225,7 +229,7 @@ def encoder_deck(shift, vdd):
         "xencoder clkd rst_n " + " ".join(f"q{bit}" for bit in range(THRESHOLDS))
         + " code0 code1 code2 code3 vdd_encoder 0 encoder_routed",
         *[f"ccode{bit} code{bit} 0 10f" for bit in range(4)],
-        ".control", "set num_threads=1",
+        KLU, ".control", "set num_threads=1",
         "save i(vencoder) i(vpins) i(vpins_ref) v(code0) v(code1) v(code2) v(code3)",
         f"tran 50p {encoder_stop_s() * 1e9:.4f}n",
         f"meas tran encoder_current avg i(vencoder) from={start * 1e9:.4f}n to={stop * 1e9:.4f}n",

@@ -6,6 +6,9 @@ function: whole converter, slow ramp then overdrive recovery, 300 MS/s
 .include $ROOT/benches/converter.inc
 .include $ROOT/benches/function_pattern.inc
 
+* KLU: the same codes at about 0.7 of the default solver's time
+.options klu
+
 .control
 .include $ROOT/benches/scale.inc
 save v(d0) v(d1) v(d2) v(d3)
