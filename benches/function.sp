@@ -6,7 +6,8 @@ function: whole converter, slow ramp then overdrive recovery, 300 MS/s
 .include $ROOT/benches/converter.inc
 .include $ROOT/benches/function_pattern.inc
 
-* KLU: the same codes at about 0.7 of the default solver's time
+* KLU, as the enob record: its supply current agreed with the default
+* solver to 1e-6 at 0.7 of the time
 .options klu
 
 .control
