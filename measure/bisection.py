@@ -48,8 +48,9 @@ def check_inside(value, t):
 # ---- converter search schedule ----------------------------------------------------
 # One transition probed a clock cycle, up the 15 in even rounds and down in odd
 # ones, so no probe follows one 14 LSB away. The transistors' linearity bench
-# and the model's bisection both take their probes in this order.
-CONVERTER_ROUNDS = 7
+# and the model's bisection both take their probes in this order. 9 rounds
+# over +-2 LSB resolve 1/128 LSB.
+CONVERTER_ROUNDS = 9
 CONVERTER_BRACKET = 2.0
 
 
