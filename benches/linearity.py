@@ -47,7 +47,7 @@ def control():
     probes = dict(schedule())
     cycles = patterns.LEAD_IN + len(probes) + 1
     pause = [FIRST_EDGE_NS + (cycle - 0.5) * PERIOD_NS for cycle in range(1, cycles)]
-    lines = [(ROOT / "benches/scale.inc").read_text(), "let half_vdd = 0.5 * v(vdd)", 'set half_vdd = "$&half_vdd"', "setplot const"]
+    lines = ["set num_threads=1", (ROOT / "benches/scale.inc").read_text(), "let half_vdd = 0.5 * v(vdd)", 'set half_vdd = "$&half_vdd"', "setplot const"]
     lines += [f"let low{index} = {t - BRACKET}" for index, t in enumerate(THRESHOLDS)]
     lines += [f"let high{index} = {t + BRACKET}" for index, t in enumerate(THRESHOLDS)]
     lines += [f"let middle{index} = {t}" for index, t in enumerate(THRESHOLDS)]
@@ -114,10 +114,11 @@ def replay(text):
 
 
 def model_transitions(folder, range_mv, corner, lsb_v):
-    """The model's transition levels in LSB of lsb_v, with the parameters of this corner's block runs."""
+    """(the model's transition levels in LSB of lsb_v, its LSB in volts, its taps'
+    (tau_1, tau_2, tau_z, delay)), with the parameters of this corner's block runs."""
     params, refnet, _ = blockruns.run_all(folder, range_mv, corner)
     program = modelrun.build(folder)
-    return modelrun.bisect_on_schedule(program, params, lsb_v, schedule(), BRACKET), refnet["lsb"]
+    return modelrun.bisect_on_schedule(program, params, lsb_v, schedule(), BRACKET), refnet["lsb"], refnet["poles"]
 
 
 def main():
@@ -131,7 +132,7 @@ def main():
             raise MeasureError("the run printed no lsb_mv")
         levels = replay(text)
         dnl, inl = linearity.dnl(levels), linearity.inl(levels)
-        model_levels, model_lsb = model_transitions(folder, range_mv, corner, float(lsb[1]) / 1000)
+        model_levels, model_lsb, model_poles = model_transitions(folder, range_mv, corner, float(lsb[1]) / 1000)
         model_err = [model - level for model, level in zip(model_levels, levels)]
     except (MeasureError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -142,6 +143,9 @@ def main():
     print(f"dnl_max_lsb = {abs(linearity.worst(dnl)[0]):.5f}")
     print(f"inl_max_lsb = {abs(linearity.worst(inl)[0]):.5f}")
     print(f"model_lsb_mv = {model_lsb * 1000:.6g}")
+    for tap, (tau_1, tau_2, tau_z, delay) in model_poles.items():
+        print(f"# model tap {tap}: tau_1 {tau_1 * 1e12:.1f} ps, tau_2 {tau_2 * 1e12:.1f} ps, tau_z {tau_z * 1e12:.1f} ps, "
+              f"delay {delay * 1e12:.1f} ps")
     for t, level in zip(THRESHOLDS, model_levels):
         print(f"model_transition_{t + 7}_lsb = {level:.4f}")
     print(f"model_err_max_lsb = {abs(linearity.worst(model_err)[0]):.5f}")

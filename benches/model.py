@@ -3,7 +3,8 @@
 # model.py  the real-number model at the corner: ramp histogram and ENOB
 # ---------------------------------------------------------------------------
 """Block runs at the run's corner and range give the model its parameters
-(measure/blockruns.py: refnet's DC taps and poles with the preamps attached,
+(measure/blockruns.py: refnet's DC taps, and each tap's two poles and delay
+with the preamps attached,
 the comparators' offsets by clocked bisection). Then model/adc_model.sv runs in
 Icarus on
 
@@ -87,8 +88,12 @@ def main():
         return 1
     print(f"lsb_mv = {lsb * 1e3:.6g}")
     print(f"offset_max_mv = {max(abs(value) for value in offsets.values()) * 1e3:.4g}")
-    print(f"pole_min_mhz = {min(refnet['poles'].values()) / 1e6:.4g}")
-    print(f"feed_max = {max(refnet['feeds'].values()):.4g}")
+    for tap, (tau_1, tau_2, tau_z, delay) in refnet["poles"].items():
+        print(f"# tap {tap}: tau_1 {tau_1 * 1e12:.1f} ps, tau_2 {tau_2 * 1e12:.1f} ps, tau_z {tau_z * 1e12:.1f} ps, "
+              f"delay {delay * 1e12:.1f} ps")
+    print(f"pole_min_mhz = {blockruns.pole_hz(max(fit[0] for fit in refnet['poles'].values())) / 1e6:.4g}")
+    print(f"tau2_max_ps = {max(fit[1] for fit in refnet['poles'].values()) * 1e12:.4g}")
+    print(f"delay_max_ps = {max(fit[3] for fit in refnet['poles'].values()) * 1e12:.4g}")
     print("# hits a code: " + " ".join(str(value) for value in hits))
     print(f"model_dnl_max_lsb = {abs(linearity.worst(dnl)[0]):.5f}")
     print(f"model_inl_max_lsb = {abs(linearity.worst(inl)[0]):.5f}")

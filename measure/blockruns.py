@@ -11,9 +11,9 @@ refnet   the reference network with its bias cell and the fifteen comparators
          gain and offset piece by piece; two operating points give the corner's
          LSB as benches/scale.inc defines it; an AC run at each tap's own
          decision level gives its response against its pin with the preamps
-         attached, fitted with one pole and one zero: the pole, and the
-         follower's feed-through through its C_gs (the response's value above
-         the pole, a fraction of its DC gain).
+         attached, fitted with the tap's own pole, a second pole or a delay
+         for the lag of the wiring and the pin beyond it, and a left-half-plane
+         zero for the lead of the follower's feed-through (fit_tap).
 comparators  the fifteen comparators on their clock buffer and bias cell, each
          driven by ideal sources at the four tap levels that it sees at its own
          decision (from the sweep, balanced to a zero sum), through 500 ohm. The differential sum x is
@@ -45,15 +45,21 @@ SWEEP_STEPS = 60
 SCALE_STEP = 0.02
 AC_TOP_HZ = 1e11
 AC_POINTS_DECADE = 20
-# the pole-zero fit stops where the response has fallen to this fraction of
+# the two-pole fit stops where the response has fallen to this fraction of
 # its low-frequency value, a little past -3 dB, before the pin's own pole and
 # the preamps' second-order terms bend it
 FIT_FLOOR = 0.5
-# the share of a step that reaches a tap at once. The extracted taps fit a
-# small negative share (a step first moves them the wrong way by a few
-# percent, the excess phase of the pin and wiring poles); below -0.5 or
-# above 1.5 the fit has failed
-FEED_MIN, FEED_MAX = -0.5, 1.5
+# a fit that misses the response anywhere in its band by more than this
+# fraction of the DC gain has failed (a garbled response, or one that is none
+# of the tap's forms); the extracted taps miss by up to 0.03, at slow/400
+FIT_TOLERANCE = 0.05
+# reweighted passes of the linear fit (Sanathanan-Koerner), from equation
+# error towards the response's own error
+FIT_PASSES = 6
+# the delay's search: grid steps from 0 to the one-pole time constant, then
+# golden-section steps around the best
+DELAY_GRID = 40
+DELAY_REFINE = 30
 SOURCE_OHMS = 500
 ROUNDS = bisection.ROUNDS
 BRACKET = bisection.BRACKET
@@ -106,6 +112,7 @@ def refnet_deck(range_mv):
              "rplus plus_source inp 50",
              "rminus minus_source inn 50",
              ".control",
+             "set num_threads=1",
              "* LSB as benches/scale.inc: tap step over the followers' gain",
              "op",
              "let step = ((v(p7) - v(p0)) + (v(n7) - v(n0))) / 14",
@@ -169,8 +176,8 @@ def read_table(path):
 
 
 def read_refnet(text, table, folder):
-    """{lsb, taps: {tap: (pin volts, tap volts) ascending in the pin}, poles: {tap: hz},
-    feeds: {tap: feed-through}}, the responses read from FOLDER/ac_TAP.txt."""
+    """{lsb, taps: {tap: (pin volts, tap volts) ascending in the pin}, poles: {tap: (tau_1, tau_2, tau_z, delay) seconds}},
+    the responses read from FOLDER/ac_TAP.txt."""
     lsb = _number(text, "lsb_v")
     if not lsb > 0:
         raise MeasureError(f"the corner's LSB is not positive: {lsb}")
@@ -187,10 +194,13 @@ def read_refnet(text, table, folder):
         if any(upper[0] - lower[0] <= 0 for lower, upper in zip(pairs, pairs[1:])):
             raise MeasureError(f"the pin voltages of {tap} do not rise through the sweep")
         taps[tap] = ([x for x, _ in pairs], [y for _, y in pairs])
-    poles, feeds = {}, {}
+    poles = {}
     for tap in TAPS:
-        poles[tap], feeds[tap] = fit_pole_zero(*read_response(folder / f"ac_{tap}.txt"))
-    return {"lsb": lsb, "taps": taps, "poles": poles, "feeds": feeds}
+        try:
+            poles[tap] = fit_tap(*read_response(folder / f"ac_{tap}.txt"))
+        except MeasureError as error:
+            raise MeasureError(f"tap {tap}: {error}") from None
+    return {"lsb": lsb, "taps": taps, "poles": poles}
 
 
 def read_response(path):
@@ -211,14 +221,82 @@ def read_response(path):
     return frequencies, [complex(row[1], row[2]) for row in data]
 
 
-def fit_pole_zero(frequencies, response):
-    """(pole Hz, feed-through) of H(s) = G (1 + s tau_z) / (1 + s tau_p) fitted to
-    RESPONSE by least squares on H (1 + s tau_p) = G + s G tau_z, which is linear
-    in tau_p, G and G tau_z, over the band down to FIT_FLOOR of the lowest
-    frequency's gain. The feed-through tau_z / tau_p is the step's share that
-    reaches the tap at once; the rest follows with tau_p."""
-    if len(frequencies) != len(response) or len(response) < 3:
-        raise MeasureError("a response needs three points or more, one a frequency")
+# the tap's response forms, each a linear fit with these terms free: the
+# second pole (b = tau_1 tau_2) and the zero (G tau_z)
+FORMS = [(True, True), (True, False), (False, True), (False, False)]
+
+
+def _form(w, h, delay, second, zero):
+    """(tau_1, tau_2, tau_z, gain, miss) of G (1 + s tau_z) e^(-s delay) / ((1 + s tau_1)(1 + s tau_2))
+    fitted to h with the second pole and the zero free or held at 0, or None where
+    the fit is not this form (complex poles, a pole or zero in the right half plane,
+    a zero slower than the pole). H e^(s delay) (1 + s a + s^2 b) = G + s G tau_z is
+    linear in a = tau_1 + tau_2, b = tau_1 tau_2, G and G tau_z; each pass weighs it
+    by 1 / |1 + s a + s^2 b| of the pass before (Sanathanan-Koerner). miss is the
+    largest distance of the fitted response from h, over the gain."""
+    target = h * numpy.exp(1j * w * delay)
+    weight = numpy.ones(len(w))
+    ones, zeros = numpy.ones(len(w)), numpy.zeros(len(w))
+    for _ in range(FIT_PASSES):
+        # real part: hr - w a hi - w^2 b hr - G = 0; imaginary part: hi + w a hr - w^2 b hi - w G tau_z = 0
+        columns = [(numpy.concatenate([-w * target.imag, w * target.real]), True),
+                   (numpy.concatenate([-w ** 2 * target.real, -w ** 2 * target.imag]), second),
+                   (numpy.concatenate([-ones, zeros]), True),
+                   (numpy.concatenate([zeros, -w]), zero)]
+        matrix = numpy.column_stack([column for column, free in columns if free])
+        right = numpy.concatenate([-target.real, -target.imag])
+        rows = numpy.concatenate([weight, weight])
+        matrix, right = matrix * rows[:, None], right * rows
+        scale = numpy.abs(matrix).max(axis=0)
+        if not numpy.all(scale > 0):
+            return None
+        solution, _, rank, _ = numpy.linalg.lstsq(matrix / scale, right, rcond=None)
+        if rank < matrix.shape[1] or not numpy.all(numpy.isfinite(solution)):
+            return None
+        values = iter(solution / scale)
+        a = next(values)
+        b = next(values) if second else 0.0
+        gain = next(values)
+        gain_tau_z = next(values) if zero else 0.0
+        denominator = numpy.abs(1 + 1j * w * a - w ** 2 * b)
+        if not numpy.all(denominator > 0):
+            return None
+        weight = 1 / denominator
+    if not (a > 0 and gain > 0 and b >= 0 and a * a >= 4 * b):
+        return None
+    tau_1 = (a + math.sqrt(a * a - 4 * b)) / 2
+    tau_2 = b / tau_1
+    tau_z = gain_tau_z / gain
+    if not 0 <= tau_z < tau_1:
+        return None
+    return tau_1, tau_2, tau_z, gain, _miss(w, h, gain, tau_1, tau_2, tau_z, delay)
+
+
+def _fit_at(w, h, delay):
+    """The form of least miss at this delay, or None."""
+    found = [fit for fit in (_form(w, h, delay, *form) for form in FORMS) if fit is not None]
+    return min(found, key=lambda fit: fit[4]) if found else None
+
+
+def _miss(w, h, gain, tau_1, tau_2, tau_z, delay):
+    fitted = gain * (1 + 1j * w * tau_z) * numpy.exp(-1j * w * delay) / ((1 + 1j * w * tau_1) * (1 + 1j * w * tau_2))
+    return float(numpy.max(numpy.abs(fitted - h))) / gain
+
+
+def fit_tap(frequencies, response):
+    """(tau_1, tau_2, tau_z, delay) in seconds of
+    H(s) = G (1 + s tau_z) e^(-s delay) / ((1 + s tau_1)(1 + s tau_2)),
+    tau_1 >= tau_2 >= 0 and 0 <= tau_z < tau_1, fitted to RESPONSE over the band
+    down to FIT_FLOOR of the lowest frequency's gain. tau_1 is the tap's own
+    pole; a lag beyond it (wiring, the pin) is the second pole or the delay; a
+    lead is the zero, the follower's feed-through through its C_gs, which
+    passes tau_z / tau_1 of a step at once. For each delay the four forms (with
+    and without the second pole and the zero) are linear fits (_form), and the
+    one of least miss is kept; the delay is searched on a grid from 0 to the
+    first fit's tau_1 + tau_2 and refined by golden section. A second pole or a
+    zero under a thousandth of tau_1 is none (0)."""
+    if len(frequencies) != len(response) or len(response) < 5:
+        raise MeasureError("a response needs five points or more, one a frequency")
     if not all(math.isfinite(value.real) and math.isfinite(value.imag) for value in response):
         raise MeasureError("a response holds a value that is not finite")
     if abs(response[0]) == 0:
@@ -228,25 +306,49 @@ def fit_pole_zero(frequencies, response):
         if abs(value) < FIT_FLOOR * abs(response[0]):
             break
         band.append((2 * math.pi * frequency, value))
-    if len(band) < 3:
+    if len(band) < 5:
         raise MeasureError("the response falls too soon for a fit")
-    # unknowns tau_p, G, G tau_z; real part a - w b tau_p - G = 0, imaginary part b + w a tau_p - w G tau_z = 0
-    rows = [[-w * h.imag, -1.0, 0.0] for w, h in band] + [[w * h.real, 0.0, -w] for w, h in band]
-    right = [-h.real for _, h in band] + [-h.imag for _, h in band]
-    matrix = numpy.array(rows)
-    scale = numpy.abs(matrix).max(axis=0)
-    if not numpy.all(scale > 0):
-        raise MeasureError("the response does not fix a pole and a zero")
-    solution, _, rank, _ = numpy.linalg.lstsq(matrix / scale, numpy.array(right), rcond=None)
-    if rank < 3:
-        raise MeasureError("the response does not fix a pole and a zero")
-    tau_p, gain, gain_tau_z = solution / scale
-    if not (tau_p > 0 and gain > 0 and math.isfinite(tau_p) and math.isfinite(gain_tau_z)):
-        raise MeasureError(f"the fit gave tau_p {tau_p:.4g} s and gain {gain:.4g}")
-    feed = gain_tau_z / gain / tau_p
-    if not FEED_MIN <= feed <= FEED_MAX:
-        raise MeasureError(f"the fit gave a feed-through of {feed:.4g}, outside {FEED_MIN}..{FEED_MAX}")
-    return 1 / (2 * math.pi * tau_p), feed
+    w = numpy.array([point[0] for point in band])
+    h = numpy.array([point[1] for point in band])
+    first = _fit_at(w, h, 0.0)
+    if first is None:
+        raise MeasureError("the response is none of the tap's forms (real poles, a left-half-plane zero)")
+
+    def miss(delay):
+        found = _fit_at(w, h, delay)
+        return math.inf if found is None else found[4]
+
+    span = first[0] + first[1]
+    grid = [span * index / DELAY_GRID for index in range(DELAY_GRID + 1)]
+    misses = [miss(delay) for delay in grid]
+    best = min(range(len(grid)), key=lambda index: misses[index])
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, DELAY_GRID)]
+    ratio = (math.sqrt(5) - 1) / 2
+    inner_low, inner_high = high - ratio * (high - low), low + ratio * (high - low)
+    miss_low, miss_high = miss(inner_low), miss(inner_high)
+    for _ in range(DELAY_REFINE):
+        if miss_low <= miss_high:
+            high, inner_high, miss_high = inner_high, inner_low, miss_low
+            inner_low = high - ratio * (high - low)
+            miss_low = miss(inner_low)
+        else:
+            low, inner_low, miss_low = inner_low, inner_high, miss_high
+            inner_high = low + ratio * (high - low)
+            miss_high = miss(inner_high)
+    _, delay = min([(misses[best], grid[best]), (miss_low, inner_low), (miss_high, inner_high)])
+    tau_1, tau_2, tau_z, gain, _ = _fit_at(w, h, delay)
+    tau_2 = 0.0 if tau_2 < 1e-3 * tau_1 else tau_2
+    tau_z = 0.0 if tau_z < 1e-3 * tau_1 else tau_z
+    found_miss = _miss(w, h, gain, tau_1, tau_2, tau_z, delay)
+    if not found_miss <= FIT_TOLERANCE:
+        raise MeasureError(f"the tap's forms miss the response by {found_miss:.3g} of its gain "
+                           f"(at most {FIT_TOLERANCE})")
+    return float(tau_1), float(tau_2), float(tau_z), float(delay)
+
+
+def pole_hz(tau):
+    """A time constant's pole in Hz; none (inf) for tau 0."""
+    return math.inf if tau == 0 else 1 / (2 * math.pi * tau)
 
 
 def interpolate(xs, ys, x):
@@ -300,7 +402,7 @@ def comparator_deck(range_mv, levels):
         lines += [f"r{pin}{index} s{pin}{index} {pin}{index} {SOURCE_OHMS}" for pin in "abcd"]
         lines.append(f"xcmp{index} a{index} b{index} c{index} d{index} clki vbn q{index} vdd 0 comparator")
     count = len(thresholds)
-    lines += [".control", "setplot const"]
+    lines += [".control", "set num_threads=1", "setplot const"]
     lines += bisection.comparator_search(count, "flip") + [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -321,7 +423,7 @@ def read_offsets(text, levels):
 def write_params(path, corner, range_mv, refnet, offsets, bank):
     """The plain text file that model/adc_model.sv reads, in its fixed order."""
     xs0 = refnet["taps"][TAPS[0]][0]
-    lines = ["eggshell-ladder-model-parameters 2",
+    lines = ["eggshell-ladder-model-parameters 3",
              f"corner {corner}",
              f"range_mv {range_mv:g}",
              f"vcm {VCM:.9g}",
@@ -329,7 +431,8 @@ def write_params(path, corner, range_mv, refnet, offsets, bank):
              f"points {len(xs0)}"]
     for tap in TAPS:
         xs, ys = refnet["taps"][tap]
-        lines.append(f"tap {tap} {refnet['poles'][tap]:.6e} {refnet['feeds'][tap]:.6f}")
+        tau_1, tau_2, tau_z, delay = refnet["poles"][tap]
+        lines.append(f"tap {tap} {tau_1:.6e} {tau_2:.6e} {tau_z:.6e} {delay:.6e}")
         lines.append("  " + " ".join(f"{x:.9f}" for x in xs))
         lines.append("  " + " ".join(f"{y:.9f}" for y in ys))
     for t in sorted(bank):

@@ -74,8 +74,8 @@ def bisect_on_schedule(program, params, lsb, schedule, bracket, name="bisection"
     transition index) pairs, a round of 15 after another), each decided on its
     own cycle, with the earlier probes' residue still on the taps. Each round is
     one run that replays every earlier probe, so the taps enter the round in
-    the state the transistors' taps had. Transition t is above when the code
-    is t + 8 or more."""
+    the state the transistors' taps had; 9 rounds are 9 runs of 675 samples in
+    all, under 2 s. Transition t is above when the code is t + 8 or more."""
     thresholds = list(range(-7, 8))
     count = len(thresholds)
     if not schedule or len(schedule) % count:

@@ -14,12 +14,24 @@
 //   DC tap     L_k(v) = g_k,j * v + o_k,j      for v in piece j of the tap's
 //                                              sweep (v: the tap's own pin,
 //                                              INP for p0..p7, INN for n0..n7)
-//   tap        H_k(s) = (1 + s phi_k tau_k) / (1 + s tau_k), fitted to the
-//              tap's response with its preamps attached: one pole, and the
-//              follower's feed-through phi_k through its C_gs. The inputs
-//              hold between their changes, so a change of L by dL at t0 moves
-//              the tap at once by phi_k dL, and then
-//              V_k(t) = L + (V_k(t0+) - L) e^-(t-t0)/tau_k
+//   tap        H_k(s) = (1 + s tauz_k) e^(-s D_k) / ((1 + s tau1_k)(1 + s tau2_k)),
+//              fitted to the tap's response with its preamps attached:
+//              tau1 the tap's own pole; a lag beyond it (the wiring, the pin)
+//              is the second pole tau2 or the delay D; a lead is the zero
+//              tauz < tau1, the follower's feed-through through its C_gs
+//              (phi = tauz / tau1 of a step passes at once). Any of tau2,
+//              tauz, D may be 0. The tap's level follows its pin D late,
+//              L_k(t) = L_k(v(t - D_k)), through two first-order states:
+//                tau1 du/dt = L - u                  (the pole and the zero:
+//                w = phi L + (1 - phi) u              w = (1 + s tauz)/(1 + s tau1) L)
+//                tau2 dV/dt = w - V                  (the second pole)
+//              L holds between the (delayed) input changes, so over a span t
+//              at a held L, with d1 = u(t0) - L, d2 = V(t0) - L, c = (1 - phi) d1,
+//                u(t0+t) = L + d1 e^-t/tau1
+//                V(t0+t) = L + A e^-t/tau1 + (d2 - A) e^-t/tau2,
+//                          A = c tau1 / (tau1 - tau2)
+//              V = w for tau2 = 0, and V = L + (d2 + c t/tau) e^-t/tau for
+//              tau1 = tau2 = tau.
 //   comparator q_t = (V_Pa - V_Nb) + (V_Pc - V_Nd) + offset_t > 0
 //                                              at each rising clk edge
 //                                              (StrongARM), held to the next
@@ -31,7 +43,7 @@
 //
 // Parameter file (one run, not kept): a header line, then in this order
 //   corner NAME / range_mv R / vcm V / lsb V / points N,
-//   16 x { tap NAME POLE_HZ FEED, N pin volts ascending, N tap volts },
+//   16 x { tap NAME TAU1_S TAU2_S TAUZ_S DELAY_S, N pin volts ascending, N tap volts },
 //   15 x { comparator T A B C D OFFSET_V }, end.
 // Anything else in its place stops the simulation with $fatal.
 
@@ -57,14 +69,20 @@ module adc_model #(
     real pin_at   [TAPS][POINTS_MAX];  // sweep points of each tap's DC transfer
     real gain     [TAPS][POINTS_MAX];  // g_k,j of piece j (pin_at[j] .. pin_at[j+1])
     real offset   [TAPS][POINTS_MAX];  // o_k,j
-    real tau      [TAPS];              // 1 / (2 pi f_pole), seconds
-    real feed     [TAPS];              // phi_k, the share of a step that passes at once
+    real tau1     [TAPS];              // the slower pole's time constant, seconds
+    real tau2     [TAPS];              // the faster one's, 0 for none
+    real phi      [TAPS];              // tauz / tau1, the share of a step that passes at once
+    real delay    [TAPS];              // D_k, seconds
     int  tap_a [COMPARATORS], tap_b [COMPARATORS], tap_c [COMPARATORS], tap_d [COMPARATORS];
     real comparator_offset [COMPARATORS];
 
     // ---- state ---------------------------------------------------------------
+    real inner_v [TAPS];               // u_k, the first pole's state, at time last_time
     real tap_v [TAPS];                 // V_k at time last_time
-    real held_p, held_n;               // the pins since their last change
+    // the pins' changes, oldest first: each holds from its time to the next;
+    // tap k follows entry applied[k], D_k late
+    real change_time [$], change_p [$], change_n [$];
+    int  applied [TAPS];
     real last_time;                    // seconds
     logic loaded = 1'b0;
 
@@ -81,20 +99,44 @@ module adc_model #(
         return gain[k][j] * v + offset[k][j];
     endfunction
 
-    function automatic real pin_of(input int k);
-        return k < 8 ? held_p : held_n;
+    function automatic real pin_of(input int k, input int entry);
+        return k < 8 ? change_p[entry] : change_n[entry];
     endfunction
 
-    // ---- one pole per tap, advanced to now over the held inputs -------------
+    // ---- two poles per tap over a span at a held level ------------------------
+    task automatic settle(input int k, input real span, input real level);
+        real d1, d2, c, e1, e2, a;
+        d1 = inner_v[k] - level;
+        d2 = tap_v[k] - level;
+        c  = (1.0 - phi[k]) * d1;
+        e1 = $exp(-span / tau1[k]);
+        if (tau2[k] == 0.0)
+            tap_v[k] = level + c * e1;
+        else if (tau1[k] - tau2[k] < 1e-6 * tau1[k])
+            tap_v[k] = level + (d2 + c * span / tau1[k]) * e1;
+        else begin
+            a  = c * tau1[k] / (tau1[k] - tau2[k]);
+            e2 = $exp(-span / tau2[k]);
+            tap_v[k] = level + a * e1 + (d2 - a) * e2;
+        end
+        inner_v[k] = level + d1 * e1;
+    endtask
+
+    // ---- every tap advanced to now, through its delayed input changes --------
     task automatic advance();
-        real now, span;
-        now  = $realtime * 1e-12;
-        span = now - last_time;
-        if (span > 0) begin
+        real now, from, at;
+        now = $realtime * 1e-12;
+        if (now > last_time) begin
             for (int k = 0; k < TAPS; k++) begin
-                real level;
-                level = dc_level(k, pin_of(k));
-                tap_v[k] = level + (tap_v[k] - level) * $exp(-span / tau[k]);
+                from = last_time;
+                while (applied[k] + 1 < change_time.size()
+                       && change_time[applied[k] + 1] + delay[k] <= now) begin
+                    at = change_time[applied[k] + 1] + delay[k];
+                    if (at > from) settle(k, at - from, dc_level(k, pin_of(k, applied[k])));
+                    from = at;
+                    applied[k]++;
+                end
+                settle(k, now - from, dc_level(k, pin_of(k, applied[k])));
             end
             last_time = now;
         end
@@ -123,11 +165,11 @@ module adc_model #(
     task automatic load(input string path);
         int fd, t, a, b, c, d;
         string name, header;
-        real pole, value;
+        real value;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "adc_model: can't open the parameter file '%s'", path);
         expect_key(fd, "eggshell-ladder-model-parameters");
-        if ($fscanf(fd, "%d", t) != 1 || t != 2) $fatal(1, "adc_model: parameter file of an unknown version");
+        if ($fscanf(fd, "%d", t) != 1 || t != 3) $fatal(1, "adc_model: parameter file of an unknown version");
         expect_key(fd, "corner");
         if ($fscanf(fd, "%s", name) != 1) $fatal(1, "adc_model: parameter file: no corner name");
         expect_key(fd, "range_mv"); read_real(fd, "range_mv", range_mv);
@@ -143,12 +185,21 @@ module adc_model #(
             if ($fscanf(fd, "%s", name) != 1 || tap_index(name) != n)
                 $fatal(1, "adc_model: parameter file: tap %0d out of order ('%s')", n, name);
             k = n;
-            read_real(fd, "a tap pole", pole);
-            if (!(pole > 0)) $fatal(1, "adc_model: tap %s: pole %g Hz is not positive", name, pole);
-            tau[k] = 1.0 / (2.0 * 3.141592653589793 * pole);
-            read_real(fd, "a tap feed-through", value);
-            if (!(value >= -0.5 && value <= 1.5)) $fatal(1, "adc_model: tap %s: feed-through %g outside -0.5..1.5", name, value);
-            feed[k] = value;
+            read_real(fd, "a tap time constant", value);
+            if (!(value > 0.0)) $fatal(1, "adc_model: tap %s: tau1 %g s is not positive", name, value);
+            tau1[k] = value;
+            read_real(fd, "a tap time constant", value);
+            if (!(value >= 0.0 && value <= tau1[k]))
+                $fatal(1, "adc_model: tap %s: tau2 %g s is not within 0..tau1", name, value);
+            tau2[k] = value;
+            read_real(fd, "a tap zero", value);
+            if (!(value >= 0.0 && value < tau1[k]))
+                $fatal(1, "adc_model: tap %s: tauz %g s is not within 0..tau1", name, value);
+            phi[k] = value / tau1[k];
+            read_real(fd, "a tap delay", value);
+            if (!(value >= 0.0 && value <= 1e-9))
+                $fatal(1, "adc_model: tap %s: delay %g s is not within 0..1 ns", name, value);
+            delay[k] = value;
             // read through a scalar: Icarus 13 faults on an array element as a task output
             for (int j = 0; j < points; j++) begin
                 read_real(fd, "a pin voltage", value);
@@ -185,27 +236,36 @@ module adc_model #(
         load(path);
         // start settled at the inputs that the bench sets at time 0
         #1;
-        held_p = vinp;
-        held_n = vinn;
-        for (int k = 0; k < TAPS; k++) begin
-            piece[k] = 0;
-            tap_v[k] = dc_level(k, pin_of(k));
-        end
         last_time = $realtime * 1e-12;
+        change_time.push_back(last_time);
+        change_p.push_back(vinp);
+        change_n.push_back(vinn);
+        for (int k = 0; k < TAPS; k++) begin
+            applied[k] = 0;
+            piece[k] = 0;
+            tap_v[k] = dc_level(k, pin_of(k, 0));
+            inner_v[k] = tap_v[k];
+        end
         therm  = '0;
         loaded = 1'b1;
     end
 
-    // ---- inputs: advance over the old values, then hold the new ones -------
-    // the feed-through share of the DC step reaches each tap at once
-    real level_before [TAPS];
-
+    // ---- inputs: advance over the old values, then record the new ones ------
+    // entries that every tap has passed are dropped
     always @(vinp or vinn) if (loaded) begin
+        int oldest;
         advance();
-        for (int k = 0; k < TAPS; k++) level_before[k] = dc_level(k, pin_of(k));
-        held_p = vinp;
-        held_n = vinn;
-        for (int k = 0; k < TAPS; k++) tap_v[k] = tap_v[k] + feed[k] * (dc_level(k, pin_of(k)) - level_before[k]);
+        change_time.push_back($realtime * 1e-12);
+        change_p.push_back(vinp);
+        change_n.push_back(vinn);
+        oldest = applied[0];
+        for (int k = 1; k < TAPS; k++) if (applied[k] < oldest) oldest = applied[k];
+        repeat (oldest) begin
+            void'(change_time.pop_front());
+            void'(change_p.pop_front());
+            void'(change_n.pop_front());
+        end
+        for (int k = 0; k < TAPS; k++) applied[k] -= oldest;
     end
 
     // ---- comparators: StrongARM decision at the rising edge, SR latch hold --

@@ -3,24 +3,33 @@
 # ---------------------------------------------------------------------------
 import cmath
 import math
+import subprocess
+from pathlib import Path
 
 import pytest
 
 from measure import bisection, blockruns, modelrun, patterns, spectrum, tapmap
 from measure.errors import MeasureError
 
+ROOT = Path(__file__).resolve().parents[1]
 GAIN = 0.95
 STEP = 0.0475      # tap step, volts: LSB = STEP / GAIN = 50 mV
 LSB = STEP / GAIN
 LEVEL = 0.70       # tap 0 at the pin's 0 V
 
 
-def ideal_refnet(pole=1e9, points=41, span=0.6, feed=0.0):
-    """Straight-line taps: tap k = GAIN * pin + LEVEL + k STEP on its own pin."""
+def tau_of(pole_hz):
+    return 1 / (2 * math.pi * pole_hz)
+
+
+def ideal_refnet(pole=1e9, points=41, span=0.6, second=None, feed=0.0, delay=0.0):
+    """Straight-line taps: tap k = GAIN * pin + LEVEL + k STEP on its own pin;
+    every tap a pole at POLE Hz, a second at SECOND Hz (none by default), a zero
+    that passes FEED of a step at once, and DELAY s."""
     pins = [blockruns.VCM - span / 2 + span * index / (points - 1) for index in range(points)]
     taps = {tap: (pins, [GAIN * pin + LEVEL + int(tap[1]) * STEP for pin in pins]) for tap in blockruns.TAPS}
-    return {"lsb": LSB, "taps": taps, "poles": {tap: pole for tap in blockruns.TAPS},
-            "feeds": {tap: feed for tap in blockruns.TAPS}}
+    response = (tau_of(pole), tau_of(second) if second else 0.0, feed * tau_of(pole), delay)
+    return {"lsb": LSB, "taps": taps, "poles": {tap: response for tap in blockruns.TAPS}}
 
 
 @pytest.fixture(scope="module")
@@ -62,21 +71,23 @@ def test_a_slow_tap_moves_only_the_transitions_that_use_it(program):
     # one probe a cycle leaves a 50 MHz pole's residue on p3 (comparators 0, +1, +2);
     # every other tap settles within the cycle
     refnet = ideal_refnet()
-    refnet["poles"]["p3"] = 50e6
+    refnet["poles"]["p3"] = (tau_of(50e6), 0.0, 0.0, 0.0)
     found = bisect(program, params(program, refnet=refnet, name="slow_p3.txt"))
     moved = [index for index, level in enumerate(found) if abs(level - (index - 7)) > 2e-3]
     assert moved and set(moved) <= {7, 8, 9}
 
 
-def test_full_feed_through_passes_a_step_at_once(program):
-    # feed 1 makes H(s) = 1 whatever the pole: ideal levels; feed 0 on the same
-    # 50 MHz poles leaves a residue that moves them
-    slow = ideal_refnet(pole=50e6, feed=1.0)
-    assert bisect(program, params(program, refnet=slow, name="feed1.txt"), rounds=8) == pytest.approx(
-        list(range(-7, 8)), abs=2 * 2.0 / 2 ** 8)
-    slow = ideal_refnet(pole=50e6, feed=0.0)
-    found = bisect(program, params(program, refnet=slow, name="feed0.txt"), rounds=8)
-    assert max(abs(level - t) for level, t in zip(found, range(-7, 8))) > 0.1
+def test_a_second_pole_or_a_delay_moves_the_levels_of_a_slow_tap(program):
+    # 250 MHz taps leave 6 % of the last probe's step at each decision (half a
+    # period after it); a 1 GHz second pole and a 150 ps delay each add to it
+    found = {}
+    for name, refnet in (("one", ideal_refnet(pole=250e6)), ("two", ideal_refnet(pole=250e6, second=1e9)),
+                         ("delay", ideal_refnet(pole=250e6, delay=150e-12))):
+        levels = bisect(program, params(program, refnet=refnet, name=f"{name}.txt"), rounds=9)
+        found[name] = max(abs(level - t) for level, t in zip(levels, range(-7, 8)))
+    assert 0.02 < found["one"] < found["two"] - 0.03 and found["one"] < found["delay"] - 0.03
+    assert bisect(program, params(program, refnet=ideal_refnet(pole=5e9, second=2e10, delay=20e-12),
+                                  name="fast.txt"), rounds=9) == pytest.approx(list(range(-7, 8)), abs=2 * 4.0 / 2 ** 9)
 
 
 def test_a_schedule_of_broken_rounds_fails(program):
@@ -100,7 +111,7 @@ def test_ideal_sine_reads_four_bits(program):
 
 def test_a_slow_pole_lowers_enob(program):
     refnet = ideal_refnet()
-    refnet["poles"]["p3"] = 100e6
+    refnet["poles"]["p3"] = (tau_of(100e6), 0.0, 0.0, 0.0)
     codes = modelrun.run(program, params(program, refnet=refnet, name="slow.txt"),
                          modelrun.sine_stimulus(1024, 8 * LSB * 10 ** (-1 / 20), 300e6 * 511 / 1024, 0.3), "slow")
     assert spectrum.enob_bits(codes, 511, 16) < 3.7
@@ -110,8 +121,15 @@ def test_a_slow_pole_lowers_enob(program):
                                     lambda text: text.replace("comparator 2 ", "comparator 9 ", 1),
                                     lambda text: text.rsplit("end", 1)[0],
                                     lambda text: text.replace("points 41", "points 40x", 1),
-                                    lambda text: text.replace(" 0.000000\n", " -2.0\n", 1),
-                                    lambda text: text.replace("parameters 2", "parameters 1", 1),
+                                    lambda text: text.replace("tap p2 1.591549e-10", "tap p2 -1.6e-10", 1),
+                                    lambda text: text.replace("tap n2 1.591549e-10 0.000000e+00", "tap n2 1.591549e-10 2e-10", 1),
+                                    lambda text: text.replace("tap n3 1.591549e-10 0.000000e+00 0.000000e+00",
+                                                              "tap n3 1.591549e-10 0.000000e+00 1.6e-10", 1),
+                                    lambda text: text.replace("tap n5 1.591549e-10 0.000000e+00 0.000000e+00 0.000000e+00",
+                                                              "tap n5 1.591549e-10 0.000000e+00 0.000000e+00 -1e-12", 1),
+                                    lambda text: text.replace("tap p6 1.591549e-10 0.000000e+00 0.000000e+00 0.000000e+00",
+                                                              "tap p6 1.591549e-10 0.000000e+00 0.000000e+00", 1),
+                                    lambda text: text.replace("parameters 3", "parameters 2", 1),
                                     lambda text: ""])
 def test_a_garbled_parameter_file_fails(program, garble):
     path = params(program)
@@ -132,16 +150,17 @@ def refnet_log(skip=None):
     return "\n".join(line for line in lines if not (skip and line.startswith(skip)))
 
 
-def response(pole, feed, points_decade=20):
-    """(frequencies, H) of (1 + s feed tau) / (1 + s tau) times a DC gain of 0.95."""
-    tau = 1 / (2 * math.pi * pole)
+def response(pole, second=None, delay=0.0, feed=0.0, points_decade=20):
+    """(frequencies, H) of (1 + s feed tau_1) e^(-s delay) / ((1 + s tau_1)(1 + s tau_2)) times a DC gain of 0.95."""
+    tau_1, tau_2 = tau_of(pole), tau_of(second) if second else 0.0
     frequencies = [1e6 * 10 ** (index / points_decade) for index in range(5 * points_decade + 1)]
-    return frequencies, [GAIN * (1 + 2j * math.pi * f * feed * tau) / (1 + 2j * math.pi * f * tau) for f in frequencies]
+    return frequencies, [GAIN * (1 + 2j * math.pi * f * feed * tau_1) * cmath.exp(-2j * math.pi * f * delay)
+                         / ((1 + 2j * math.pi * f * tau_1) * (1 + 2j * math.pi * f * tau_2)) for f in frequencies]
 
 
-def write_responses(folder, pole=5e8, feed=0.2):
+def write_responses(folder, pole=5e8, second=2e9, delay=30e-12, feed=0.1):
     for tap in blockruns.TAPS:
-        frequencies, values = response(pole, feed)
+        frequencies, values = response(pole, second, delay, feed)
         rows = [" frequency response_x response_x"] + [f"{f:.9e} {h.real:.9e} {h.imag:.9e}" for f, h in zip(frequencies, values)]
         (folder / f"ac_{tap}.txt").write_text("\n".join(rows) + "\n")
     return folder
@@ -160,7 +179,8 @@ def refnet_table():
 def test_refnet_read_back(tmp_path):
     refnet = blockruns.read_refnet(refnet_log(), refnet_table(), write_responses(tmp_path))
     assert refnet["lsb"] == 0.05
-    assert refnet["poles"]["p0"] == pytest.approx(5e8, rel=1e-3) and refnet["feeds"]["n7"] == pytest.approx(0.2, abs=1e-3)
+    assert refnet["poles"]["p0"] == pytest.approx((tau_of(5e8), tau_of(2e9), 0.1 * tau_of(5e8), 30e-12), rel=1e-3)
+    assert refnet["poles"]["n7"] == refnet["poles"]["p0"]
     pins, levels = refnet["taps"]["n3"]
     assert pins == sorted(pins) and levels[0] == pytest.approx(GAIN * pins[0] + LEVEL + 3 * STEP)
     assert blockruns.tap_levels(refnet, 0.1)["p2"] == pytest.approx(GAIN * 0.25 + LEVEL + 2 * STEP)
@@ -182,26 +202,114 @@ def test_refnet_read_back_refuses_a_missing_tap_or_response(tmp_path):
         blockruns.read_refnet(refnet_log(), refnet_table(), tmp_path)
 
 
-# ---- pole and feed-through fit -----------------------------------------------------
+# ---- two poles and a delay: fit, and the model's step ----------------------------
 
-@pytest.mark.parametrize("pole, feed", [(4e8, 0.15), (2.5e8, 0.0), (9e8, 0.6), (3e8, -0.06)])
-def test_fit_recovers_pole_and_feed_through(pole, feed):
-    found_pole, found_feed = blockruns.fit_pole_zero(*response(pole, feed))
-    assert found_pole == pytest.approx(pole, rel=1e-3)
-    assert found_feed == pytest.approx(feed, abs=1e-3)
+PERIOD = 1 / 300e6
+
+
+@pytest.mark.parametrize("pole, second, delay, feed", [(4e8, None, 0.0, 0.0),          # one pole
+                                                       (2.63e8, None, 150e-12, 0.0),   # a pole and a delay
+                                                       (2.63e8, 1e9, 0.0, 0.0),        # two poles
+                                                       (2.63e8, 1e9, 60e-12, 0.0),     # two poles and a delay
+                                                       (9e8, 1.2e9, 0.0, 0.0),         # two poles near each other
+                                                       (6.5e8, None, 0.0, 0.4),        # a pole and a feed-through
+                                                       (4e8, 1.6e9, 0.0, 0.4)])        # two poles and a feed-through
+def test_fit_recovers_poles_zero_and_delay(pole, second, delay, feed):
+    tau_1, tau_2, tau_z, found_delay = blockruns.fit_tap(*response(pole, second, delay, feed))
+    assert tau_1 == pytest.approx(tau_of(pole), rel=1e-3)
+    assert tau_2 == pytest.approx(tau_of(second) if second else 0.0, rel=1e-3, abs=1e-14)
+    assert tau_z == pytest.approx(feed * tau_of(pole), rel=1e-3, abs=1e-14)
+    assert found_delay == pytest.approx(delay, abs=0.5e-12)
+
+
+def exact_residue(tau_1, tau_2, delay, t, tau_z=0.0):
+    """The share of a unit step not yet reached at t after it, of
+    (1 + s tau_z) e^(-s delay) / ((1 + s tau_1)(1 + s tau_2)), by partial fractions."""
+    t = t - delay
+    if t <= 0:
+        return 1.0
+    if tau_2 == 0:
+        return (1 - tau_z / tau_1) * math.exp(-t / tau_1)
+    if tau_2 == tau_1:
+        return (1 + (1 - tau_z / tau_1) * t / tau_1) * math.exp(-t / tau_1)
+    return ((tau_1 - tau_z) * math.exp(-t / tau_1) + (tau_z - tau_2) * math.exp(-t / tau_2)) / (tau_1 - tau_2)
+
+
+def model_residues(program, path, step, name):
+    """{tap index: (residue at T/2, residue at T)} of the model's taps after an input step of STEP volts."""
+    folder = program.parent
+    bench = folder / "tap_step.vvp"
+    if not bench.exists():
+        built = subprocess.run([modelrun.IVERILOG, "-g2012", "-o", str(bench), str(ROOT / "model/adc_model.sv"),
+                                str(ROOT / "tests/model/tap_step_tb.sv"), str(ROOT / "rtl/encoder.sv")], capture_output=True, text=True)
+        assert built.returncode == 0, built.stdout + built.stderr
+    done = subprocess.run([modelrun.VVP, "-n", str(bench), f"+params={path}", f"+from={-step / 2}", f"+to={step / 2}",
+                           f"+vcm={blockruns.VCM}"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0 and "fatal" not in done.stdout.lower(), done.stdout
+    seen = {}
+    for line in done.stdout.splitlines():
+        if line.startswith("tap "):
+            _, k, after, volts = line.split()
+            seen[(int(k), round(float(after)))] = float(volts)
+    half, whole = round(PERIOD * 1e12 / 2), round(PERIOD * 1e12)
+    assert len(seen) == 48, done.stdout
+    found = {}
+    for k in range(16):
+        # the taps' own pin moves by step / 2 (p up, n down) and each tap by GAIN of it
+        final = seen[(k, 0)] + (1 if k < 8 else -1) * GAIN * step / 2
+        found[k] = tuple((seen[(k, after)] - final) / (seen[(k, 0)] - final) for after in (half, whole))
+    return found
+
+
+@pytest.mark.parametrize("second, delay, feed", [(1e9, 0.0, 0.0), (None, 150e-12, 0.0), (1e9, 60e-12, 0.0),
+                                                 (None, 0.0, 0.3), (1e9, 0.0, 0.3), (2.63e8, 0.0, 0.0)])
+def test_model_step_matches_the_fitted_response(program, second, delay, feed):
+    # 263 MHz with a 1 GHz second pole, a 150 ps delay, both, a feed-through
+    # zero or two equal poles: the response is fitted, the model takes the fit,
+    # and its taps' residue half a period and a period after a step is the
+    # exact one within 5 %
+    fitted = blockruns.fit_tap(*response(2.63e8, second, delay, feed))
+    refnet = ideal_refnet()
+    refnet["poles"] = {tap: fitted for tap in blockruns.TAPS}
+    found = model_residues(program, params(program, refnet=refnet, name=f"step_{second}_{delay}_{feed}.txt"), 4 * LSB, "step")
+    exact = [exact_residue(tau_of(2.63e8), tau_of(second) if second else 0.0, delay, t, feed * tau_of(2.63e8))
+             for t in (PERIOD / 2, PERIOD)]
+    for k in range(16):
+        assert found[k][0] == pytest.approx(exact[0], rel=0.05)
+        assert found[k][1] == pytest.approx(exact[1], rel=0.05)
+
+
+def test_one_pole_would_miss_the_two_pole_step(program):
+    # the 263 MHz pole alone, with the 1 GHz pole left out, reads the residue
+    # a period after the step more than 20 % low: the step bench tells them apart
+    exact = [exact_residue(tau_of(2.63e8), tau_of(1e9), 0.0, t) for t in (PERIOD / 2, PERIOD)]
+    one_pole = [exact_residue(tau_of(2.63e8), 0.0, 0.0, t) for t in (PERIOD / 2, PERIOD)]
+    refnet = ideal_refnet(pole=2.63e8)
+    found = model_residues(program, params(program, refnet=refnet, name="step_one.txt"), 4 * LSB, "step_one")
+    assert found[3][0] == pytest.approx(one_pole[0], rel=1e-3) and found[3][1] == pytest.approx(one_pole[1], rel=1e-3)
+    assert abs(found[3][1] / exact[1] - 1) > 0.2
 
 
 def test_fit_refuses_garbled_responses(tmp_path):
-    frequencies, values = response(4e8, 0.1)
+    frequencies, values = response(4e8, 1.5e9)
     with pytest.raises(MeasureError):
-        blockruns.fit_pole_zero(frequencies, values[:-1])
+        blockruns.fit_tap(frequencies, values[:-1])
     with pytest.raises(MeasureError):
-        blockruns.fit_pole_zero(frequencies, values[:5] + [complex(math.nan, 0)] + values[6:])
+        blockruns.fit_tap(frequencies, values[:5] + [complex(math.nan, 0)] + values[6:])
     with pytest.raises(MeasureError):
-        blockruns.fit_pole_zero(frequencies[:3], [GAIN, 0.1 * GAIN, 0.01 * GAIN])
+        blockruns.fit_tap(frequencies[:3], [GAIN, 0.1 * GAIN, 0.01 * GAIN])
     # a response that rises with frequency has no positive pole
     with pytest.raises(MeasureError):
-        blockruns.fit_pole_zero(frequencies, [1 / value * GAIN * GAIN for value in values])
+        blockruns.fit_tap(frequencies, [1 / value * GAIN * GAIN for value in values])
+    # a resonance (Q = 2) is not two real poles; nor is a right-half-plane zero
+    # that first takes half a step the wrong way; nor a sign flipped half way
+    tau = tau_of(4e8)
+    with pytest.raises(MeasureError):
+        blockruns.fit_tap(frequencies, [GAIN / (1 + 2j * math.pi * f * tau / 2 - (2 * math.pi * f * tau) ** 2) for f in frequencies])
+    with pytest.raises(MeasureError):
+        blockruns.fit_tap(frequencies, [GAIN * (1 - 2j * math.pi * f * 0.5 * tau) / (1 + 2j * math.pi * f * tau) for f in frequencies])
+    with pytest.raises(MeasureError):
+        blockruns.fit_tap(frequencies, values[:40] + [-value for value in values[40:]])
     path = tmp_path / "ac_p0.txt"
     path.write_text(" frequency h h\n1e6 0.9 0.0\n2e6 0.9\n3e6 0.9 0.0\n")
     with pytest.raises(MeasureError):
