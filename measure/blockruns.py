@@ -221,9 +221,17 @@ def read_response(path):
     return frequencies, [complex(row[1], row[2]) for row in data]
 
 
-# the tap's response forms, each a linear fit with these terms free: the
-# second pole (b = tau_1 tau_2) and the zero (G tau_z)
-FORMS = [(True, True), (True, False), (False, True), (False, False)]
+# the tap's response forms: (second pole, zero, delay) free or held at 0,
+# simplest first. A form with more terms is taken only when it misses by less
+# than FORM_GAIN times the simpler form's miss and by FORM_FLOOR of the gain
+# less, so the pole, its lag and its lead are each fitted only where the
+# response shows them
+FORMS = [(False, False, False),
+         (False, False, True), (False, True, False), (True, False, False),
+         (False, True, True), (True, False, True), (True, True, False),
+         (True, True, True)]
+FORM_GAIN = 0.5
+FORM_FLOOR = 0.001
 
 
 def _form(w, h, delay, second, zero):
@@ -272,53 +280,18 @@ def _form(w, h, delay, second, zero):
     return tau_1, tau_2, tau_z, gain, _miss(w, h, gain, tau_1, tau_2, tau_z, delay)
 
 
-def _fit_at(w, h, delay):
-    """The form of least miss at this delay, or None."""
-    found = [fit for fit in (_form(w, h, delay, *form) for form in FORMS) if fit is not None]
-    return min(found, key=lambda fit: fit[4]) if found else None
-
-
 def _miss(w, h, gain, tau_1, tau_2, tau_z, delay):
     fitted = gain * (1 + 1j * w * tau_z) * numpy.exp(-1j * w * delay) / ((1 + 1j * w * tau_1) * (1 + 1j * w * tau_2))
     return float(numpy.max(numpy.abs(fitted - h))) / gain
 
 
-def fit_tap(frequencies, response):
-    """(tau_1, tau_2, tau_z, delay) in seconds of
-    H(s) = G (1 + s tau_z) e^(-s delay) / ((1 + s tau_1)(1 + s tau_2)),
-    tau_1 >= tau_2 >= 0 and 0 <= tau_z < tau_1, fitted to RESPONSE over the band
-    down to FIT_FLOOR of the lowest frequency's gain. tau_1 is the tap's own
-    pole; a lag beyond it (wiring, the pin) is the second pole or the delay; a
-    lead is the zero, the follower's feed-through through its C_gs, which
-    passes tau_z / tau_1 of a step at once. For each delay the four forms (with
-    and without the second pole and the zero) are linear fits (_form), and the
-    one of least miss is kept; the delay is searched on a grid from 0 to the
-    first fit's tau_1 + tau_2 and refined by golden section. A second pole or a
-    zero under a thousandth of tau_1 is none (0)."""
-    if len(frequencies) != len(response) or len(response) < 5:
-        raise MeasureError("a response needs five points or more, one a frequency")
-    if not all(math.isfinite(value.real) and math.isfinite(value.imag) for value in response):
-        raise MeasureError("a response holds a value that is not finite")
-    if abs(response[0]) == 0:
-        raise MeasureError("the response has no low-frequency gain")
-    band = []
-    for frequency, value in zip(frequencies, response):
-        if abs(value) < FIT_FLOOR * abs(response[0]):
-            break
-        band.append((2 * math.pi * frequency, value))
-    if len(band) < 5:
-        raise MeasureError("the response falls too soon for a fit")
-    w = numpy.array([point[0] for point in band])
-    h = numpy.array([point[1] for point in band])
-    first = _fit_at(w, h, 0.0)
-    if first is None:
-        raise MeasureError("the response is none of the tap's forms (real poles, a left-half-plane zero)")
-
+def _search(w, h, second, zero, span):
+    """(miss, delay) of the best delay for this form: a grid from 0 to SPAN,
+    refined by golden section around its best point."""
     def miss(delay):
-        found = _fit_at(w, h, delay)
+        found = _form(w, h, delay, second, zero)
         return math.inf if found is None else found[4]
 
-    span = first[0] + first[1]
     grid = [span * index / DELAY_GRID for index in range(DELAY_GRID + 1)]
     misses = [miss(delay) for delay in grid]
     best = min(range(len(grid)), key=lambda index: misses[index])
@@ -335,8 +308,57 @@ def fit_tap(frequencies, response):
             low, inner_low, miss_low = inner_low, inner_high, miss_high
             inner_high = low + ratio * (high - low)
             miss_high = miss(inner_high)
-    _, delay = min([(misses[best], grid[best]), (miss_low, inner_low), (miss_high, inner_high)])
-    tau_1, tau_2, tau_z, gain, _ = _fit_at(w, h, delay)
+    return min([(misses[best], grid[best]), (miss_low, inner_low), (miss_high, inner_high)])
+
+
+def fit_tap(frequencies, response):
+    """(tau_1, tau_2, tau_z, delay) in seconds of
+    H(s) = G (1 + s tau_z) e^(-s delay) / ((1 + s tau_1)(1 + s tau_2)),
+    tau_1 >= tau_2 >= 0 and 0 <= tau_z < tau_1, fitted to RESPONSE over the band
+    down to FIT_FLOOR of the lowest frequency's gain. tau_1 is the tap's own
+    pole; a lag beyond it (wiring, the pin) is the second pole or the delay; a
+    lead is the zero, the follower's feed-through through its C_gs, which
+    passes tau_z / tau_1 of a step at once. Each of FORMS is a linear fit
+    (_form), with its delay searched from 0 to the one-pole tau_1 (_search);
+    the simplest form that no richer one beats by FORM_GAIN and FORM_FLOOR is
+    kept."""
+    if len(frequencies) != len(response) or len(response) < 5:
+        raise MeasureError("a response needs five points or more, one a frequency")
+    if not all(math.isfinite(value.real) and math.isfinite(value.imag) for value in response):
+        raise MeasureError("a response holds a value that is not finite")
+    if abs(response[0]) == 0:
+        raise MeasureError("the response has no low-frequency gain")
+    band = []
+    for frequency, value in zip(frequencies, response):
+        if abs(value) < FIT_FLOOR * abs(response[0]):
+            break
+        band.append((2 * math.pi * frequency, value))
+    if len(band) < 5:
+        raise MeasureError("the response falls too soon for a fit")
+    w = numpy.array([point[0] for point in band])
+    h = numpy.array([point[1] for point in band])
+    one_pole = _form(w, h, 0.0, False, False)
+    if one_pole is None:
+        raise MeasureError("the response has no pole in the left half plane")
+    chosen = None
+    for terms in range(4):
+        level = []
+        for second, zero, delayed in FORMS:
+            if second + zero + delayed != terms:
+                continue
+            found = _search(w, h, second, zero, one_pole[0]) if delayed else (
+                (lambda fit: (math.inf if fit is None else fit[4], 0.0))(_form(w, h, 0.0, second, zero)))
+            if math.isfinite(found[0]):
+                level.append((found[0], found[1], second, zero))
+        if not level:
+            continue
+        best = min(level)
+        if chosen is None or (best[0] < FORM_GAIN * chosen[0] and chosen[0] - best[0] > FORM_FLOOR):
+            chosen = best
+    if chosen is None:
+        raise MeasureError("the response is none of the tap's forms (real poles, a left-half-plane zero)")
+    _, delay, second, zero = chosen
+    tau_1, tau_2, tau_z, gain, _ = _form(w, h, delay, second, zero)
     tau_2 = 0.0 if tau_2 < 1e-3 * tau_1 else tau_2
     tau_z = 0.0 if tau_z < 1e-3 * tau_1 else tau_z
     found_miss = _miss(w, h, gain, tau_1, tau_2, tau_z, delay)

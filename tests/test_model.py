@@ -158,7 +158,7 @@ def response(pole, second=None, delay=0.0, feed=0.0, points_decade=20):
                          / ((1 + 2j * math.pi * f * tau_1) * (1 + 2j * math.pi * f * tau_2)) for f in frequencies]
 
 
-def write_responses(folder, pole=5e8, second=2e9, delay=30e-12, feed=0.1):
+def write_responses(folder, pole=5e8, second=1.5e9, delay=0.0, feed=0.4):
     for tap in blockruns.TAPS:
         frequencies, values = response(pole, second, delay, feed)
         rows = [" frequency response_x response_x"] + [f"{f:.9e} {h.real:.9e} {h.imag:.9e}" for f, h in zip(frequencies, values)]
@@ -179,7 +179,7 @@ def refnet_table():
 def test_refnet_read_back(tmp_path):
     refnet = blockruns.read_refnet(refnet_log(), refnet_table(), write_responses(tmp_path))
     assert refnet["lsb"] == 0.05
-    assert refnet["poles"]["p0"] == pytest.approx((tau_of(5e8), tau_of(2e9), 0.1 * tau_of(5e8), 30e-12), rel=1e-3)
+    assert refnet["poles"]["p0"] == pytest.approx((tau_of(5e8), tau_of(1.5e9), 0.4 * tau_of(5e8), 0.0), rel=1e-3, abs=1e-14)
     assert refnet["poles"]["n7"] == refnet["poles"]["p0"]
     pins, levels = refnet["taps"]["n3"]
     assert pins == sorted(pins) and levels[0] == pytest.approx(GAIN * pins[0] + LEVEL + 3 * STEP)
@@ -220,6 +220,14 @@ def test_fit_recovers_poles_zero_and_delay(pole, second, delay, feed):
     assert tau_2 == pytest.approx(tau_of(second) if second else 0.0, rel=1e-3, abs=1e-14)
     assert tau_z == pytest.approx(feed * tau_of(pole), rel=1e-3, abs=1e-14)
     assert found_delay == pytest.approx(delay, abs=0.5e-12)
+
+
+def test_fit_takes_the_simplest_form_that_holds():
+    # a 0.2 ps delay on a 400 MHz pole moves the response by under 0.1 % of its
+    # gain: one pole; a 1 GHz second pole is kept as a pole, not read as a delay
+    assert blockruns.fit_tap(*response(4e8, None, 0.2e-12)) == pytest.approx((tau_of(4e8), 0.0, 0.0, 0.0), rel=0.02, abs=1e-14)
+    tau_1, tau_2, tau_z, delay = blockruns.fit_tap(*response(2.63e8, 1e9))
+    assert tau_2 == pytest.approx(tau_of(1e9), rel=1e-3) and tau_z == 0.0 and delay == 0.0
 
 
 def exact_residue(tau_1, tau_2, delay, t, tau_z=0.0):
