@@ -316,7 +316,7 @@ def fit_tap(frequencies, response):
     H(s) = G (1 + s tau_z) e^(-s delay) / ((1 + s tau_1)(1 + s tau_2)),
     tau_1 >= tau_2 >= 0 and 0 <= tau_z < tau_1, fitted to RESPONSE over the band
     down to FIT_FLOOR of the lowest frequency's gain. tau_1 is the tap's own
-    pole; a lag beyond it (wiring, the pin) is the second pole or the delay; a
+    pole; a lag beyond it (the chain's spread RC, the wiring) is the second pole or the delay; a
     lead is the zero, the follower's feed-through through its C_gs, which
     passes tau_z / tau_1 of a step at once. Each of FORMS is a linear fit
     (_form), with its delay searched from 0 to the one-pole tau_1 (_search);

@@ -16,9 +16,9 @@
 //                                              INP for p0..p7, INN for n0..n7)
 //   tap        H_k(s) = (1 + s tauz_k) e^(-s D_k) / ((1 + s tau1_k)(1 + s tau2_k)),
 //              fitted to the tap's response with its preamps attached:
-//              tau1 the tap's own pole; a lag beyond it (the wiring, the pin)
-//              is the second pole tau2 or the delay D; a lead is the zero
-//              tauz < tau1, the follower's feed-through through its C_gs
+//              tau1 the tap's own pole; a lag beyond it (the chain's spread
+//              RC, the wiring) is the second pole tau2 or the delay D; a lead
+//              is the zero tauz < tau1, the follower's feed-through through its C_gs
 //              (phi = tauz / tau1 of a step passes at once). Any of tau2,
 //              tauz, D may be 0. The tap's level follows its pin D late,
 //              L_k(t) = L_k(v(t - D_k)), through two first-order states:
