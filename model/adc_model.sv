@@ -5,7 +5,8 @@
 // and real arithmetic with $exp, reads the parameter file with $fscanf at
 // time 0, and compiles in a fraction of a second, so each bench run builds the
 // model afresh; a 4096-sample record with 16 input steps a period runs in
-// about 12 s, enough for the long records. Verilator would run faster, but
+// under a minute (51 s on the loaded 8-core machine, 37 s with the former
+// one pole a tap), enough for the long records. Verilator would run faster, but
 // compiles C++ for every build and needs --timing for the delays below.
 //
 // Equations, for the parameters that the bench writes from its block runs at

@@ -307,3 +307,8 @@ The bandwidth attempts 9 to 13 of 5.2 belong to this allocation.
 | model_agreement compared two stimuli: the model held each probe three cycles, the transistors one, and on the same schedule the model read 0.094 LSB from the transistors at slow/800 (review R23) | the three-cycle hold hid the residue of the previous probe that the transistors carry, and a one-pole tap has the wrong sign of that residue where the follower's C_gs feeds a step straight through | the model is bisected on the transistors' own schedule (measure.bisection.converter_schedule: one probe a cycle, up and down, 7 rounds), each round replaying the earlier probes; each tap's response is fitted with a pole and a feed-through (measure/blockruns.py, fit_pole_zero), and the model passes that share of a step at once. 0.0625 LSB at slow/800 on the schematic with the third-allocation preamp (`signoff sim signoff/adc.toml linearity --corner slow --schematic`); the sign-off figures are in the datasheet |
 | the first pole-zero fit read 492 MHz for a 500 MHz test response | the response was normalised by its value at 1 MHz, whose phase is not zero, which tilted the fit | the DC gain is a third unknown of the linear fit: recovered within 0.1% in the tests |
 | the linearity and model benches stopped at five of six runs on the third allocation's extraction: "the fit gave a feed-through of -0.062" | the extracted taps' response lags a little more than one pole above its corner (the pin's pole and the wiring), which the fit reads as a small negative feed-through; the fit had been bounded at 0 | the fit and the model take -0.5 to 1.5, and a test recovers -0.06 |
+| model_agreement resolved 1/32 LSB: the sign-off run read 0.094 LSB at slow/800, three quanta from its limit, with DNL 0.065 and INL 0.069 LSB worst | the converter bisection ran 7 rounds over +-2 LSB | 9 rounds (1/128 LSB) for the transistors and the model alike (measure/bisection.py, CONVERTER_ROUNDS). The model keeps one Icarus run a round, each replaying the earlier probes: 9 runs, 675 samples, under 2 s a range. `signoff sim signoff/adc.toml linearity --corner C --out build/sim/lin_C` (refnet extracted), model_err_max_lsb at 800 / 400 mV: slow 0.0703 / 0.0156, tt 0.0234 / 0.0234, fast 0.0234 / 0.0234; DNL worst 0.0504, INL worst 0.0571 (slow/800) |
+| the feed-through fit read a negative share on the outer taps (-0.04 to -0.13 at slow, p5..p7 and n5..n7), a right-half-plane zero | one pole and a feed-through can lag no more than one pole, so the excess phase of the chain's spread RC and wiring came out as a negative share, which makes a step first move the wrong way | the lag beyond the tap's pole is a second real pole or a delay (measure/blockruns.py fit_tap; model/adc_model.sv, a delay line and a second state per tap). Tests recover one pole, a pole and a delay, 263 MHz + 1 GHz, and both, and hold the model's step residue at T/2 and T within 5 % of the exact two-pole step (tests/model/tap_step_tb.sv). The model bench at tt reads model_dnl 0 / 0.0116 LSB, model_inl 0 / 0.0116 LSB (800 / 400 mV) and enob_long 4.0935 bits (`signoff sim signoff/adc.toml model --corner tt --out build/sim/model_tt`, refnet extracted) |
+| a fit of two poles and a delay alone found no two real poles on taps 0..4 of both branches (slow, both ranges) | those taps lead one pole: the follower's C_gs passes a step at once, 0.40 of it at p0 and n0 falling to 0 at k = 5 (the former fit's positive shares), a left-half-plane zero that no second pole or delay makes | the tap keeps the zero, left half plane only (0 <= tau_z < tau_1); a right-half-plane zero fails the fit |
+| the fit of least miss over all forms gave n5 at slow/400 tau_1 = tau_2 = 319 ps with a 248 ps zero and a 17.5 ps delay | four free terms trade against each other where the response shows one pole | the simplest form is kept unless a richer one halves the miss and gains 0.1 % of the gain: n5 at slow/400 is one pole of 413 ps. At tt and fast taps 6 and 7 fit one pole (p7 at tt/400 a 54 ps second pole), taps 0..3 a pole, the zero (0.4-0.5 of tau_1) and at most an 82 ps second pole, taps 4 and 5 a pole with a smaller zero and at most a 37 ps delay |
+| the fitted taps do not give the taps' transient residue: an ideal step at the pins at mid-scale (slow/800, clock held) leaves 0.055-0.072 of it on p5..p7 and n5..n7 at T/2 and 0.007-0.014 at T, against 0.031-0.061 and 0.001-0.003 from the fits; the bench's 50 ohm sources let the pins overshoot 11 % 0.6 ns after a step (a transient of the model_refnet block deck, input stepped +-0.5 LSB through 1 mohm or through the bench's fixture, scratch copy) | the .ac runs are small-signal at each tap's own decision level, where its preamps balance; at mid-scale the other comparators' preamps are off balance, and a slow tail follows. The overshoot is the followers' input with the 50 ohm source | not mended. The tap description moves model_agreement little: on the same transistor runs the model with every tap settled at once reads 0.047 LSB at slow/800 (0.0156 elsewhere), the fitted taps 0.070, the former one-pole-and-feed-through model 0.070, and the fitted taps driven with the pins' own step response 0.070. The largest distance, t = +6 at slow/800 (transistors 5.934, model 6.004 LSB), is static in origin; the comparators' kickback onto the shared outer taps, which the comparator block run drives from 500 ohm each, is the suspect not yet tested |
