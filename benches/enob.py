@@ -19,7 +19,9 @@ current counts it. power_mw (the whole IP) and encoder_power_mw are taken
 over 12 cycles, 21 to 61 ns: with the encoder's 2,106 transistors the whole
 record would take about two hours. The transistor encoder's codes in that
 window are compared with d_cosim's. ENOB_ENCODER=cosim leaves power.sp out,
-=transistors runs it at any corner."""
+=transistors runs it at any corner. ENOB_CYCLES=33 puts 33 cycles in the
+128 samples (77.3 MHz), where one sample does not follow the last one's
+opposite; the row is judged at 63."""
 import os
 import re
 import sys
@@ -30,7 +32,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import codes, patterns, report, simulate  # noqa: E402
+from measure import codes, patterns, report, simulate, spectrum  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 POWER_CORNERS = ("tt",)
@@ -100,7 +102,18 @@ def control(transistors, stop_ns, window, table):
     return lines
 
 
-def deck(transistors, stop_ns=STOP_NS, window=WINDOW, table="codes.txt"):
+def sine_cycles(environment):
+    """Cycles in the record: 63 unless ENOB_CYCLES names another coherent count."""
+    text = environment.get("ENOB_CYCLES", str(SINE_CYCLES))
+    try:
+        cycles = int(text)
+    except ValueError:
+        raise MeasureError(f"ENOB_CYCLES={text}: not a whole number") from None
+    spectrum.coherent_bin([0.0] * SAMPLES, cycles)
+    return cycles
+
+
+def deck(transistors, stop_ns=STOP_NS, window=WINDOW, table="codes.txt", cycles=SINE_CYCLES):
     amplitude = 8 * 10 ** (-1 / 20)
     text = fixture(transistors)
     return "\n".join([
@@ -110,8 +123,8 @@ def deck(transistors, stop_ns=STOP_NS, window=WINDOW, table="codes.txt"):
         *([f".include {ENCODER_NETLIST}"] if transistors else []),
         text,
         *corner_params(text, os.environ),
-        f"* {SINE_CYCLES} cycles in {SAMPLES} samples; v(shape) is the sine in LSB: 0.891 * 8",
-        f"vshape shape 0 sin(0 {amplitude:.6f} {SINE_CYCLES / SAMPLES * patterns.SAMPLE_RATE:.6g} 0 0 10)",
+        f"* {cycles} cycles in {SAMPLES} samples; v(shape) is the sine in LSB: 0.891 * 8",
+        f"vshape shape 0 sin(0 {amplitude:.6f} {cycles / SAMPLES * patterns.SAMPLE_RATE:.6g} 0 0 10)",
         ".control", "set num_threads=1", *control(transistors, stop_ns, window, table), ".endc", ".end", ""])
 
 
@@ -142,11 +155,11 @@ def supply_mw(log):
     return total, volts
 
 
-def figures(log, table, vdd):
+def figures(log, table, vdd, cycles=SINE_CYCLES):
     """The record's figures: scale, converter power without the encoder, ENOB."""
     found = {name: value(log, name) for name in ("lsb_mv", "fs_mv", "follower_gain", "v_dec_v")}
     found["power_converter_mw"] = supply_mw(log)[0]
-    found |= report.enob_figures(table, vdd)
+    found |= report.enob_figures(table, vdd, cycles)
     return found
 
 
@@ -182,17 +195,18 @@ def main():
         if choice not in ("transistors", "cosim"):
             raise MeasureError(f"ENOB_ENCODER={choice}: transistors or cosim")
         transistors = choice == "transistors"
+        cycles = sine_cycles(os.environ)
         if transistors:
             netlist = ENCODER_NETLIST.read_text()
         # the record and the power deck run side by side, one ngspice each
         started = time.time()
         with ThreadPoolExecutor(max_workers=2) as pool:
-            record = pool.submit(timed, simulate.run_deck, folder, "run", deck(False))
+            record = pool.submit(timed, simulate.run_deck, folder, "run", deck(False, cycles=cycles))
             if transistors:
                 power = pool.submit(timed, simulate.run_deck, folder, "power",
-                                    deck(True, POWER_STOP_NS, POWER_WINDOW, "power_codes.txt"))
+                                    deck(True, POWER_STOP_NS, POWER_WINDOW, "power_codes.txt", cycles))
             log, record_minutes = record.result()
-            found = figures(log, codes.read_table(folder / "codes.txt"), vdd)
+            found = figures(log, codes.read_table(folder / "codes.txt"), vdd, cycles)
             minutes = [record_minutes]
             if transistors:
                 log, power_minutes = power.result()
@@ -206,6 +220,8 @@ def main():
     except (MeasureError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    if cycles != SINE_CYCLES:
+        print(f"# {cycles} cycles in {SAMPLES} samples: not the row's record")
     print(f"# ngspice minutes: record {minutes[0]:.1f}" + (f", power deck {minutes[1]:.1f}" if transistors else "")
           + f", wall {minutes[-1]:.1f}")
     for name, number in found.items():

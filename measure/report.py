@@ -34,10 +34,10 @@ def function_figures(table, vdd):
             "wrong_after_overdrive": wrong, "code_faults": missing + reversals + sparkles + wrong}
 
 
-def enob_figures(table, vdd):
+def enob_figures(table, vdd, cycles=ENOB_CYCLES):
     found = codes.sample_codes(table, BITS, read_times(patterns.LEAD_IN + ENOB_SETTLE, ENOB_SAMPLES), vdd)
-    return {"enob_bits": spectrum.enob_bits(found, ENOB_CYCLES, 2 ** len(BITS)),
-            "sinad_db": spectrum.sinad_db(found, ENOB_CYCLES)}
+    return {"enob_bits": spectrum.enob_bits(found, cycles, 2 ** len(BITS)),
+            "sinad_db": spectrum.sinad_db(found, cycles)}
 
 
 def main(argv=None):

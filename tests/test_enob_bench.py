@@ -117,3 +117,29 @@ def test_deck_carries_the_corner_range_after_the_fixture(monkeypatch):
     assert lines[last["range_mv"]] == ".param range_mv = 400"
     assert lines[last["vcm"]] == ".param vcm = 0.18"
     assert last["range_mv"] > lines.index(".param range_v  = {range_mv > 600 ? vdd : 0}")
+
+
+def test_cycles_come_from_the_environment_and_must_be_coherent(monkeypatch):
+    assert enob.sine_cycles({}) == 63
+    assert enob.sine_cycles({"ENOB_CYCLES": "33"}) == 33
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    assert "sin(0 7.130008 7.73438e+07 0 0 10)" in enob.deck(False, cycles=33)
+    assert "sin(0 7.130008 1.47656e+08 0 0 10)" in enob.deck(False)
+    for bad in ("32", "64", "x", "", "70"):
+        with pytest.raises(MeasureError):
+            enob.sine_cycles({"ENOB_CYCLES": bad})
+
+
+def test_figures_use_the_records_cycle_count():
+    # a 33-cycle ideal record reads its own resolution at 33 cycles and much less at 63
+    period = patterns.PERIOD
+    start = patterns.LEAD_IN + report.ENOB_SETTLE
+    count = start + report.ENOB_SAMPLES + report.LATENCY + 4
+    time = numpy.arange(0, count * period, period / 4) + period / 8
+    index = numpy.floor((time - patterns.FIRST_EDGE) / period).astype(int) - report.LATENCY
+    phase = 2 * math.pi * 33 / enob.SAMPLES * (index - start)
+    code = numpy.clip(numpy.floor(7.13 * numpy.sin(phase + 0.3)) + 8, 0, 15).astype(int)
+    table = {"time": list(time)} | {f"v(d{bit})": list(1.8 * ((code >> bit) & 1)) for bit in range(4)}
+    assert report.enob_figures(table, 1.8, 33)["enob_bits"] > 3.8
+    assert report.enob_figures(table, 1.8, 63)["enob_bits"] < 1
