@@ -91,3 +91,38 @@ class Bisection:
             if level - lower <= resolution or upper - level <= resolution:
                 raise MeasureError(f"transition {index} ran to the edge of its bracket ({lower:.4g}, {upper:.4g})")
         return found
+
+
+# ---- residue schedule -------------------------------------------------------------
+# Each probe of the converter schedule is preceded by one cycle at a fixed level
+# (the residue bench's full-scale sample), so a probe takes two cycles.
+
+
+def preceded_schedule(count=15, rounds=CONVERTER_ROUNDS, first_cycle=patterns.LEAD_IN):
+    """(probe cycle, transition index) of every probe; the cycle before each is the preceding sample."""
+    return [(first_cycle + 2 * (cycle - first_cycle) + 1, index)
+            for cycle, index in converter_schedule(count, rounds, first_cycle)]
+
+
+def replay(decisions, schedule, low, high):
+    """Bisection of every transition from its decisions in schedule order; the
+    schedule holds each transition once a round. Returns the Bisection."""
+    search = Bisection(low, high)
+    count = len(search.low)
+    if len(decisions) != len(schedule) or len(schedule) % count:
+        raise MeasureError(f"{len(decisions)} decisions for {len(schedule)} probes of {count} transitions")
+    for start in range(0, len(schedule), count):
+        by_index = dict(zip((index for _, index in schedule[start:start + count]), decisions[start:start + count]))
+        if sorted(by_index) != list(range(count)):
+            raise MeasureError(f"round at probe {start} does not hold every transition once")
+        search.update([by_index[index] for index in range(count)])
+    return search
+
+
+def residues(after_high, after_low):
+    """Each transition after a low sample less the same after a high one: a comparator
+    that still leans to the high sample fires lower, so a lag reads positive."""
+    after_high, after_low = list(after_high), list(after_low)
+    if not after_high or len(after_high) != len(after_low):
+        raise MeasureError(f"{len(after_high)} and {len(after_low)} transitions: not one pair each")
+    return [low - high for high, low in zip(after_high, after_low)]

@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# residue.py  threshold shift left by a full-scale sample one cycle before
+# ---------------------------------------------------------------------------
+"""Clocked bisection of the 15 transitions of the whole converter, as the
+linearity bench does it (one transient paused half a cycle before each sampling
+edge, decisions read at the latch outputs q<t+7>), but with every probe
+preceded by one sample at full scale: +8 LSB in one deck, -8 LSB in the other.
+The two decks run side by side, one ngspice each. Each transition's residue is
+its level after -FS less its level after +FS, in LSB of the corner's DC taps;
+a converter that still leans towards the sample before reads positive. At
+Nyquist every sample follows one of about the opposite sign, so this is the
+error that alternates with each sample of the enob record."""
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import bisection, patterns, simulate  # noqa: E402
+from measure.errors import MeasureError  # noqa: E402
+
+import enob  # noqa: E402
+
+THRESHOLDS = list(range(-7, 8))
+FULL_SCALE = patterns.CODES / 2
+# +-1 LSB in 6 rounds: a final bracket of 1/32 LSB
+ROUNDS = 6
+BRACKET = 1.0
+PERIOD_NS = patterns.PERIOD * 1e9
+FIRST_EDGE_NS = patterns.FIRST_EDGE * 1e9
+SIDES = {"after_high": FULL_SCALE, "after_low": -FULL_SCALE}
+
+
+def schedule():
+    """(probe cycle, transition index), up the 15 and back down; the cycle before each probe is at full scale."""
+    return bisection.preceded_schedule(len(THRESHOLDS), ROUNDS)
+
+
+def control(before):
+    """Control lines of one deck, every probe preceded by a sample at before (LSB)."""
+    probes = dict(schedule())
+    cycles = max(probes) + 2
+    pause = [FIRST_EDGE_NS + (cycle - 0.5) * PERIOD_NS for cycle in range(1, cycles)]
+    lines = [(ROOT / "benches/scale.inc").read_text(), "let half_vdd = 0.5 * v(vdd)", 'set half_vdd = "$&half_vdd"',
+             "setplot const"]
+    lines += [f"let low{index} = {t - BRACKET}" for index, t in enumerate(THRESHOLDS)]
+    lines += [f"let high{index} = {t + BRACKET}" for index, t in enumerate(THRESHOLDS)]
+    lines += [f"let middle{index} = {t}" for index, t in enumerate(THRESHOLDS)]
+    lines += ["save " + " ".join(f"v(xadc.q{index})" for index in range(len(THRESHOLDS)))]
+    lines += [f"stop when time = {time:.4f}n" for time in pause]
+    lines += [f"tran 50p {pause[-1] + 0.1:.4f}n"]
+    for cycle in range(1, cycles):
+        sample = cycle - 1
+        if sample in probes:
+            index = probes[sample]
+            lines += ["let last = length(time) - 1",
+                      f"let above = v(xadc.q{index})[last] gt $half_vdd",
+                      "print above",
+                      f"let high{index} = above * middle{index} + (1 - above) * high{index}",
+                      f"let low{index} = above * low{index} + (1 - above) * middle{index}",
+                      f"let middle{index} = (low{index} + high{index}) / 2"]
+        if cycle in probes:
+            lines.append(f"alter vlevel dc = $&middle{probes[cycle]}")
+        elif cycle + 1 in probes:
+            lines.append(f"alter vlevel dc = {before:g}")
+        else:
+            lines.append("alter vlevel dc = 0")
+        lines.append("resume")
+    lines += ["print " + " ".join(f"low{index} high{index}" for index in range(len(THRESHOLDS)))]
+    return lines
+
+
+def deck(before, environment):
+    fixture = (ROOT / "benches/converter.inc").read_text().replace("$ROOT", str(ROOT))
+    return "\n".join([
+        f"* residue: every probe after a sample at {before:+g} LSB",
+        f".include {environment['SIGNOFF_HEADER']}",
+        f".include {environment['SIGNOFF_NETLIST']}",
+        fixture,
+        *enob.corner_params(fixture, environment),
+        "* the level source's step, smoothed to a 100 ps edge",
+        "vlevel level 0 dc 0",
+        "rlevel level shape 1k",
+        "clevel shape 0 0.1p",
+        ".control", "set num_threads=1", *control(before), ".endc", ".end", ""])
+
+
+def replay(text):
+    """Transition levels in LSB from one deck's printed decisions, checked against ngspice's own brackets."""
+    try:
+        decisions = [int(float(value)) for value in re.findall(r"(?m)^above\s*=\s*(\S+)", text)]
+    except ValueError:
+        raise MeasureError("a printed decision is not a number") from None
+    search = bisection.replay(decisions, schedule(), [t - BRACKET for t in THRESHOLDS],
+                              [t + BRACKET for t in THRESHOLDS])
+    for index in range(len(THRESHOLDS)):
+        for name, mine in (("low", search.low[index]), ("high", search.high[index])):
+            found = re.search(rf"(?m)^{name}{index}\s*=\s*(\S+)", text)
+            try:
+                agrees = found and abs(float(found[1]) - mine) <= 1e-4
+            except ValueError:
+                raise MeasureError(f"ngspice's bracket {name}{index} is not a number: {found[1]}") from None
+            if not agrees:
+                raise MeasureError(f"ngspice's bracket {name}{index} does not match the replayed decisions")
+    return search.levels()
+
+
+def figures(logs):
+    """The residue figures from the two decks' logs, keyed by side."""
+    levels = {side: replay(logs[side]) for side in SIDES}
+    residue = bisection.residues(levels["after_high"], levels["after_low"])
+    found = {}
+    for side in SIDES:
+        found |= {f"transition_{index}_{side}_lsb": level for index, level in enumerate(levels[side])}
+    found |= {f"residue_{index}_lsb": value for index, value in enumerate(residue)}
+    worst = max(range(len(residue)), key=lambda index: abs(residue[index]))
+    found["residue_worst_transition"] = worst
+    found["residue_max_lsb"] = abs(residue[worst])
+    return found
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        with ThreadPoolExecutor(max_workers=len(SIDES)) as pool:
+            runs = {side: pool.submit(simulate.run_deck, folder, side, deck(before, os.environ))
+                    for side, before in SIDES.items()}
+            logs = {side: run.result() for side, run in runs.items()}
+        lsb = {side: enob.value(log, "lsb_mv") for side, log in logs.items()}
+        if abs(lsb["after_high"] - lsb["after_low"]) > 1e-6 * abs(lsb["after_high"]):
+            raise MeasureError(f"the two decks found different LSBs: {lsb}")
+        found = {"lsb_mv": lsb["after_high"]} | figures(logs)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, number in found.items():
+        print(f"{name} = {number:.5f}" if isinstance(number, float) else f"{name} = {number}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
