@@ -75,6 +75,20 @@ xcascodep outp vdd drainp vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=2
 xbleedn vdd drainn vss sky130_fd_pr__res_high_po w=0.69 l=41.29
 xbleedp vdd drainp vss sky130_fd_pr__res_high_po w=0.69 l=41.29
 
+* ---- clamps ---------------------------------------------------------------
+* Diode-connected lvt nfets between the cascode sources, one each way. Past a
+* few LSB a side's current falls below its bleed's, its cascode turns off and
+* the bleed lifts its source towards vdd (0.38 to 1.57 V at slow); recovering
+* from that on each Nyquist sample cost 0.2 bit at slow/800. A clamp conducts
+* once one source rises a V_T above the other, and passes the bleed's surplus
+* to the strong side, which the tails already fix: no supply current. At
+* balance V_GS = 0: off, no gain, offset or bandwidth cost. Smallest device:
+* its junctions land on low-impedance nodes.
+xclampn drainn drainn drainp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampp drainp drainp drainn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ---- loads ----------------------------------------------------------------
 * 11.7 kohm each: heads 409 ohm + body 325 ohm/sq * (23.7 + 0.247) / 0.69;
 * w 0.69 puts 1.0 fF on each output. Set so that gain at fast (6.39) and
