@@ -3,14 +3,23 @@
 # residue.py  threshold shift left by a full-scale sample one cycle before
 # ---------------------------------------------------------------------------
 """Clocked bisection of the 15 transitions of the whole converter, as the
-linearity bench does it (one transient paused half a cycle before each sampling
-edge, decisions read at the latch outputs q<t+7>), but with every probe
-preceded by one sample at full scale: +8 LSB in one deck, -8 LSB in the other.
-The two decks run side by side, one ngspice each. Each transition's residue is
-its level after -FS less its level after +FS, in LSB of the corner's DC taps;
-a converter that still leans towards the sample before reads positive. At
+linearity bench does it (one transient paused before each sampling edge,
+decisions read at the latch outputs q<t+7>), but with every probe preceded by
+one sample at full scale: +8 LSB in one deck, -8 LSB in the other. The two
+decks run side by side, one ngspice each. The input moves from each sample to
+the next along half a cosine over the whole period, as a sine at Nyquist runs
+into its peak: flat at both sampling edges. Each transition's residue is its
+level after -FS less its level after +FS, in LSB of the corner's DC taps; a
+converter that still leans towards the sample before reads positive. At
 Nyquist every sample follows one of about the opposite sign, so this is the
-error that alternates with each sample of the enob record."""
+error that alternates with each sample of the enob record.
+
+A step half a period before the edge is milder: the comparators then sit at
+their new level for half a period. One comparator on stiff tap sources at
+slow read 0.002 LSB that way and 0.080 LSB on the cosine path. The residue
+holds the taps' linear lag as well as the comparators': on the enob record a
+linear lag moves only the fitted sine's amplitude and phase, so the spread
+of the residue over the transitions is printed beside it."""
 import os
 import re
 import sys
@@ -32,6 +41,8 @@ ROUNDS = 6
 BRACKET = 1.0
 PERIOD_NS = patterns.PERIOD * 1e9
 FIRST_EDGE_NS = patterns.FIRST_EDGE * 1e9
+# pause before each edge; the cosine path is within 1e-4 of its level there
+PAUSE_NS = 0.02
 SIDES = {"after_high": FULL_SCALE, "after_low": -FULL_SCALE}
 
 
@@ -40,11 +51,24 @@ def schedule():
     return bisection.preceded_schedule(len(THRESHOLDS), ROUNDS)
 
 
-def control(before):
-    """Control lines of one deck, every probe preceded by a sample at before (LSB)."""
+def levels(before):
+    """Level of every sample (LSB, or a control vector's name for a probe) up to one past the last probe."""
     probes = dict(schedule())
-    cycles = max(probes) + 2
-    pause = [FIRST_EDGE_NS + (cycle - 0.5) * PERIOD_NS for cycle in range(1, cycles)]
+    found = {}
+    for cycle in range(max(probes) + 2):
+        found[cycle] = f"middle{probes[cycle]}" if cycle in probes else (before if cycle + 1 in probes else 0.0)
+    return found, probes
+
+
+def control(before):
+    """Control lines of one deck, every probe preceded by a sample at before (LSB).
+    Sample j's level is held by va for even j and by vb for odd j. The run pauses
+    20 ps before each edge j, where the path is flat at sample j's level, reads
+    sample j-1's decision and sets sample j+1's level into the source that held
+    sample j-1's (its weight there is below 1e-4)."""
+    level, probes = levels(before)
+    last = max(level)
+    pause = [FIRST_EDGE_NS + edge * PERIOD_NS - PAUSE_NS for edge in range(1, last + 1)]
     lines = [(ROOT / "benches/scale.inc").read_text(), "let half_vdd = 0.5 * v(vdd)", 'set half_vdd = "$&half_vdd"',
              "setplot const"]
     lines += [f"let low{index} = {t - BRACKET}" for index, t in enumerate(THRESHOLDS)]
@@ -53,8 +77,8 @@ def control(before):
     lines += ["save " + " ".join(f"v(xadc.q{index})" for index in range(len(THRESHOLDS)))]
     lines += [f"stop when time = {time:.4f}n" for time in pause]
     lines += [f"tran 50p {pause[-1] + 0.1:.4f}n"]
-    for cycle in range(1, cycles):
-        sample = cycle - 1
+    for edge in range(1, last + 1):
+        sample = edge - 1
         if sample in probes:
             index = probes[sample]
             lines += ["let last = length(time) - 1",
@@ -63,15 +87,21 @@ def control(before):
                       f"let high{index} = above * middle{index} + (1 - above) * high{index}",
                       f"let low{index} = above * low{index} + (1 - above) * middle{index}",
                       f"let middle{index} = (low{index} + high{index}) / 2"]
-        if cycle in probes:
-            lines.append(f"alter vlevel dc = $&middle{probes[cycle]}")
-        elif cycle + 1 in probes:
-            lines.append(f"alter vlevel dc = {before:g}")
-        else:
-            lines.append("alter vlevel dc = 0")
+        value = level.get(edge + 1, 0.0)
+        source = "va" if (edge + 1) % 2 == 0 else "vb"
+        lines.append(f"alter {source} dc = $&{value}" if isinstance(value, str) else f"alter {source} dc = {value:g}")
         lines.append("resume")
     lines += ["print " + " ".join(f"low{index} high{index}" for index in range(len(THRESHOLDS)))]
     return lines
+
+
+def path_source():
+    """v(shape): from sample j to sample j+1 along half a cosine, flat at both edges."""
+    cycle = f"floor((time - {FIRST_EDGE_NS:g}n) / {PERIOD_NS:.9f}n)"
+    parity = f"({cycle} - 2 * floor({cycle} / 2))"
+    fraction = f"((time - {FIRST_EDGE_NS:g}n) / {PERIOD_NS:.9f}n - {cycle})"
+    return (f"bshape shape 0 v = v(sa) + {parity} * (v(sb) - v(sa))"
+            f" + (v(sb) - v(sa)) * (1 - 2 * {parity}) * (1 - cos(3.14159265 * {fraction})) / 2")
 
 
 def deck(before, environment):
@@ -82,10 +112,10 @@ def deck(before, environment):
         f".include {environment['SIGNOFF_NETLIST']}",
         fixture,
         *enob.corner_params(fixture, environment),
-        "* the level source's step, smoothed to a 100 ps edge",
-        "vlevel level 0 dc 0",
-        "rlevel level shape 1k",
-        "clevel shape 0 0.1p",
+        "* from sample to sample along half a cosine; va holds the even samples, vb the odd",
+        "va sa 0 dc 0",
+        "vb sb 0 dc 0",
+        path_source(),
         ".control", "set num_threads=1", *control(before), ".endc", ".end", ""])
 
 
@@ -120,6 +150,7 @@ def figures(logs):
     worst = max(range(len(residue)), key=lambda index: abs(residue[index]))
     found["residue_worst_transition"] = worst
     found["residue_max_lsb"] = abs(residue[worst])
+    found["residue_spread_lsb"] = max(residue) - min(residue)
     return found
 
 

@@ -41,14 +41,36 @@ def test_schedule_puts_a_preceding_cycle_before_every_probe():
     assert [index for _, index in schedule[:16]] == list(range(15)) + [14]
 
 
-def test_control_sets_the_preceding_level_before_each_probe():
+def test_control_sets_each_level_one_sample_ahead_in_alternate_sources():
     lines = residue_bench.control(8.0)
-    alters = [line for line in lines if line.startswith("alter vlevel")]
+    alters = [line for line in lines if line.startswith("alter v")]
     first = residue_bench.schedule()[0][0]
-    assert alters[first - 2] == "alter vlevel dc = 8"
-    assert alters[first - 1] == "alter vlevel dc = $&middle0"
-    assert alters[first] == "alter vlevel dc = 8"
-    assert alters[first - 3] == "alter vlevel dc = 0"
+    # the pause before edge j sets sample j+1, even samples in va, odd in vb
+    assert alters[first - 3] == ("alter va dc = 8" if (first - 1) % 2 == 0 else "alter vb dc = 8")
+    assert alters[first - 2] == ("alter va" if first % 2 == 0 else "alter vb") + " dc = $&middle0"
+    assert alters[first - 1] == ("alter va dc = 8" if (first + 1) % 2 == 0 else "alter vb dc = 8")
+    assert residue_bench.control(-8.0)[lines.index(alters[first - 1])] == alters[first - 1].replace("8", "-8")
+    # every decision is read before the level that depends on it is set
+    text = "\n".join(lines)
+    assert text.index("let middle0 = (low0 + high0) / 2") < text.index("$&middle1")
+
+
+def test_path_is_flat_at_the_edges_and_half_way_between():
+    import math
+    expression = residue_bench.path_source().split("v = ", 1)[1]
+    period = residue_bench.PERIOD_NS * 1e-9
+    first = residue_bench.FIRST_EDGE_NS * 1e-9
+
+    def level(time, a, b):
+        text = expression.replace("v(sa)", repr(a)).replace("v(sb)", repr(b)).replace("time", repr(time))
+        text = text.replace("1n", "1e-9").replace(f"{residue_bench.PERIOD_NS:.9f}n", f"{residue_bench.PERIOD_NS:.9f}e-9")
+        return eval(text, {"floor": math.floor, "cos": math.cos})
+    # even segment: va to vb; odd segment: vb to va
+    assert level(first + 2 * period + 1e-15, 3.0, -5.0) == pytest.approx(3.0, abs=1e-6)
+    assert level(first + 2.5 * period, 3.0, -5.0) == pytest.approx(-1.0, abs=1e-6)
+    assert level(first + 3 * period - 1e-15, 3.0, -5.0) == pytest.approx(-5.0, abs=1e-6)
+    assert level(first + 3 * period + 1e-15, 3.0, -5.0) == pytest.approx(-5.0, abs=1e-6)
+    assert level(first + 3.25 * period, 3.0, -5.0) == pytest.approx(-5.0 + 8 * (1 - math.cos(math.pi / 4)) / 2, abs=1e-6)
 
 
 def test_residue_of_a_lagging_converter_reads_positive():
@@ -61,6 +83,7 @@ def test_residue_of_a_lagging_converter_reads_positive():
     assert found["residue_worst_transition"] == 3
     assert found["residue_max_lsb"] == pytest.approx(0.45, abs=RESOLUTION)
     assert found["transition_0_after_high_lsb"] == pytest.approx(-7.2, abs=RESOLUTION)
+    assert found["residue_spread_lsb"] == pytest.approx(0.05, abs=2 * RESOLUTION)
 
 
 def test_worst_residue_is_the_largest_magnitude_in_either_order():
