@@ -16,6 +16,7 @@
 *   loads (2)                body 0.51 %, head 7.6 %   3.1 mV  0.42  0.22
 *   bleeds (2)               body 0.39 %, head 7.6 %   1.8 mV  0.24  0.13
 *   tails (2)                V_T 0.75 mV (3.36)        0       0     0    (common mode)
+*   clamps (2)               V_T 14.1 mV (5.46)        0       0     0    (V_DS = 0 at balance)
 *   StrongARM inputs (2)     V_T 7.04 mV (5.46)        1/G     0.95  0.51
 *   StrongARM latch nfets    V_T 7.07 mV (3.36)        0.18/G  0.17  0.09
 *   latch pfets, precharge   V_T 19 mV (7.36)          <0.003/G       <0.01

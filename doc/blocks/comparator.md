@@ -14,6 +14,19 @@ its outputs drive the SR latch, which holds q through precharge.
 No block here has feedback or a self-biased branch: the tails are set by VBN,
 the bleeds are resistors and the cascode gates are the supply.
 
+Two diode-connected nfet_01v8_lvt clamps, one each way between the cascode
+sources, bound how far a side's cascode source can rise above the other's.
+Past a few LSB of overdrive the weak side's current falls below its bleed's,
+its cascode turns off and the bleed lifts that node towards VDD: 0.38 to 1.57
+V at slow under the -1 dBFS Nyquist sine (one comparator on stiff tap
+sources, scratch run). Coming back from there on every sample cost 0.2 bit
+of ENOB at slow/800. A clamp conducts once one node stands a V_T above the
+other and hands the bleed's surplus to the strong side, whose tail fixes its
+current, so the clamps draw nothing from the supply. At balance both nodes
+are equal, V_DS = 0 and the clamps carry no current: no gain or offset term.
+Their junctions and gates cost the preamp 2% of bandwidth at slow (1248.5 to
+1222.2 MHz, comparator bench). doc/design-notes.md 5.6 has the trace.
+
 The device sizes are listed below. The reasons stand beside the devices in
 the cells.
 
@@ -24,6 +37,7 @@ the cells.
 | preamp cascodes (2) | nfet_01v8 | 3 / 0.25, nf 2 | regular V_T keeps them saturated with res_high_po high at ff and 85 C; L 0.25 for sigma |
 | preamp bleeds (2) | res_high_po | 0.69 / 41.29 | 20 kohm, about 41 uA at every corner |
 | preamp loads (2) | res_high_po | 0.69 / 23.7 | 11.7 kohm with heads, 1.0 fF a side |
+| preamp clamps (2) | nfet_01v8_lvt | 1 / 0.15 | diodes between the cascode sources, lvt for the lowest turn-on; off at balance |
 | StrongARM inputs | nfet_01v8_lvt | 4 / 0.15 | 0.9 fF of gate on the preamp output in precharge |
 | StrongARM tail | nfet_01v8 | 2 / 0.15 | a weak tail resolves 1 mV sooner |
 | StrongARM latch | nfet / pfet_01v8 | 1.5 / 0.15, 1 / 0.15 | weak pfets load the latch nodes less |
@@ -45,6 +59,7 @@ from a clocked bisection with a 10 mV shift on each device.
 | loads (2) | body 0.51%, head 7.6% | 3.1 mV at the output | 0.22 |
 | bleeds (2) | body 0.39%, head 7.6% | 1.8 mV at the output | 0.13 |
 | tails (2) | V_T 0.26 mV | common mode only | 0 |
+| clamps (2) | V_T 14.1 mV | none: V_DS = 0 at balance | 0 |
 | StrongARM inputs (2) | V_T 7.04 mV | 1/G | 0.51 |
 | StrongARM latch nfets (2) | V_T 7.07 mV | 0.18/G | 0.09 |
 | latch pfets, precharge | V_T 19 mV | under 0.003/G | under 0.01 |
