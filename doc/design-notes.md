@@ -277,6 +277,107 @@ pair's recovery from the clipped state at slow, and a cascode of lower
 V_SDsat or a V_CM below the preamp tail's window, which R29 does not allow.
 The bandwidth attempts 9 to 13 of 5.2 belong to this allocation.
 
+### 5.6 ENOB at slow near Nyquist
+
+ENOB read 3.81 bits at slow/800 against 4.00 at tt/800 and 4.02 at fast/800,
+where the project's aim is slow within 0.1 bit of tt. The loss grew with the
+bench V_CM and the preamp load. Every figure below is at slow/800 on refnet's
+extraction, 63 cycles in 128 samples, unless it says otherwise.
+
+Runs that tell the suspects apart. The scratch runs (build/scratch/exp.py,
+not kept) copy the deck folder of
+`signoff sim signoff/adc.toml enob --corner slow --out build/sim/enob63_slow`
+(build/sim/enob63_slow/spec/enob/slow_range_mv_800) to build/scratch/NAME,
+make the one edit named on the copy, run `ngspice -b run.sp` there and read
+`python3 -m measure.report enob --table build/scratch/NAME/codes.txt --vdd
+1.62`.
+
+| run | edit | ENOB (bit) |
+|---|---|---|
+| as built | none (`signoff sim signoff/adc.toml enob --corner slow`) | 3.808 |
+| 33 cycles in 128, slow | `ENOB_CYCLES=33 ENOB_ENCODER=cosim signoff sim signoff/adc.toml enob --corner slow` | 3.866 |
+| 33 cycles in 128, tt | the same at `--corner tt` | 3.866 |
+| tap switch ideal | the 16 tap switches (gate on range_b) replaced by 1 ohm | 3.808 |
+| taps ideal | refnet replaced by 16 B sources, each tap a PWL of v(inp, inn) from a DC sweep of the same deck (-0.6 to 0.6 V, 10 mV steps): the same DC levels, no settling | 3.839 |
+| no bleeds | both bleeds out, loads 0.69/9.45 for the same output common mode (1.187 V against 1.186 V, all pins at 1.10 V, .op) | 4.055 |
+| shorter loads | loads 0.69/20, bleeds kept (gain 15% lower at every corner) | 4.028 |
+| ideal clamp | a B source between the cascode sources, open within +-0.1 V and 100 mS beyond | 4.003 |
+| lvt diode clamps | two nfet_01v8_lvt 1/0.15, diode-connected between the cascode sources, no junction areas | 3.984 |
+
+The 33-cycle record loses nothing at slow, so the loss belongs to the step
+between samples, not to the static transfer; the tap switch's drop (B half
+59 mV into triode at P7 at the peak) costs nothing; ideal taps recover 0.03
+bit of 0.19. The bleeds take the loss with them. One comparator on stiff tap
+sources under the -1 dBFS Nyquist sine (scratch deck, slow, `python3
+build/scratch/cmp_delay.py`, not kept) shows the mechanism: past
+a few LSB the weak side's current falls under its bleed's 41-55 uA, its
+cascode turns off, and the bleed lifts its source, the inputs' drain, from
+0.6 V to 1.57 V (0.38 to 1.57 V over the record, 0.44 to 0.84 V without the
+bleeds). Every Nyquist sample makes each comparator come back from there on
+the other side. Lower gain alone is no cure that the rows allow: shorter
+loads cost the preamp_gain row at fast, removing the bleeds halves the gain,
+and the preamp_bandwidth row holds the loads where they are. Bounding the
+swing of one cascode source against the other does it at full gain.
+
+The mend: two diode-connected nfet_01v8_lvt 1/0.15, one each way between
+the cascode sources (cells/preamp.spice). A clamp conducts once one source
+stands a V_T above the other and passes the bleed's surplus to the strong
+side, whose tail fixes its current, so they open no path from the supply
+(what they do to the supply current at tt is below). At balance the two sources are equal and the clamps carry nothing: gain and
+offset are unchanged, and their junctions take 2% of the bandwidth at slow.
+
+| figure | as built | with the clamps | command |
+|---|---|---|---|
+| ENOB slow/800 (bit) | 3.808 | 4.006 | `signoff sim signoff/adc.toml enob --corner slow` |
+| ENOB tt/800 (bit) | 4.00 (sign-off run); 4.001 on a scratch copy of the tt run's record with the clamps taken out | 4.077 | `signoff sim signoff/adc.toml enob --corner tt` |
+| ENOB fast/800 (bit) | 4.02 (sign-off run) | 4.018 | `signoff sim signoff/adc.toml enob --corner fast` |
+| power_mw tt (mW) | 21.55 (sign-off run) | 21.675 (encoder 0.917) | the same tt run |
+| converter without encoder over the record, tt (mW) | 20.700 (scratch copy of that run's record, clamps taken out) | 20.761 | the same tt run |
+| converter without encoder, slow (mW) | 17.443 | 17.438 | the slow runs above |
+| preamp_gain slow / fast (V/V) | 9.715 / 6.504 | 9.715 / 6.504 | `signoff sim signoff/adc.toml comparator --corner tt,slow,fast` |
+| preamp_bandwidth slow / fast (MHz) | 1248.5 / 1508.7 | 1222.2 / 1463.0 | the same |
+| residue max / spread (LSB) | not run | 0.938 / 0.156 | `signoff sim signoff/adc.toml residue --corner slow` |
+
+Sensitivity at slow/800 with the clamps (each at least 3.8 bits wanted):
+
+| change | ENOB (bit) | command |
+|---|---|---|
+| preamp loads +5% (0.69/24.941) | 3.947 | scratch copy of the deck folder of the slow run with the clamps, loads edited, as above |
+| preamp loads -5% (0.69/22.459) | 4.054 | the same |
+| V_CM 0.18 V | 4.054 | `signoff sim signoff/adc.toml enob --corner slow --at vcm=0.18` |
+| V_CM 0.22 V | 3.967 | `signoff sim signoff/adc.toml enob --corner slow --at vcm=0.22` |
+
+The clamps are not quite current-neutral at tt: with the bleed's surplus
+handed to the strong side, the strong output swings less and the StrongARMs
+draw a little more, 0.061 mW over the tt record (20.700 to 20.761 mW without
+the encoder) and 0.125 mW in the 12-cycle power deck (21.55 to 21.675 mW),
+which leaves 0.325 mW of the 0.4 mW margin. Tails of 330/0.5 (from 340)
+take 4.8 uA a comparator back at tt, 72 uA for the bank, with gain 6.31 at
+fast and bandwidth 1213.8 MHz at slow (comparator bench on a scratch copy,
+tt, slow and fast); that trim has not been run through enob.
+
+The residue bench (benches/residue.py) bisects each transition one cycle
+after a sample at +8 LSB and after one at -8 LSB, the input running from
+sample to sample along half a cosine as a Nyquist sine does. With the clamps
+the 15 residues read 0.78 to 0.94 LSB: nearly the same at every transition,
+which reads as the taps' linear lag (their -3 dB at slow/800 is 247 MHz,
+the bandwidth row's miss, 5.2). That is an inference: the residue bench was
+not run with ideal taps, nor without the clamps. On the enob record a linear
+lag only scales and turns the fitted sine (amplitude 6.79 LSB against 7.13
+driven, with the clamps). The row's 0.1 LSB is missed and stands on
+signoff/pending. The residue's spread over the transitions, 0.156 LSB, is
+printed beside it as residue_spread_lsb.
+
+The mend adds no current source, so R40's rule has nothing new to judge;
+refnet's source halves are as landed, and the tap-switch run above shows
+that the B half's triode at the sine's peak (P7, 59 mV, its current 15.6%
+low) costs no ENOB at slow/800.
+
+The preamp load cannot grow for the gain at the fast decision level: the
+clamps leave 1222.2 MHz of bandwidth at slow against 1200, and 10% more load
+for 6.0 at fast/400 would take it to about 1110 MHz. preamp-decision-level
+stays on signoff/pending.
+
 ## 6. Layout of refnet
 
 | failure | cause | fix |
