@@ -24,7 +24,10 @@ thermometer toggle rate is closest to the record's (both printed). The
 encoder's codes are compared with the ideal codes at its latency; any
 mismatch, or fewer than 24 codes, or a bit that never moves, fails the run.
 power_mw = power_converter_mw + encoder_power_mw. ENOB_ENCODER=cosim leaves
-encoder.sp out, =transistors runs it at any corner."""
+encoder.sp out, =transistors runs it at any corner. ENOB_CYCLES=33 puts 33
+cycles in the record's 128 samples (77.3 MHz), where one sample does not
+follow the last one's opposite; the rows are judged at 63, and the encoder
+deck keeps 63."""
 import math
 import os
 import re
@@ -35,7 +38,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import codes, patterns, report, simulate  # noqa: E402
+from measure import codes, patterns, report, simulate, spectrum  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 POWER_CORNERS = ("tt",)
@@ -103,7 +106,18 @@ def control():
             "wrdata codes.txt v(d0) v(d1) v(d2) v(d3)"]
 
 
-def deck():
+def sine_cycles(environment):
+    """Cycles in the record: 63 unless ENOB_CYCLES names another coherent count."""
+    text = environment.get("ENOB_CYCLES", str(SINE_CYCLES))
+    try:
+        cycles = int(text)
+    except ValueError:
+        raise MeasureError(f"ENOB_CYCLES={text}: not a whole number") from None
+    spectrum.coherent_bin([0.0] * SAMPLES, cycles)
+    return cycles
+
+
+def deck(cycles=SINE_CYCLES):
     """The record: the whole converter, encoder in d_cosim."""
     text = fixture()
     return "\n".join([
@@ -112,8 +126,8 @@ def deck():
         f".include {os.environ['SIGNOFF_NETLIST']}",
         text,
         *corner_params(text, os.environ),
-        f"* {SINE_CYCLES} cycles in {SAMPLES} samples; v(shape) is the sine in LSB: 0.891 * 8",
-        f"vshape shape 0 sin(0 {AMPLITUDE_LSB:.6f} {SINE_CYCLES / SAMPLES * patterns.SAMPLE_RATE:.6g} 0 0 "
+        f"* {cycles} cycles in {SAMPLES} samples; v(shape) is the sine in LSB: 0.891 * 8",
+        f"vshape shape 0 sin(0 {AMPLITUDE_LSB:.6f} {cycles / SAMPLES * patterns.SAMPLE_RATE:.6g} 0 0 "
         f"{SINE_PHASE_DEG})",
         KLU, ".control", "set num_threads=1", *control(), ".endc", ".end", ""])
 
@@ -302,11 +316,11 @@ def supply_mw(log):
     return total, volts
 
 
-def figures(log, table, vdd):
+def figures(log, table, vdd, cycles=SINE_CYCLES):
     """The record's figures: scale, converter power without the encoder, ENOB."""
     found = {name: value(log, name) for name in ("lsb_mv", "fs_mv", "follower_gain", "v_dec_v")}
     found["power_converter_mw"] = supply_mw(log)[0]
-    found |= report.enob_figures(table, vdd)
+    found |= report.enob_figures(table, vdd, cycles)
     return found
 
 
@@ -328,8 +342,9 @@ def main():
         if transistors:
             netlist = ENCODER_NETLIST.read_text()
             shift, window, record = choose_shift()
-        log, record_minutes = timed(simulate.run_deck, folder, "run", deck())
-        found = figures(log, codes.read_table(folder / "codes.txt"), vdd)
+        cycles = sine_cycles(os.environ)
+        log, record_minutes = timed(simulate.run_deck, folder, "run", deck(cycles))
+        found = figures(log, codes.read_table(folder / "codes.txt"), vdd, cycles)
         minutes = f"record {record_minutes:.1f}"
         if transistors:
             log, encoder_minutes = timed(simulate.run_deck, folder, "encoder", encoder_deck(shift, vdd))
@@ -345,6 +360,8 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"# ngspice minutes, one deck after the other: {minutes}")
+    if cycles != SINE_CYCLES:
+        print(f"# {cycles} cycles in {SAMPLES} samples: not the rows' record")
     for name, number in found.items():
         print(f"{name} = {number:.6g}" if isinstance(number, float) else f"{name} = {number}")
     return 0

@@ -16,6 +16,7 @@
 *   loads (2)                body 0.51 %, head 7.6 %   3.1 mV  0.42  0.22
 *   bleeds (2)               body 0.39 %, head 7.6 %   1.8 mV  0.24  0.13
 *   tails (2)                V_T 0.75 mV (3.36)        0       0     0    (common mode)
+*   clamps (2)               V_T 14.1 mV (5.46)        0       0     0    (V_DS = 0 at balance)
 *   StrongARM inputs (2)     V_T 7.04 mV (5.46)        1/G     0.95  0.51
 *   StrongARM latch nfets    V_T 7.07 mV (3.36)        0.18/G  0.17  0.09
 *   latch pfets, precharge   V_T 19 mV (7.36)          <0.003/G       <0.01
@@ -74,6 +75,20 @@ xcascodep outp vdd drainp vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=2
 * low-impedance node.
 xbleedn vdd drainn vss sky130_fd_pr__res_high_po w=0.69 l=41.29
 xbleedp vdd drainp vss sky130_fd_pr__res_high_po w=0.69 l=41.29
+
+* ---- clamps ---------------------------------------------------------------
+* Diode-connected lvt nfets between the cascode sources, one each way. Past a
+* few LSB a side's current falls below its bleed's, its cascode turns off and
+* the bleed lifts its source towards vdd (0.38 to 1.57 V at slow); recovering
+* from that on each Nyquist sample cost 0.2 bit at slow/800. A clamp conducts
+* once one source rises a V_T above the other, and passes the bleed's surplus
+* to the strong side, which the tails already fix: no supply current. At
+* balance V_GS = 0: off, no gain, offset or bandwidth cost. Smallest device:
+* its junctions land on low-impedance nodes.
+xclampn drainn drainn drainp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampp drainp drainp drainn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- loads ----------------------------------------------------------------
 * 11.7 kohm each: heads 409 ohm + body 325 ohm/sq * (23.7 + 0.247) / 0.69;
