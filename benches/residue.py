@@ -5,8 +5,8 @@
 """Clocked bisection of the 15 transitions of the whole converter, as the
 linearity bench does it (one transient paused before each sampling edge,
 decisions read at the latch outputs q<t+7>), but with every probe preceded by
-one sample at full scale: +8 LSB in one deck, -8 LSB in the other. The two
-decks run side by side, one ngspice each. The input moves from each sample to
+one sample at full scale: +8 LSB in one deck, -8 LSB in the other, run one
+after the other on KLU (as the enob record). The input moves from each sample to
 the next along half a cosine over the whole period, as a sine at Nyquist runs
 into its peak: flat at both sampling edges. Each transition's residue is its
 level after -FS less its level after +FS, in LSB of the corner's DC taps; a
@@ -23,7 +23,6 @@ of the residue over the transitions is printed beside it."""
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -116,7 +115,7 @@ def deck(before, environment):
         "va sa 0 dc 0",
         "vb sb 0 dc 0",
         path_source(),
-        ".control", "set num_threads=1", *control(before), ".endc", ".end", ""])
+        enob.KLU, ".control", "set num_threads=1", *control(before), ".endc", ".end", ""])
 
 
 def replay(text):
@@ -157,10 +156,7 @@ def figures(logs):
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        with ThreadPoolExecutor(max_workers=len(SIDES)) as pool:
-            runs = {side: pool.submit(simulate.run_deck, folder, side, deck(before, os.environ))
-                    for side, before in SIDES.items()}
-            logs = {side: run.result() for side, run in runs.items()}
+        logs = {side: simulate.run_deck(folder, side, deck(before, os.environ)) for side, before in SIDES.items()}
         lsb = {side: enob.value(log, "lsb_mv") for side, log in logs.items()}
         if abs(lsb["after_high"] - lsb["after_low"]) > 1e-6 * abs(lsb["after_high"]):
             raise MeasureError(f"the two decks found different LSBs: {lsb}")
