@@ -110,6 +110,7 @@ neither was built.
 | ENOB on a 64-sample record read 4.02 bits at tt | an ideal 4-bit quantiser reads 3.84 to 4.14 bits on 64 samples, depending on the sine's phase | 128 samples (63 cycles), where the ideal reads 3.88 to 4.12 |
 | the noise bench's `setplot noise1` found no plot | ngspice numbers plots on from the operating points before, so the first spectra were noise2 | `setplot previous` after each noise analysis, which leaves the integrated plot current |
 | the StrongARM's noise read 12 mV at the converter's input (0.24 LSB, noise bench, tt) | .noise at the clock-high DC point: every node discharged, the input pair in triode with almost no gain | its integration nodes held at vdd by 0 V sources, their currents the output: the pair as integration starts, 38 uV (same run) |
+| the enob bench at tt took 28 minutes on a loaded machine (record 16.2, the encoder's own deck 10.2, one after the other), and the residue bench's two decks about 22 minutes each | ngspice's default sparse solver on 2,000-transistor decks | `.options klu` in the enob record, the encoder deck, the residue decks and the function deck: the encoder deck took 4.6 minutes in place of about 10 with the same encoder current (-7.958897e-04 against -7.958899e-04 A), and a 60 ns copy of the enob record 1.3 minutes in place of 1.9 with the same supply current to 1e-6 (scratch copies of the tt decks). The noise deck keeps the sparse solver, since KLU breaks .noise |
 
 ## 5. Rows not met, and their attempts
 
@@ -251,6 +252,22 @@ with clki edges of 63 ps at slow against 47 ps; a 3% cut of I_seg with R_u
 re-centred saves 0.45 mW and about 3% of tap bandwidth on a row already
 missed; a 9% cut of the preamp tails saves 0.4 mW against 8% gain margin at
 fast and 4% bandwidth margin at slow.
+
+The lever taken is the segment current. The bias cell's source unit went
+from 6/0.7 to 6.4/0.7, which sets every source half 5.5% lower (2 x 246 uA
+at tt against 2 x 260 uA), and refnet's bars from 5.73/3.58 to 5.73/3.86
+(R_u 97 ohm against 92), so that FS holds at tt: an .op of bias and refnet
+at tt/800 (scratch deck with signoff's tt header, schematic) reads
+7.910 mA against 8.369 mA of supply and a tap span p7 - p0 of 332.46 mV
+against 332.64 mV. `signoff sim signoff/adc.toml enob --corner tt --out
+build/sim/enob_tt` at commit 6936abb (refnet's new drawing extracted, the
+rest schematic, no preamp clamps yet) gives power_mw 21.32: the record
+19.87 mW and the encoder 1.454 mW; ENOB 4.017 bits. refnet.toml gives
+SIGNOFF PASS on the new drawing (811.9 x 342.1 um, R15 worst 0.697 ohm).
+The cost is in the taps' bandwidth, whose R grows by the same 5.8%
+(section 5.2), and in the followers' V_SG, which falls a little with their
+current. The figures of the whole converter with the clamps of 5.6 are in
+the datasheet from the sign-off run.
 
 ### 5.5 Third allocation of refnet: built, signed off, not adopted
 
