@@ -388,10 +388,12 @@ The clamps are not quite current-neutral at tt: with the bleed's surplus
 handed to the strong side, the strong output swings less and the StrongARMs
 draw a little more, 0.061 mW over the tt record (20.700 to 20.761 mW without
 the encoder) and 0.125 mW in the 12-cycle power deck (21.55 to 21.675 mW),
-which leaves 0.325 mW of the 0.4 mW margin. Tails of 330/0.5 (from 340)
-take 4.8 uA a comparator back at tt, 72 uA for the bank, with gain 6.31 at
-fast and bandwidth 1213.8 MHz at slow (comparator bench on a scratch copy,
-tt, slow and fast); that trim has not been run through enob.
+which with the kit's SPICE cells in the encoder would have left 0.325 mW
+of the 0.4 mW margin. Tails of 330/0.5 (from 340) take 4.8 uA a comparator
+back at tt, 72 uA for the bank, with gain 6.31 at fast and bandwidth
+1213.8 MHz at slow (comparator bench on a scratch copy, tt, slow and fast);
+that trim was not taken. The margin comes from the segment current instead
+(5.4), which leaves the preamp as it is.
 
 The residue bench (benches/residue.py) bisects each transition one cycle
 after a sample at +8 LSB and after one at -8 LSB, the input running from
