@@ -19,7 +19,8 @@ run="$(cd "$run" && pwd)"
 rm -rf "$run/orfs"
 cd "$run"
 
-if ! make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" \
+# The stock flow's stages must run in order: a parent's -j is not passed on.
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" \
         DESIGN_CONFIG="$root/flow/config.mk" ENCODER_ROOT="$root" \
         WORK_HOME="$run/orfs" finish > flow.log 2>&1; then
     tail -20 flow.log
