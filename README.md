@@ -111,9 +111,12 @@ folders (refnet extracted, the rest schematic).
 
 The real-number model (model/adc_model.sv, Icarus) is fed at each corner by
 its own block runs (measure/blockruns.py): every tap's DC transfer against its
-pin, piece by piece, its response with the preamps attached fitted with one
-pole and the follower's feed-through, and each comparator's offset by clocked
-bisection with ideal taps at its decision level. The linearity bench bisects
+pin, piece by piece, its response with the preamps attached fitted with the
+tap's pole, a second pole or a delay for the lag beyond it and a
+left-half-plane zero for the follower's feed-through (the simplest of these
+forms that holds), and each comparator's offset by clocked bisection with
+ideal taps at its decision level. The model runs a delay line and two
+first-order states a tap. The linearity bench bisects
 the model's transitions beside the transistors' on the same schedule, one
 probe a clock cycle in the same order and rounds (model_agreement); the model
 bench takes the histogram DNL and INL of a slow ramp and ENOB against
@@ -139,15 +142,19 @@ make test
 and hold slack, worst of the slow and fast Liberty with a 5 % derate, route
 violations, area, cell count and power. `make encoder-netlist` (run by `make`, `make sim`
 and CI before sign-off) writes the routed encoder from that flow run as
-sky130_fd_sc_hd transistors, with its wire capacitance and junction areas,
-to build/encoder/encoder_routed.spice, which the enob bench runs at tt for
+sky130_fd_sc_hd transistors to build/encoder/encoder_routed.spice, with its
+wire capacitance lumped a net and every cell taken from a capacitance-only
+Magic extraction of the kit's cell layout (`make encoder-cells`, into
+build/encoder/cells), which the enob bench runs at tt in its own deck for
 the power row.
 `make sim BENCH=enob CORNER=slow` runs one bench at one corner on refnet's
 merged extraction, as sign-off does, or on its schematic with `SCHEMATIC=1`.
 `make block-power` splits the supply power by block from the last whole
 sign-off run's enob decks and records it in doc/runs/.
 `make thresholds-sweep` runs the thresholds row with 100 mismatch samples at
-each temperature and records the result in doc/runs/. `make crossed` runs
+each temperature and records the result in doc/runs/. `make enob-400` runs
+the enob record in the 400 mV range at the three corners and records it in
+doc/runs/enob-400.txt. `make crossed` runs
 each block's shortest bench at four crossed corners (benches/crossed.toml)
 and records it in doc/runs/. `make layout-plot` draws refnet's layout and
 `make plots` the datasheet's curves (doc/plots/) from the last whole run.

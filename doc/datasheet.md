@@ -225,8 +225,8 @@ same run).
 ![Ramp at tt](plots/ramp_tt.png)
 
 Transition levels are found by a clocked bisection at 300 MS/s on the whole
-converter, one transition a cycle, seven rounds from +-2 LSB (resolution
-1/32 LSB), against the line through the first and last transitions. Within a
+converter, one transition a cycle, nine rounds from +-2 LSB (resolution
+1/128 LSB), against the line through the first and last transitions. Within a
 round the probes go up the 15 transitions and back down, so no probe follows
 one more than about 1 LSB away. The figures below are from the linearity
 bench (refnet extracted, the rest schematic).
@@ -445,9 +445,14 @@ The histogram DNL and INL at tt are shown below
 
 ![Model DNL and INL at tt](plots/model_linearity_tt.png)
 
-Each tap's response is fitted with one pole and the follower's feed-through
-(the share of a step that passes through its C_gs at once), and the model's
-transitions are bisected on the transistors' own schedule. The model leaves
+Each tap's .ac response at its decision level is fitted with the tap's own
+pole, a second pole or a delay for the lag beyond it (the chain's spread RC
+and the wiring), and a left-half-plane zero for the follower's feed-through
+through its C_gs, taking the simplest of these forms that holds; the model
+runs a delay line and two first-order states a tap. A step bench
+(tests/model/tap_step_tb.sv) holds the model's residue at T/2 and T within
+5% of the exact two-pole step. The model's transitions are bisected on the
+transistors' own schedule, nine rounds to 1/128 LSB. The model leaves
 out noise, clock jitter, comparator metastability, and the 50 ohm sources
 with the pins' own pole.
 The planted fault of tap p5's chain one unit short puts the model's INL at
