@@ -74,7 +74,7 @@ one more than about 1 LSB away. On the 128-sample ENOB record an ideal 4-bit qua
 4.12 bits, depending on the amplitude and phase of the sine, so the figure
 resolves about 0.1 bit. Full scale at 800 mV nominal is 799.7 mV at tt,
 824.6 mV at slow and 734.2 mV at fast (refnet bench, DC taps). The drawn
-refnet measures 811.9 x 339.2 um (0.2754 mm2), and the routed encoder's die
+refnet measures 811.9 x 342.1 um (0.2777 mm2), and the routed encoder's die
 4440 um2. With the comparators, bias and clock buffer estimated from their
 devices, the converter comes to about 0.34 mm2 before top-level wiring.
 doc/datasheet.md has every figure per corner.

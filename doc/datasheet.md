@@ -277,8 +277,11 @@ The power of each block is listed below. The analog blocks were measured by
 `make block-power` (benches/block_power.py, record doc/runs/block-power.txt),
 which reruns the sign-off run's enob deck at each corner (refnet extracted,
 the rest schematic, the same sine) with each block's supply through its own
-0 V source, averaged over the six cycles from 20 ns. The encoder is an
-estimate.
+0 V source, averaged over the six cycles from 20 ns. That record predates
+the segment-current lever (section 9.1) and the preamp clamps, and was not
+rerun: refnet now takes about 5.5% less (an .op of bias and refnet at
+tt/800 reads 7.91 mA against 8.37 mA of supply) and the preamplifiers a
+little more.
 
 | block | tt (mW) | slow (mW) | fast (mW) | method |
 |---|---|---|---|---|
@@ -288,26 +291,41 @@ estimate.
 | clock buffer | 0.68 | 0.52 | 0.94 | measured |
 | bias cell with I_BIAS | 0.07 | 0.06 | 0.08 | measured |
 | sum of the analog blocks | 20.65 | 17.42 | 23.61 | measured |
-| encoder, routed, as transistors | 0.90 | not run | not run | measured, 12 cycles of the enob sine, `signoff sim signoff/adc.toml enob --corner tt`, refnet extracted, the rest schematic |
+| encoder, routed, as transistors with extracted cells | 1.454 | not run | not run | measured in its own deck (section 9.1) |
 | encoder, the flow's report_power | 1.68 | 1.28 | 1.95 | estimate, routed netlist |
 
-The encoder's figures are OpenROAD's report_power on the routed encoder in
-the same run's encoder_flow bench, at 0.6 toggles a cycle on each thermometer
-bit (flow/sta.tcl), on the tt (1.80 V, 25 C), ss (1.60 V, -40 C) and ff
-(1.95 V, -40 C) Liberty. The flow's own default-activity estimate is 0.89 mW
-slow and 1.34 mW fast. The enob bench measures the encoder at tt as
-transistors: the routed netlist of the same flow in the kit's cells, with
-its clock tree, port buffers and load cells, OpenRCX's wire capacitance
-lumped on each net and junction areas added (doc/blocks/clock-bias-encoder.md
-section 4a), on its own 0 V source from the converter's supply, over 12
-cycles of the near-Nyquist sine. It takes 0.90 mW against the flow's 1.68 mW,
-and the whole converter 21.55 mW. The flow's figure assumes 0.6 toggles a
-cycle on every thermometer bit and carries activity on through the
-registers, while the one-hot word changes two bits a cycle; that is the
-likely main part of the difference, which was not broken down further. Its
-9 codes in the window agree with d_cosim's in 9 of 9. Not run: the
-transistor encoder at slow and fast, and its share over the whole record.
+The encoder's report_power figures are OpenROAD's on the routed encoder in
+an earlier sign-off run's encoder_flow bench, with the flow's clkbuf_16 clock
+tree, at 0.6 toggles a cycle on each thermometer bit (flow/sta.tcl), on the
+tt (1.80 V, 25 C), ss (1.60 V, -40 C) and ff (1.95 V, -40 C) Liberty; with
+the clkbuf_4 tree now in flow/config.mk the flow reads 1.46 mW at tt.
 
+### 9.1 The power row
+
+The power row is judged at tt: power_mw is the converter's supply power over
+the enob record, with the encoder in d_cosim drawing nothing, plus the
+encoder's power from its own deck. That deck runs the routed encoder alone at
+the converter's supply voltage as 1,956 transistors, every cell taken from a
+capacitance-only Magic extraction of the kit's layout (dfrtp_1's clock-only
+energy 0.0441 pJ a cycle against 0.0408 pJ in the tt Liberty;
+tests/test_kit_cells.py), with OpenRCX's wire capacitance lumped a net. Its
+thermometer pins are driven by copies of the converter's SR latch, set and
+reset as an ideal flash converts the record's sine, and its clock by a copy
+of the clock buffer; those drivers run on a measured supply beside an
+identical set with no encoder, and the difference (the charge of the
+encoder's pins) counts. Its 24-cycle window toggles each thermometer bit
+0.614 a cycle against the record's 0.607, and its codes must equal the ideal
+codes at the encoder's latency: any mismatch, fewer than 24 codes or a bit
+that never moves fails the run. doc/blocks/clock-bias-encoder.md section 4
+has the deck and the levers.
+
+The kit's SPICE cells carry no junctions and none of the cells' own wiring,
+and read the encoder at 0.90 mW; with the extracted cells the same routed
+encoder took 1.70 mW, and 1.454 mW with a clock tree of clkbuf_4 (the flow
+chose clkbuf_16). That left the row at 22.15 mW, so the segment current was
+lowered by 5.5% through the bias cell's source unit (6.4/0.7 from 6/0.7),
+with refnet's bars lengthened to 5.73/3.86 so that FS holds at tt. The
+figures of the sign-off run are in section 4.
 The area of each block is listed below. The comparators, bias and clock
 buffer are not drawn, so their areas are estimated from the devices in
 cells/*.spice. Each device's active area is its finger width times its
@@ -318,12 +336,12 @@ so the drawn comparators may come out larger.
 
 | block | area (um2) | source |
 |---|---|---|
-| refnet, 811.9 x 339.2 um | 275440 | drawn and extracted, sign-off run of refnet.toml |
+| refnet, 811.9 x 342.1 um | 277720 | drawn and extracted, sign-off run of refnet.toml |
 | comparators, 15 x 928 um2 active | 55700 | estimated |
 | bias cell, 249 um2 active | 1000 | estimated |
 | clock buffer, 222 um2 active | 900 | estimated |
 | encoder, die (core 3716) | 4440 | routed, encoder_flow |
-| sum before top-level wiring | about 337500 (0.34 mm2) | |
+| sum before top-level wiring | about 339800 (0.34 mm2) | |
 
 ## 10. Reference network
 
@@ -355,9 +373,10 @@ sign-off run of refnet.toml passes. DRC is clean in the kit's KLayout deck and
 in Magic, and LVS by Magic and netgen matches 251 devices and 22 ports. The
 taps bench on the extraction of refnet alone gives a tap-step error of 0.0065
 LSB at slow/400 and 0.0529 LSB at slow/800, the worst of each range, against
-0.1 LSB. The block measures 811.9 x 339.2 um (0.2754 mm2), its wiring adds
-17.8 pF over all nets, and the worst series metal in a tap path is 0.694 ohm
-against 0.92 ohm, 1% of R_u (R15, `make layout`). A planted fault, one unit
+0.1 LSB. The block measures 811.9 x 342.1 um (0.2777 mm2), its wiring adds
+17.8 pF over all nets (before the bars grew to 3.86 um), and the worst
+series metal in a tap path is 0.697 ohm against 0.97 ohm, 1% of R_u (R15,
+`make layout`). A planted fault, one unit
 strapped short, is caught by LVS.
 
 The follower tracks are stacked as the follower pairs nest, and every chain

@@ -77,7 +77,7 @@ prints the worst (0.694 ohm at p1, against 0.92 ohm). The extraction holds
 capacitance only, so the extracted DC taps equal the schematic's, and the
 drawn network's rows that move are the AC ones.
 
-The drawn block is 811.9 x 339.2 um (2.754e5 um2, `signoff run
+The drawn block is 811.9 x 342.1 um (2.777e5 um2, `signoff run
 signoff/refnet.toml`), with 17.8 pF of wiring capacitance in all. Each tap
 from 1 to 7 carries 131-180 fF of it, and each follower source 413-750 fF,
 most of it to fixed nodes (the follower's own n-well and drain bars, 190 fF
