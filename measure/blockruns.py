@@ -321,7 +321,8 @@ def fit_tap(frequencies, response):
     passes tau_z / tau_1 of a step at once. Each of FORMS is a linear fit
     (_form), with its delay searched from 0 to the one-pole tau_1 (_search);
     the simplest form that no richer one beats by FORM_GAIN and FORM_FLOOR is
-    kept."""
+    kept, unless it misses by more than FIT_TOLERANCE, when a richer form that
+    misses by less is taken."""
     if len(frequencies) != len(response) or len(response) < 5:
         raise MeasureError("a response needs five points or more, one a frequency")
     if not all(math.isfinite(value.real) and math.isfinite(value.imag) for value in response):
@@ -353,7 +354,10 @@ def fit_tap(frequencies, response):
         if not level:
             continue
         best = min(level)
-        if chosen is None or (best[0] < FORM_GAIN * chosen[0] and chosen[0] - best[0] > FORM_FLOOR):
+        # a richer form is also taken where the simpler one misses by more than
+        # FIT_TOLERANCE and the richer one misses by less
+        if chosen is None or (best[0] < FORM_GAIN * chosen[0] and chosen[0] - best[0] > FORM_FLOOR) or (
+                chosen[0] > FIT_TOLERANCE and best[0] < chosen[0]):
             chosen = best
     if chosen is None:
         raise MeasureError("the response is none of the tap's forms (real poles, a left-half-plane zero)")

@@ -6,6 +6,7 @@ import math
 import subprocess
 from pathlib import Path
 
+import numpy
 import pytest
 
 from measure import bisection, blockruns, modelrun, patterns, spectrum, tapmap
@@ -228,6 +229,19 @@ def test_fit_takes_the_simplest_form_that_holds():
     assert blockruns.fit_tap(*response(4e8, None, 0.2e-12)) == pytest.approx((tau_of(4e8), 0.0, 0.0, 0.0), rel=0.02, abs=1e-14)
     tau_1, tau_2, tau_z, delay = blockruns.fit_tap(*response(2.63e8, 1e9))
     assert tau_2 == pytest.approx(tau_of(1e9), rel=1e-3) and tau_z == 0.0 and delay == 0.0
+
+
+def test_fit_takes_a_richer_form_where_the_simplest_misses():
+    # a 500 ps pole with a 40 ps delay and a 6 % ripple that no form follows:
+    # one pole misses by 0.057 of the gain, a pole and a delay by 0.030, which
+    # is not half; the pole and its delay are kept rather than a failed fit
+    frequencies = numpy.logspace(6, 11, 101)
+    s = 2j * math.pi * frequencies
+    response = 1 / (1 + s * 0.5e-9) * numpy.exp(-s * 40e-12) * (1 + 0.06 * numpy.sin(frequencies / 1.5e8))
+    tau_1, tau_2, tau_z, delay = blockruns.fit_tap(list(frequencies), [complex(value) for value in response])
+    assert tau_1 == pytest.approx(0.5e-9, rel=0.05)
+    assert tau_2 == 0.0 and tau_z == 0.0
+    assert 30e-12 < delay < 60e-12
 
 
 def exact_residue(tau_1, tau_2, delay, t, tau_z=0.0):
