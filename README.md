@@ -28,86 +28,93 @@ delay.
 
 The table gives each row of the specification with its worst figure over the
 corners it names (tt; slow = ss, 1.62 V, -40 C, res high; fast = ff, 1.98 V,
-85 C, res low), from one whole `signoff run signoff/adc.toml` of this tree,
-the sign-off run of adc.toml. Its converter benches simulate refnet's merged
+85 C, res low), from the sign-off runs of the clean-clone `.ci/run` of commit
+50f9584 (run 1 below). Its converter benches simulate refnet's merged
 extraction with every other block as schematic transistors and the encoder in
 ngspice through d_cosim, written "refnet extracted" below. The sign-off
 tool's own table says "met on the schematic" for those rows, because not
 every block is extracted. The drawn refnet's rows come from `signoff run
-signoff/refnet.toml`. Rows not met stand on signoff/pending with their
-reasons.
+signoff/refnet.toml` in the same run. Run 1 was stopped in its residue bench,
+before the planted faults: its linearity and model runs at tt/400 had failed
+in the tap fit, which is mended in commit 4a27e43 (doc/design-notes.md 7).
+Rows not met stand on signoff/pending with their reasons.
 
 | row | limit | worst figure | typical (tt) | bench, netlist, conditions | state |
 |---|---|---|---|---|---|
 | function_tt | 0 code faults | 0 | 0 | function, refnet extracted, tt, 800 mV | met |
 | function | 0 code faults | 0 | 0 | function, refnet extracted, 3 corners, 800 mV | met |
-| enob | >= 3.5 bit | 3.81 | 4.00 | enob, refnet extracted, 3 corners, 147.7 MHz, -1 dBFS, 128 samples | met |
-| power | <= 22 mW | 21.55 | 21.55 | enob, refnet extracted, tt, 1.8 V, 800 mV, the routed encoder as transistors (0.90 mW of it; the flow's report_power 1.68 mW) over 12 cycles; also 21.55 mW (0.898 mW) in the sign-off run of the clean-clone .ci/run of commit 56618ac | met |
-| dnl | <= 0.5 LSB | 0.065 | 0.031 | linearity, refnet extracted, 3 corners, both ranges | met |
-| inl | <= 0.5 LSB | 0.069 | 0.031 | linearity, refnet extracted, 3 corners, both ranges | met |
-| thresholds | <= 0.5 LSB | 0.423 | | thresholds, refnet extracted, slow, 400 mV, -40 and 85 C, 20 samples each | met |
-| bandwidth | >= 600 MHz | 246.9 | 265.5 | refnet, refnet extracted, 3 corners, both ranges | missed, gives way to thresholds (pending) |
-| bandwidth_1ghz (stretch) | >= 1000 MHz | 246.9 | 265.5 | refnet, refnet extracted | missed |
-| tap_step | <= 0.1 LSB | 0.0066 | 0.0036 | refnet, refnet extracted, 3 corners, 400 mV | met |
-| tap_step (refnet.toml) | <= 0.1 LSB | 0.0065 | 0.0036 | taps, extracted refnet alone, 3 corners, 400 mV | met |
-| tap_step_800 (refnet.toml) | <= 0.1 LSB | 0.0529 | 0.0090 | taps, extracted refnet alone, 3 corners, 800 mV | met |
+| enob | >= 3.5 bit | 4.016 (tt) | 4.016 | enob, refnet extracted, 3 corners, 147.7 MHz, -1 dBFS, 128 samples; slow 4.073, fast 4.034 | met |
+| power | <= 22 mW | 21.38 | 21.38 | enob, refnet extracted, tt, 1.8 V, 800 mV: the record without the encoder 19.93 mW, the routed encoder as transistors with extracted cells in its own deck 1.454 mW (the flow's report_power 1.46 mW) | met, 0.62 mW of margin |
+| dnl | <= 0.5 LSB | 0.048 (slow/800) | 0.007 | linearity, refnet extracted, 3 corners, both ranges, 1/128 LSB (tt/400 not measured in run 1) | met |
+| inl | <= 0.5 LSB | 0.049 (slow/800) | 0.009 | linearity, as dnl | met |
+| thresholds | <= 0.5 LSB | 0.346 | | thresholds, refnet extracted, slow, 400 mV, -40 and 85 C, 20 samples each | met |
+| bandwidth | >= 600 MHz | 237.6 (slow/800) | 264.3 | refnet, refnet extracted, 3 corners, both ranges | missed, out of reach in the locked limits (pending) |
+| bandwidth_1ghz (stretch) | >= 1000 MHz | 237.6 | 264.3 | refnet, refnet extracted | missed |
+| tap_step | <= 0.1 LSB | 0.0065 (slow/400) | 0.0036 | refnet, refnet extracted, 3 corners, 400 mV | met |
+| tap_step (refnet.toml) | <= 0.1 LSB | 0.0064 | | taps, extracted refnet alone, 3 corners, 400 mV | met |
+| tap_step_800 (refnet.toml) | <= 0.1 LSB | 0.0443 | | taps, extracted refnet alone, 3 corners, 800 mV | met |
 | DRC, LVS (refnet.toml) | clean, matched | 0, matched | | KLayout deck and Magic; Magic and netgen | met |
-| model_agreement | <= 0.1 LSB | 0.058 | 0.017 | linearity, model beside the transistors (refnet extracted), 3 corners, both ranges | met |
-| model_enob_long (stretch) | >= 3.8 bit | 4.087 | 4.093 | model, 4096 samples, 149.93 MHz, -1 dBFS, 3 corners | met |
-| encoder_bench | 0 mismatches | 0 | | encoder, RTL in Icarus, 40728 words | met |
+| model_agreement | <= 0.1 LSB | 0.031 (slow/800, fast/800) | 0.023 | linearity, model beside the transistors (refnet extracted), 3 corners, both ranges, 1/128 LSB (tt/400 not measured in run 1) | met |
+| model_enob_long (stretch) | >= 3.8 bit | 4.082 (tt) | 4.082 | model, 4096 samples, 149.93 MHz, -1 dBFS (the other corners not reached in run 1) | met |
+| encoder_bench | 0 mismatches | 0 | | encoder, RTL in Icarus | met |
 | encoder_reset | 0 cycles | 0 | | encoder, RTL in Icarus | met |
-| encoder_setup | >= 0 ns | +0.321 | | encoder_flow, routed encoder, slow and fast Liberty, 300 MHz, 5 % derate | met |
-| encoder_hold | >= 0 ns | +0.266 | | encoder_flow, routed encoder, slow and fast Liberty, 5 % derate | met |
+| encoder_setup | >= 0 ns | +0.354 | | encoder_flow, routed encoder (clkbuf_4 clock tree), slow and fast Liberty, 300 MHz, 5 % derate | met |
+| encoder_hold | >= 0 ns | +0.274 | | encoder_flow, as encoder_setup | met |
 | encoder_route | 0 violations | 0 | | encoder_flow, routed encoder | met |
 
-The project's own rows in signoff/adc.toml (comparator, encoder_cosim,
-vbp_ripple, range_step, fs_tt, and the model's histogram DNL and INL, 0.013
-and 0.012 LSB worst) are all met. The noise row (an estimate from .noise,
-at most 0.11 LSB rms, which costs 0.1 bit) reads 0.0172 LSB worst, at
-fast/400 (`signoff sim signoff/adc.toml noise --corner tt,slow,fast`, refnet
-extracted; not yet in a sign-off run). doc/datasheet.md section 4
-lists them with their figures.
+The project's own rows in signoff/adc.toml are listed in doc/datasheet.md
+section 4. Of those, preamp_gain and residue are missed and stand on
+signoff/pending: the preamp's gain at each corner's own decision level reads
+5.38 at fast/400 and 5.75 at fast/800 against 6 (7.52 and 9.67 at the tt and
+slow minima), and a threshold moves by up to 0.94 LSB between a sample after
++FS and one after -FS at slow/800 (`signoff sim signoff/adc.toml residue
+--corner slow`, refnet extracted, before the segment-current lever), against
+0.1 LSB. The residue is nearly the same at every transition, which reads as
+the taps' linear lag; that reading was not tested with ideal taps.
 
-The DNL and INL figures carry the bisection's resolution of 1/32 LSB. The
+The ENOB at slow was 3.81 bits before this step, against 4.00 at tt. Runs at
+slow/800 with each suspect removed on a copy traced it to the preamp's
+bleeds: a weak side whose current falls under its bleed's lets the bleed
+pull its cascode source to 1.57 V, and at Nyquist every comparator must come
+back from there on each sample. Two lvt diode clamps between the cascode
+sources mend it at full gain (doc/design-notes.md 5.6): ENOB at slow/800
+4.006 against 4.077 at tt in the runs that measured them, and 3.947 to 4.054
+bits with the preamp loads +-5% and V_CM 0.18 and 0.22 V.
+
+The DNL and INL figures carry the bisection's resolution of 1/128 LSB. The
 bisection probes go up the transitions and back down, so no probe follows
-one more than about 1 LSB away. On the 128-sample ENOB record an ideal 4-bit quantiser reads 3.88 to
-4.12 bits, depending on the amplitude and phase of the sine, so the figure
-resolves about 0.1 bit. Full scale at 800 mV nominal is 799.7 mV at tt,
-824.6 mV at slow and 734.2 mV at fast (refnet bench, DC taps). The drawn
-refnet measures 811.9 x 342.1 um (0.2777 mm2), and the routed encoder's die
-4440 um2. With the comparators, bias and clock buffer estimated from their
-devices, the converter comes to about 0.34 mm2 before top-level wiring.
-doc/datasheet.md has every figure per corner.
+one more than about 1 LSB away. On the 128-sample ENOB record an ideal 4-bit
+quantiser reads 3.88 to 4.12 bits, depending on the amplitude and phase of
+the sine, so the figure resolves about 0.1 bit. Full scale at 800 mV nominal
+is 799.2 mV at tt, 825.1 mV at slow and 733.4 mV at fast (refnet bench, DC
+taps, run 1). The drawn refnet measures 811.9 x 342.1 um (0.2777 mm2), and
+the routed encoder's die 4440 um2. With the comparators, bias and clock
+buffer estimated from their devices, the converter comes to about 0.34 mm2
+before top-level wiring. doc/datasheet.md has every figure per corner.
 
-The whole .ci/run on a clean clone took 29.6, 31.1 and 25.8 minutes on 8
-cores in three runs, the last on this tree's code (each exit 0, adc.toml SIGNOFF OPEN with the bandwidth rows on signoff/pending,
-refnet.toml SIGNOFF PASS). Those runs predate the transistor encoder and
-the noise bench: the enob tt run now adds its 16.5-minute power deck, `make
-encoder-netlist` one flow run (about 2.5 minutes) and the noise bench six
-runs of 0.7-1.5 minutes. In the clean-clone .ci/run of commit 56618ac the
-enob runs took 19.0 (fast), 21.3 (slow) and 22.0 minutes (tt, the record
-and the power deck side by side, 20.5 and 21.9 minutes of ngspice) on 8
-cores shared with the other benches. The sign-off run of adc.toml made to collect the
-figures spent 16.6 minutes on its rows and 8.4 minutes on its three planted
-faults. The sign-off run of refnet.toml took 6.4 minutes
-(DRC 2.0, LVS 1.1, extraction 0.9, taps 1.6 and its planted fault 0.8). The
-minutes a run of each bench below are read from the file times of that run's
-folders (refnet extracted, the rest schematic).
+`.ci/run` builds refnet's drawing and extraction beside the encoder's flow
+run, runs `make test`, then signs off every configuration at once, each into
+its own log, and prints the minutes of each phase. CI_TOTALS_PLACEHOLDER
+The minutes a run of each bench below are read from the file times of run
+1's folders, on 8 cores shared by the sign-off's own eight slots, refnet.toml
+and, from 30 minutes in, three runs of `make enob-400` (refnet extracted, the
+rest schematic).
 
 | bench | minutes a run | runs |
 |---|---|---|
-| enob | 7.2-7.4 | 3 corners, the record with d_cosim |
-| enob, tt with the transistor encoder | 31.3 | tt: the record (13.7) and the 12-cycle power deck (16.5), `signoff sim` on a loaded machine, where the record alone took 11.0 |
-| linearity | 5.5-6.8 | 3 corners x 2 ranges |
-| function | 5.2-5.6 | 3 corners, and once more for its planted fault at tt |
-| range_step | 2.8 | slow |
-| model | 1.3-2.8 | 3 corners x 2 ranges, and for its planted fault |
-| encoder_flow | 1.5 | once |
-| refnet | 1.2-1.5 | 3 corners x 2 ranges |
-| thresholds | 0.5 | 20 samples x 2 temperatures |
-| noise | 0.7-1.5 | 3 corners x 2 ranges (`signoff sim`, -j 1) |
-| encoder | 0.3 | once |
-| comparator, encoder_cosim | under 0.2 | 3 corners |
+| linearity | 18.3-19.8 | 3 corners x 2 ranges: the transistors' 9-round bisection (about 15.5) and the model's block runs |
+| enob | 11.0-12.1 | 3 corners, the record with d_cosim on KLU |
+| enob, tt | 17.4 | the record (11.4) and then the encoder's own deck (5.9), one ngspice after the other |
+| function | 8.8-9.1 | 3 corners, and once more for its planted fault at tt |
+| model | 4.7-13.0 | 3 corners x 2 ranges, and for its planted fault |
+| refnet | 3.6-4.3 | 3 corners x 2 ranges |
+| encoder_flow | 3.4 | once |
+| noise | up to 2.2 | 3 corners x 2 ranges |
+| thresholds | 1.1-1.6 | 20 samples x 2 temperatures |
+| comparator | 1.1-1.5 | 3 corners x (2 ranges and one run without) |
+| encoder | 0.7 | once |
+| residue | not finished in run 1 | slow, its two decks one after the other |
+| range_step, encoder_cosim | under 0.3 | slow; 3 corners |
 
 The real-number model (model/adc_model.sv, Icarus) is fed at each corner by
 its own block runs (measure/blockruns.py): every tap's DC transfer against its
