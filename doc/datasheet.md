@@ -67,45 +67,53 @@ were run outside CI (section 12).
 ## 4. Specification summary
 
 Every row of signoff/adc.limits.toml and every row that signoff/adc.toml adds
-is listed below, from the sign-off run of adc.toml, with its worst figure over
-the corners and ranges it names. The benches function, enob, linearity,
-thresholds, refnet and range_step run on refnet extracted, the rest
-schematic. The comparator bench is schematic, the encoder bench runs the RTL
-in Icarus, encoder_cosim runs it in ngspice through d_cosim, and encoder_flow
-times the routed encoder.
+is listed below with its worst figure over the corners and ranges it names,
+from the sign-off runs of the clean-clone `.ci/run` of commit 50f9584. That
+run was stopped in its residue bench, before the planted faults, after its
+linearity and model runs at tt/400 had failed in the tap fit (mended in
+commit 4a27e43); figures it did not reach are marked. The benches function,
+enob, linearity, thresholds, residue, refnet and range_step run on refnet
+extracted, the rest schematic. The comparator bench takes refnet extracted
+for its decision level and the comparator's schematic, the encoder bench
+runs the RTL in Icarus, encoder_cosim runs it in ngspice through d_cosim, and
+encoder_flow times the routed encoder.
 
 | row | limit | worst (where) | tt | bench | state |
 |---|---|---|---|---|---|
 | function_tt, function | 0 code faults | 0 | 0 | function | met |
-| enob | >= 3.5 bit | 3.81 (slow) | 4.00 | enob | met |
-| power | <= 22 mW at tt | 21.55 | 21.55 | enob, with the routed encoder as transistors (21.55 mW, 0.898 mW of it, in the sign-off run of the clean-clone .ci/run of commit 56618ac) | met (section 9) |
-| dnl, inl | <= 0.5 LSB | 0.065, 0.069 (slow/800) | 0.031 | linearity | met |
-| thresholds | <= 0.5 LSB | 0.423 (slow/400, -40 C, sample 6) | | thresholds | met |
-| bandwidth, bandwidth_1ghz (stretch) | >= 600, >= 1000 MHz | 246.9 (slow/800) | 265.5 | refnet | missed, signoff/pending |
-| tap_step | <= 0.1 LSB | 0.0066 (slow/400) | 0.0036 | refnet | met |
-| model_agreement | <= 0.1 LSB | 0.058 (slow/800) | 0.017 | linearity, model beside transistors | met |
-| model_enob_long (stretch) | >= 3.8 bit | 4.087 (slow) | 4.093 | model | met |
-| model_dnl, model_inl | <= 0.5 LSB | 0.013, 0.012 (fast/400) | 0.012 | model | met |
+| enob | >= 3.5 bit | 4.016 (tt) | 4.016 | enob | met |
+| power | <= 22 mW at tt | 21.38 | 21.38 | enob, the record plus the routed encoder's own deck (section 9.1) | met |
+| dnl, inl | <= 0.5 LSB | 0.048, 0.049 (slow/800) | 0.007, 0.009 at 800 mV | linearity (tt/400 not reached) | met |
+| thresholds | <= 0.5 LSB | 0.346 (slow/400) | | thresholds | met |
+| bandwidth, bandwidth_1ghz (stretch) | >= 600, >= 1000 MHz | 237.6 (slow/800) | 264.3 | refnet | missed, out of reach in the locked limits, signoff/pending |
+| tap_step | <= 0.1 LSB | 0.0065 (slow/400) | 0.0036 | refnet | met |
+| model_agreement | <= 0.1 LSB | 0.031 (slow/800, fast/800) | 0.023 at 800 mV | linearity, model beside transistors (tt/400 not reached) | met |
+| model_enob_long (stretch) | >= 3.8 bit | 4.082 (tt) | 4.082 | model (tt/800 only reached) | met |
+| model_dnl, model_inl | <= 0.5 LSB | 0.013, 0.012 | 0.013, 0.012 | model (tt/800 and fast/400 reached) | met |
 | encoder_bench, encoder_reset | 0 mismatches, 0 cycles | 0, 0 | | encoder | met |
-| encoder_setup, encoder_hold | >= 0 ns | +0.321 (slow), +0.266 (fast) | | encoder_flow | met |
+| encoder_setup, encoder_hold | >= 0 ns | +0.354 (slow), +0.274 (fast) | | encoder_flow | met |
 | encoder_route | 0 violations | 0 | | encoder_flow | met |
-| comparator_decisions | 0 | 0 | 0 | comparator | met |
-| preamp_gain | >= 6 V/V | 6.50 (fast) | 8.07 | comparator | met |
-| preamp_bandwidth | >= 1200 MHz | 1249 (slow) | 1362 | comparator | met |
-| strongarm_resolve | <= 500 ps | 473 (slow) | 210 | comparator | met |
-| cascode_margin, input_margin | >= 100, >= 50 mV | 442 (tt), 167 (slow) | 442, 293 | comparator | met |
+| comparator_decisions | 0 | 0 | 0 | comparator, each corner's decision level, both ranges | met |
+| preamp_gain | >= 6 V/V | 5.38 (fast/400) | 7.52 | comparator, each corner's decision level, both ranges | missed, signoff/pending |
+| preamp_bandwidth | >= 1200 MHz | 1217.8 (slow/400) | 1291.9 | comparator, each corner's decision level, both ranges | met |
+| strongarm_resolve | <= 500 ps | 477 (slow) | 209 | comparator | met |
+| cascode_margin, input_margin | >= 100, >= 50 mV | 442 (tt), 167 (slow) | 442, 293 | comparator, all pins at 1.10 V | met |
 | encoder_cosim | 0 codes | 0 | 0 | encoder_cosim | met |
-| vbp_ripple | <= 0.5 mV | 0.398 (slow/800) | 0.108 | refnet | met |
-| range_step | <= 10 cycles at slow | 1 | | range_step | met |
-| fs_tt | <= 2 % at tt | 0.60 (tt/400) | 0.04 at 800 mV | refnet | met |
-| noise (estimate) | <= 0.11 LSB rms | 0.0172 (fast/400) | 0.0063 at 800 mV | noise, from `signoff sim`, not yet a sign-off run (section 6) | met |
+| vbp_ripple | <= 0.5 mV | 0.380 (slow/800) | 0.124 | refnet | met |
+| range_step | <= 10 cycles at slow | not reached | | range_step | met in every earlier run |
+| fs_tt | <= 2 % at tt | 0.52 (tt/400) | 0.10 at 800 mV | refnet | met |
+| noise (estimate) | <= 0.11 LSB rms | 0.0122 at tt/400, the only run reached | | noise | met where run |
+| residue | <= 0.1 LSB at slow/800 | 0.938 (`signoff sim signoff/adc.toml residue --corner slow`, before the segment-current lever) | | residue | missed, signoff/pending |
 
-Every row but the bandwidth rows, which stand on signoff/pending, is met.
-The three planted faults of adc.toml were caught in the same run. Swapped
-taps at comparator P3 gave 5 code faults in function_tt, a one-input majority
-gave 19483 mismatches in encoder_bench, and tap p5's chain one unit short
-(drawn and schematic alike, so LVS still matches) put the model's INL at
-0.996 to 1.008 LSB over the corners and ranges (section 13). The layout
+The 1.10 V figures of the preamp, which the rows used before, print as
+preamp_gain_1v10 and preamp_bw_1v10_mhz: 6.50 at fast and 1222 MHz at slow.
+The three planted faults of adc.toml were not reached in that run; in the
+sign-off run of commit 56618ac, swapped taps at comparator P3 gave 5 code
+faults in function_tt, a one-input majority gave 19483 mismatches in
+encoder_bench, and tap p5's chain one unit short (drawn and schematic alike,
+so LVS still matches) put the model's INL at 0.996 to 1.008 LSB over the
+corners and ranges (section 13); the last was run again on the current model
+at tt (model bench on a patched copy): INL 1.008 LSB at 800 mV. The layout
 fault of refnet.toml is caught by LVS (section 10).
 
 ## 5. Full scale, latency and input capacitance
@@ -145,24 +153,28 @@ ENOB is measured on a coherent 128-sample record, 63 cycles (147.66 MHz), at
 definition from the full-scale range. On this record an ideal 4-bit quantiser
 reads 3.88 to 4.12 bits, depending on the sine's amplitude and phase. Power is
 the supply's mean over the record with the 20 uA bias. The figures below are
-from the enob bench (refnet extracted, the rest schematic).
+from the enob bench in the clean-clone `.ci/run` of commit 50f9584 (refnet
+extracted, the rest schematic).
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| ENOB (bit) | 4.00 | 3.81 | 4.02 | >= 3.5 |
-| SINAD (dB) | 24.3 | 23.3 | 24.5 | |
-| power without the encoder (mW) | 20.70 | 17.44 | 23.57 | <= 22 at tt |
-| power with the routed encoder as transistors (mW) | 21.55 | not run | not run | <= 22 at tt |
+| ENOB (bit) | 4.016 | 4.073 | 4.034 | >= 3.5 |
+| SINAD (dB) | 24.41 | 24.79 | 24.62 | |
+| full scale from the DC taps (mV) | 799.0 | 830.8 | 732.5 | 800 nominal |
+| power without the encoder (mW) | 19.93 | 16.78 | 22.62 | |
+| power with the routed encoder as transistors (mW) | 21.38 | not run | not run | <= 22 at tt |
 
-The power row is read at tt from a second deck of the enob bench: the same
-converter and sine with the routed encoder as transistors on the converter's
-supply, averaged over 12 cycles (21 to 61 ns), since a run of the whole
-record with the encoder's 2,106 transistors was still going after 76 minutes
-of ngspice and was stopped. Over that window the
-converter without the encoder takes 20.66 mW against 20.70 mW over the
-record (`signoff sim signoff/adc.toml enob --corner tt`, refnet extracted, the rest schematic). The ENOB and the power without the encoder in the table
-are the sign-off run's; the tt record of this run repeats them (4.00 bits,
-20.70 mW).
+The power row is read at tt: the record's supply power with the encoder in
+d_cosim, which draws nothing, plus the routed encoder's power from its own
+deck (section 9.1), 1.454 mW. The encoder deck's window toggles each
+thermometer bit 0.614 a cycle against the record's 0.607, and its 24 codes
+equal the ideal codes. Before this step the slow corner read 3.81 bits
+against 4.00 at tt: the preamp's bleeds held a weak side's cascode source
+near the supply after a large input, and at Nyquist every comparator had to
+come back from there on each sample. Two lvt diode clamps between the cascode
+sources mend it (doc/design-notes.md 5.6).
+
+ENOB_400_PLACEHOLDER
 
 The spectrum of the tt record is shown below (`make plots`, same run). Its
 spurs are the quantisation harmonics of a 4-bit converter.
