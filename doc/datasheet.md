@@ -498,21 +498,28 @@ therefore names the INL row.
 The items below are open and stand on signoff/pending with their best
 figures and reasons.
 
-1. bandwidth, 246.9 MHz at slow/800 against 600 MHz (section 10). The preamp
-   inputs are sized for the thresholds row, and bandwidth gives way to it
-   (doc/design-notes.md section 5.2).
-2. tail-margin (R19), 34 mV at fast/400 against 50 mV.
-3. delay-spread (R10), 9.1 to 12.9 ps against the 6 ps share of the skew budget.
-4. crossed-preamp-bandwidth, 1102 and 1189 MHz against 1200 MHz (section 12).
-5. crossed-strongarm-resolve, 530 ps against 500 ps (section 12).
-6. clock-skew. clki is one schematic net, so the 5 ps budget waits for a drawn
+1. bandwidth, 237.6 MHz at slow/800 against 600 MHz (section 10), entered
+   as out of reach in the locked limits. The preamp inputs are sized for the
+   thresholds row, and bandwidth gives way to it (doc/design-notes.md section
+   5.2); the segment-current lever of section 9.1 cost it 9 MHz.
+2. preamp_gain (review R20, R37). At each corner's own decision level the
+   preamp's gain is 5.38 at fast/400 and 5.75 at fast/800 against 6. Loads
+   that reach 6.13 took ENOB at slow to 3.39 bits before the clamps, and with
+   the clamps the bandwidth at slow (1217.8 MHz) leaves no room for the 10%
+   more load that 6.0 needs (doc/design-notes.md sections 2 and 5.6).
+3. residue (review R42, R43), 0.938 LSB at slow/800 against 0.1 LSB, nearly
+   the same at every transition; read as the taps' linear lag, which was not
+   tested with ideal taps (doc/design-notes.md section 5.6).
+4. tail-margin (R19), 30 mV at fast/400 against 50 mV.
+5. delay-spread (R10), 9.2 to 13.3 ps against the 6 ps share of the skew budget.
+6. crossed-preamp-bandwidth, 1102 and 1189 MHz against 1200 MHz (section 12).
+7. crossed-strongarm-resolve, 530 ps against 500 ps (section 12).
+8. clock-skew. clki is one schematic net, so the 5 ps budget waits for a drawn
    clock tree.
-7. preamp-decision-level (review R20). At each corner's own decision level
-   the preamp's gain is 5.43 at fast/400 and 5.77 at fast/800 against 6.
-   Loads that reach 6.13 take ENOB at slow to 3.39 bits, so the preamp rows
-   stay at 1.10 V (doc/design-notes.md section 2).
-8. bank-wire-estimates (review R22). The tap and q nets of the undrawn bank
+9. bank-wire-estimates (review R22). The tap and q nets of the undrawn bank
    carry no wire estimate from the landed floorplan.
 
+The crossed corners (section 12) and the 100-sample thresholds sweep were
+not run again on this tree.
 The comparators, bias, clock buffer and top level are not drawn, so their
 areas are estimates (section 9).
