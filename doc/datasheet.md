@@ -359,25 +359,27 @@ so the drawn comparators may come out larger.
 
 The bandwidth is taken at each tap from its own input pin, INP and INN driven
 equal and opposite, the input where the tap's comparators decide, loaded by
-the 15 comparators. The figures below are from the refnet bench (refnet
-extracted, the rest schematic), with the schematic's bandwidth from the
-clean-clone CI run before the benches moved to the extraction. R10, R18 and
-R19 are items of the design review (doc/review.md).
+the 15 comparators. The figures below are from the refnet bench in the
+clean-clone `.ci/run` of commit 50f9584 (refnet extracted with its 5.73/3.86
+bars and the segment halves at 2 x 246 uA at tt, the rest schematic), with
+the schematic's bandwidth from an earlier clean-clone CI run of the second
+allocation before the lever. R10, R18 and R19 are items of the design review
+(doc/review.md).
 
 | figure | range | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| worst-tap bandwidth (MHz) | 800 mV | 265.5 | 246.9 | 292.6 | >= 600 |
-| worst-tap bandwidth (MHz) | 400 mV | 335.9 | 305.4 | 346.8 | >= 600 |
-| same on the schematic (MHz) | 800 / 400 mV | 355 / 482 | 322 / 424 | 405 / 503 | |
-| tap 6 R / C at its decision | 800 mV | 709 ohm / 683 fF | 737 ohm / 763 fF | 665 ohm / 675 fF | |
-| tap-step error (LSB) | 800 / 400 mV | 0.0090 / 0.0036 | 0.0534 / 0.0066 | 0.0050 / 0.0024 | <= 0.1 |
-| VBP ripple (mV) | 800 mV | 0.108 | 0.398 | 0.118 | <= 0.5 |
-| smallest source-half V_SD margin (mV) | 800 mV | 436 | 153 | 718 | >= 100 (R18) |
-| t = 0 preamp tail V_DS - V_DSsat (mV) | 400 mV | 144 | 264 | 34 | >= 50 (R19) |
-| mean tap delay spread (ps) | 800 / 400 mV | 9.9 / 10.3 | 12.3 / 12.9 | 10.4 / 9.1 | 6 (R10) |
+| worst-tap bandwidth (MHz) | 800 mV | 264.3 | 237.6 | 283.0 | >= 600 |
+| worst-tap bandwidth (MHz) | 400 mV | 320.9 | 295.7 | 331.6 | >= 600 |
+| same on the schematic, before the lever (MHz) | 800 / 400 mV | 355 / 482 | 322 / 424 | 405 / 503 | |
+| tap 6 R / C at its decision | 800 mV | 748 ohm / 671 fF | 779 ohm / 750 fF | 700 ohm / 669 fF | |
+| tap-step error (LSB) | 800 / 400 mV | 0.0088 / 0.0036 | 0.0448 / 0.0065 | 0.0049 / 0.0024 | <= 0.1 |
+| VBP ripple (mV) | 800 mV | 0.124 | 0.380 | 0.116 | <= 0.5 |
+| smallest source-half V_SD margin (mV) | 800 mV | 456 | 169 | 739 | >= 100 (R18) |
+| t = 0 preamp tail V_DS - V_DSsat (mV) | 400 mV | 140 | 261 | 30 | >= 50 (R19) |
+| mean tap delay spread (ps) | 800 / 400 mV | 9.5 / 10.6 | 12.2 / 13.3 | 10.7 / 9.2 | 6 (R10) |
 
-Tap 6 at slow/800 carries 763 fF against 547 fF on the schematic, so the
-drawing adds 216 fF there. About half of the schematic figure is four preamp
+Before the lever, tap 6 at slow/800 carried 763 fF against 547 fF on the
+schematic, so the drawing adds about 216 fF there. About half of the schematic figure is four preamp
 gates of about 66 fF each, which the tail does not bootstrap at balance.
 
 refnet is drawn by layout/refnet.tcl from the kit's generators, and its
