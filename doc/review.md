@@ -32,10 +32,10 @@ every other block as schematic, which is what adc.toml simulates;
 | R17 | planned layout fault could not be caught by its row | [[fault]] refnet_tap7_unit_strap in signoff/refnet.toml, fails = "lvs", build = "make layout" (CI) | covered: caught by LVS |
 | R18 | B half loses saturation at slow/800 | refnet bench prints every half's V_SD margin at its decision (vdsm_*, vds_margin_min_mv) | covered: 153 mV minimum at slow/800 (refnet, extracted, CI), at least 100 mV |
 | R19 | wider followers put the preamp tails in triode at fast/400 | refnet bench prints the t = 0 tail V_DS and V_DSsat; comparator bench prints the tail margin at a low decision level | open: +34.3 mV at fast/400 (refnet, extracted, CI) against +50 mV after three attempts (doc/design-notes.md 5.3); pending (tail-margin) |
-| R20 | preamp gain and bandwidth rows measured at a fixed 1.10 V | comparator bench with its common mode from refnet's mean tap at each corner and range (commit 2baead3, `signoff sim signoff/adc.toml comparator --schematic`); the rows of adc.toml stay at 1.10 V | open: gain 5.43 at fast/400 and 5.77 at fast/800 at the decision level with the preamp as built; loads that reach 6.13 cost ENOB at slow (3.39 bits, doc/design-notes.md 2); signoff/pending (preamp-decision-level) |
-| R21 | power row leaves the encoder out | enob bench at tt: a power deck with the routed encoder as transistors on the converter's supply, driven by the SR latch outputs and clkd; its share and the flow's figure printed (row power, CI) | covered: 21.55 mW with the encoder's 0.90 mW (flow 1.68 mW), over 12 cycles of the sine (`signoff sim signoff/adc.toml enob --corner tt`, extracted); the whole record with the transistor encoder is not run |
+| R20 | preamp gain and bandwidth rows measured at a fixed 1.10 V | comparator bench with its common mode from refnet's mean tap at each corner and range; rows preamp_gain and preamp_bandwidth judged there (CI) | open: gain 5.38 at fast/400 and 5.75 at fast/800 (comparator, clean-clone .ci/run of 50f9584); bandwidth met, 1217.8 MHz at slow/400; signoff/pending (adc:spec:preamp_gain) |
+| R21 | power row leaves the encoder out | enob bench at tt: the record's power plus the routed encoder as transistors in its own deck on the converter's supply voltage, driven by the converter's SR latches and clock buffer, the pins' charge counted (row power, CI) | covered: 21.38 mW at tt, the encoder 1.454 mW of it (clean-clone .ci/run of 50f9584, extracted) |
 | R22 | tap and q nets of the undrawn bank carry no wire estimate | wire estimates from the redrawn floorplan in the comparators' order (doc/design-notes.md 5.5) | open: that floorplan was not adopted; the landed floorplan's tap nets carry no estimate (signoff/pending, bank-wire-estimates) |
-| R23 | model_agreement compared different stimuli | the model is bisected on the transistors' own schedule (one probe a cycle, the same order and rounds), each tap fitted with a pole and the follower's feed-through (row model_agreement, CI) | covered: 0.094 LSB worst at slow/800, 0.031 LSB at the other corners and ranges that had printed (sign-off run of the clean-clone .ci/run of 56618ac, extracted); 0.0625 LSB at slow/800 on the schematic |
+| R23 | model_agreement compared different stimuli | the model is bisected on the transistors' own schedule (one probe a cycle, the same order and rounds), each tap fitted as in R34 (row model_agreement, CI) | covered: 0.031 LSB worst at slow/800 and fast/800, 1/128 LSB (clean-clone .ci/run of 50f9584, extracted; tt/400 not reached in that run) |
 | R24 | no noise estimate | noise bench: .noise of refnet and the preamp at the decision level, StrongARM over its integration window, referred to the input (own row noise, CI) | covered: 0.0172 LSB rms worst at fast/400 (`signoff sim signoff/adc.toml noise`, extracted); an estimate, and the datasheet says so |
 | R25 | a pending row quotes a figure no run made | signoff/pending and doc/runs/crossed-corners.md against recorded runs | covered: pending rows quote the clean-clone CI run or a named run; the crossed table carries the tail margin of the recorded `make crossed` run |
 | R26 | preamp gates load a tap with about 100 fF at its worst input | refnet bench of the third allocation printed the slowest tap's R and C at its worst input (774 ohm, 554 fF at slow/800, schematic) | open: that bench came with the third allocation, which was not adopted (doc/design-notes.md 5.5) |
@@ -46,16 +46,16 @@ every other block as schematic, which is what adc.toml simulates;
 | R31 | a transistor encoder in every enob run pushes CI time up | the transistor encoder runs in the tt power deck only, beside the record; README bench minutes; CI wall time | covered: minutes in the README from the clean-clone CI run |
 | R32 | a RANGE edge dumps the steering gates' charge onto VBC | VBC decoupling of 110 pF in the third allocation; row range_step at slow | not applicable to the landed refnet, which has no VBC; the third allocation met range_step in 1 cycle (doc/design-notes.md 5.5) |
 | R33 | the encoder's transistor netlist leaves out the cells' internal capacitance | `make encoder-cells` extracts every cell type of the routed encoder from the kit's layouts with Magic, capacitance only, checked against the kit's SPICE cell; tests/test_kit_cells.py holds dfrtp_1's clock-only energy within 10% of the tt Liberty; row power (CI) | covered: dfrtp_1 0.0441 pJ a cycle against 0.0408 pJ in the tt Liberty (0.020 pJ from the kit's SPICE cell); the encoder 1.454 mW at tt in its own deck (flow 1.46 mW) |
-| R34 | model_agreement printed stale and judged coarsely | transistor and model bisection at 1/128 LSB (9 rounds from +-2 LSB); each tap fitted as its pole, a second pole or a delay for the lag beyond it and a left-half-plane zero for the follower's feed-through, the simplest form that holds; tests recover one-pole, pole-and-delay, two-pole (263 MHz + 1 GHz) and pole-and-zero responses, and a step bench (tests/model/tap_step_tb.sv) bounds the model's residue at T/2 and T within 5% of the exact two-pole step (row model_agreement, CI) | covered: see section 1 of the README for the sign-off figure; 0.0703 LSB worst at slow/800 (`signoff sim signoff/adc.toml linearity --corner slow`, extracted, before the preamp clamps and the segment-current lever) |
+| R34 | model_agreement printed stale and judged coarsely | transistor and model bisection at 1/128 LSB (9 rounds from +-2 LSB); each tap fitted as its pole, a second pole or a delay for the lag beyond it and a left-half-plane zero for the follower's feed-through, the simplest form that holds; tests recover one-pole, pole-and-delay, two-pole (263 MHz + 1 GHz) and pole-and-zero responses, and a step bench (tests/model/tap_step_tb.sv) bounds the model's residue at T/2 and T within 5% of the exact two-pole step (row model_agreement, CI) | covered: 0.031 LSB worst (clean-clone .ci/run of 50f9584, extracted; tt/400, whose tap p6 the fit first refused, mended in 4a27e43 and run by `signoff sim signoff/adc.toml linearity --corner tt --at range_mv=400`) |
 | R35 | a broken transistor encoder passes the power row | the encoder deck compares its codes with the ideal codes at its latency: any mismatch, fewer than 24 codes, or a code bit that never moves fails the run with no figure; tests/test_enob_bench.py exercises each error path (row power, CI) | covered: 24 codes compared, no mismatch (enob, tt) |
 | R36 | the enob command ignores the corner's parameters | benches/enob.py writes the corner's value of every .param of its fixture after it (range_mv, vcm), with a test; `make enob-400` records ENOB at 400 mV at the three corners in doc/runs/enob-400.txt | covered: see the datasheet, section 6 |
 | R37 | the preamp rows still read at 1.10 V | the comparator bench takes each corner's decision level from refnet's mean tap at the bench V_CM in both ranges; preamp_gain and preamp_bandwidth are judged there, the 1.10 V figures print as preamp_gain_1v10 and preamp_bw_1v10_mhz (CI) | open: preamp_gain 5.43 at fast/400 and 5.77 at fast/800 against 6 (`signoff sim signoff/adc.toml comparator --corner fast`, before the clamps); signoff/pending (adc:spec:preamp_gain) with its attempts (doc/design-notes.md 2); the clamps leave no bandwidth margin at slow for a larger load |
-| R38 | ENOB at slow carries an odd, level-shaped error | traced (R43) and mended by two lvt diode clamps between the preamp's cascode sources (cells/preamp.spice); sensitivity runs at slow with the loads +-5% and V_CM 0.18 and 0.22 V (doc/design-notes.md 5.6); row enob (CI) | covered: ENOB at slow/800 4.006 against 4.077 at tt (`signoff sim signoff/adc.toml enob --corner C`, extracted, before the segment-current lever); sensitivity 3.947 to 4.054 bits, each at least 3.8 |
+| R38 | ENOB at slow carries an odd, level-shaped error | traced (R43) and mended by two lvt diode clamps between the preamp's cascode sources (cells/preamp.spice); sensitivity runs at slow with the loads +-5% and V_CM 0.18 and 0.22 V (doc/design-notes.md 5.6); row enob (CI) | covered: ENOB at slow/800 4.073 against 4.016 at tt (clean-clone .ci/run of 50f9584, extracted); sensitivity 3.947 to 4.054 bits, each at least 3.8 (before the segment-current lever) |
 | R39 | CI is heading for its limit | the encoder's power from its own deck beside the record (no second whole converter); every bench runs its decks one after the other; KLU for the long decks; refnet's drawing beside the encoder's flow and both configurations signed off at once in .ci/run, which prints each phase's minutes | see the README, section 2, for the clean-clone run's minutes |
 | R40 | cascoded sources have no headroom at the sine's peak at slow | the landed second-allocation sources stay; the B half's triode at the slow/800 peak (P7, 59 mV) judged by a run with the tap switches made ideal (doc/design-notes.md 5.6) | covered: the ideal-switch run reads the same 3.808 bits as built; the clamps add no current source, so no new source half is judged |
-| R41 | a swing limiter across the preamp outputs cannot keep the inputs in saturation and costs bandwidth | no device on the preamp outputs; the clamps sit between the cascode sources, low-impedance nodes, and carry nothing at balance; row preamp_bandwidth (CI) | covered: preamp_bandwidth 1222.2 MHz at slow with the clamps at 1.10 V (comparator, before the bench moved to the decision level); the sign-off figure at each decision level is in the datasheet |
+| R41 | a swing limiter across the preamp outputs cannot keep the inputs in saturation and costs bandwidth | no device on the preamp outputs; the clamps sit between the cascode sources, low-impedance nodes, and carry nothing at balance; row preamp_bandwidth (CI) | covered: preamp_bandwidth 1217.8 MHz at slow/400 and 1222.5 MHz at slow/800 at the decision level, with the clamps (clean-clone .ci/run of 50f9584) |
 | R42 | a per-gate capacitance target cannot be met, and the bump near balance comes from the bleeds | the residue bench (benches/residue.py) bisects each transition after a +FS and after a -FS sample along a Nyquist path, with its own row at slow/800; the bleeds' part traced by the runs of R43 | open: residue 0.938 LSB worst against 0.1 LSB, nearly uniform over the transitions (spread 0.156 LSB) with the clamps; signoff/pending (adc:spec:residue) |
 | R43 | the slow-corner loss was not traced to a cause | the record at 33/128 beside 63/128; each suspect removed on a test copy (tap switch ideal, taps ideal, no bleeds); doc/design-notes.md 5.6 | covered: 3.866 bits at 33/128 at slow and tt; ideal switches 3.808, ideal taps 3.839, no bleeds 4.055 bits at slow/800: the bleeds lift the weak side's cascode source to 1.57 V on every Nyquist step |
-| R44 | the power row has no margin and no named lever | the encoder on extracted cells in its own deck; the segment current 5.5% lower through the bias unit with refnet's bars at 5.73/3.86 so FS holds (cells/bias.spice, cells/refnet.spice, layout/refnet.tcl); levers and costs in doc/blocks/clock-bias-encoder.md 4c and doc/design-notes.md 5.4 (row power, CI) | covered: 21.32 mW at tt before the clamps (`signoff sim signoff/adc.toml enob --corner tt`, extracted); see the README for the sign-off figure |
+| R44 | the power row has no margin and no named lever | the encoder on extracted cells in its own deck; the segment current 5.5% lower through the bias unit with refnet's bars at 5.73/3.86 so FS holds (cells/bias.spice, cells/refnet.spice, layout/refnet.tcl); levers and costs in doc/blocks/clock-bias-encoder.md 4c and doc/design-notes.md 5.4 (row power, CI) | covered: 21.38 mW at tt, 0.62 mW of margin (clean-clone .ci/run of 50f9584, extracted) |
 | R45 | redrawing refnet in the comparators' order repeats a measured skew failure | the landed floorplan stays (layout/refnet.tcl, only the bar length changed); refnet bench prints delay_spread_ps (CI) | open: delay spread on the pending list (delay-spread) |
 | S1 | bandwidth bench could pass with one pin driven | refnet bench drives INP and INN equal and opposite at each decision bias, each tap against its own pin | fixed in the bench as built |
