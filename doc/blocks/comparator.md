@@ -92,6 +92,23 @@ signoff/adc.toml comparator --corner C`).
 | cascode V_DS - V_DSsat (mV) | 442 | 449 | 470 |
 | input V_DS - V_DSsat (mV) | 293 | 167 | 433 |
 
+The rows preamp_gain and preamp_bandwidth are judged with all four pins at
+each corner's own decision level, the mean of refnet's 16 taps at the bench
+V_CM of 0.20 V in each range, which the bench finds from refnet (extracted)
+beside the comparator. The figures below are from the clean-clone
+`.ci/run` of commit 50f9584, with the clamps (section 4) and the segment
+halves at 2 x 246 uA.
+
+| figure | range | tt | slow | fast |
+|---|---|---|---|---|
+| decision level (V) | 800 / 400 mV | 0.880 / 0.797 | 1.082 / 0.998 | 0.687 / 0.611 |
+| preamp gain (one pair) | 800 / 400 mV | 7.73 / 7.52 | 9.73 / 9.67 | 5.75 / 5.38 |
+| preamp bandwidth (MHz) | 800 / 400 mV | 1304 / 1292 | 1223 / 1218 | 1395 / 1348 |
+| tail V_DS - V_DSsat (mV) | 800 / 400 mV | 219 / 150 | 343 / 271 | 100 / 38 |
+
+At fast the tails sit at V_DS 0.10-0.17 V and lose current, and g_m/I_D is
+lowest hot, so the gain falls under 6; the item stands on signoff/pending.
+
 At the lowest decision level (fast/400, V_dec 0.615 V) the tail keeps 41 mV
 over V_DSsat (`--at vdec_low=0.615`), and the t = 0 comparator in the refnet
 bench keeps 34 mV, short of the 50 mV that the review asks for; the item is
