@@ -459,3 +459,4 @@ stays on signoff/pending.
 | a fit of two poles and a delay alone found no two real poles on taps 0..4 of both branches (slow, both ranges) | those taps lead one pole: the follower's C_gs passes a step at once, 0.40 of it at p0 and n0 falling to 0 at k = 5 (the former fit's positive shares), a left-half-plane zero that no second pole or delay makes | the tap keeps the zero, left half plane only (0 <= tau_z < tau_1); a right-half-plane zero fails the fit |
 | the fit of least miss over all forms gave n5 at slow/400 tau_1 = tau_2 = 319 ps with a 248 ps zero and a 17.5 ps delay | four free terms trade against each other where the response shows one pole | the simplest form is kept unless a richer one halves the miss and gains 0.1 % of the gain: n5 at slow/400 is one pole of 413 ps. At tt and fast taps 6 and 7 fit one pole (p7 at tt/400 a 54 ps second pole), taps 0..3 a pole, the zero (0.4-0.5 of tau_1) and at most an 82 ps second pole, taps 4 and 5 a pole with a smaller zero and at most a 37 ps delay |
 | the fitted taps do not give the taps' transient residue: an ideal step at the pins at mid-scale (slow/800, clock held) leaves 0.055-0.072 of it on p5..p7 and n5..n7 at T/2 and 0.007-0.014 at T, against 0.031-0.061 and 0.001-0.003 from the fits; the bench's 50 ohm sources let the pins overshoot 11 % 0.6 ns after a step (a transient of the model_refnet block deck, input stepped +-0.5 LSB through 1 mohm or through the bench's fixture, scratch copy) | the .ac runs are small-signal at each tap's own decision level, where its preamps balance; at mid-scale the other comparators' preamps are off balance, and a slow tail follows. The overshoot is the followers' input with the 50 ohm source | not mended. The tap description moves model_agreement little: on the same transistor runs the model with every tap settled at once reads 0.047 LSB at slow/800 (0.0156 elsewhere), the fitted taps 0.070, the former one-pole-and-feed-through model 0.070, and the fitted taps driven with the pins' own step response 0.070. The largest distance, t = +6 at slow/800 (transistors 5.934, model 6.004 LSB), is static in origin; the comparators' kickback onto the shared outer taps, which the comparator block run drives from 500 ohm each, is the suspect not yet tested |
+| the linearity and model benches stopped at tt/400 in the clean-clone .ci/run of 50f9584: "tap p6: the tap's forms miss the response by 0.0502 of its gain (at most 0.05)" | the fit keeps the simplest form that no richer one beats by half; on p6 the one pole missed by 0.0502 and a pole with a delay by 0.0276, not quite half, so the one pole was kept and then failed the tolerance (the segment-current lever and the clamps had moved the tap) | a richer form is also taken where the simpler one misses by more than the tolerance and the richer by less: p6 at tt/400 becomes a pole of 432 ps with a 27 ps delay (fit run again on that run's .ac files); a test with a 6% ripple that no form follows holds it; `signoff sim signoff/adc.toml linearity --corner tt --at range_mv=400` on 4a27e43 for the whole bench |
