@@ -174,7 +174,16 @@ near the supply after a large input, and at Nyquist every comparator had to
 come back from there on each sample. Two lvt diode clamps between the cascode
 sources mend it (doc/design-notes.md 5.6).
 
-ENOB_400_PLACEHOLDER
+In the 400 mV range the same record reads as below (`make enob-400`, the
+record alone with the encoder in d_cosim, refnet extracted, the rest
+schematic; doc/runs/enob-400.txt). The power row is judged at 800 mV only.
+
+| figure, 400 mV range | tt | slow | fast |
+|---|---|---|---|
+| ENOB (bit) | 3.983 | 4.004 | 3.962 |
+| SINAD (dB) | 24.28 | 24.32 | 24.15 |
+| full scale from the DC taps (mV) | 401.9 | 416.0 | 368.1 |
+| power without the encoder (mW) | 19.78 | 16.85 | 22.34 |
 
 The spectrum of the tt record is shown below (`make plots`, same run). Its
 spurs are the quantisation harmonics of a 4-bit converter.
