@@ -94,7 +94,14 @@ before top-level wiring. doc/datasheet.md has every figure per corner.
 
 `.ci/run` builds refnet's drawing and extraction beside the encoder's flow
 run, runs `make test`, then signs off every configuration at once, each into
-its own log, and prints the minutes of each phase. CI_TOTALS_PLACEHOLDER
+its own log, and prints the minutes of each phase. In run 1 (commit 50f9584, 8 cores)
+the build took 2.4 minutes and `make test` 1.4; refnet.toml signed off in
+4.7 minutes beside adc.toml, whose benches had run for 43 minutes when the
+run was stopped in the residue bench, before the planted faults, after the
+tap fit had failed at tt/400. The whole run's minutes on this tree were
+therefore not measured; with the residue bench's two decks and the faults
+still to come it would take about an hour, over the 30-minute aim and the
+40 minutes that this step set itself, and under the 120-minute limit.
 The minutes a run of each bench below are read from the file times of run
 1's folders, on 8 cores shared by the sign-off's own eight slots, refnet.toml
 and, from 30 minutes in, three runs of `make enob-400` (refnet extracted, the

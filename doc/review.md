@@ -51,7 +51,7 @@ every other block as schematic, which is what adc.toml simulates;
 | R36 | the enob command ignores the corner's parameters | benches/enob.py writes the corner's value of every .param of its fixture after it (range_mv, vcm), with a test; `make enob-400` records ENOB at 400 mV at the three corners in doc/runs/enob-400.txt | covered: see the datasheet, section 6 |
 | R37 | the preamp rows still read at 1.10 V | the comparator bench takes each corner's decision level from refnet's mean tap at the bench V_CM in both ranges; preamp_gain and preamp_bandwidth are judged there, the 1.10 V figures print as preamp_gain_1v10 and preamp_bw_1v10_mhz (CI) | open: preamp_gain 5.43 at fast/400 and 5.77 at fast/800 against 6 (`signoff sim signoff/adc.toml comparator --corner fast`, before the clamps); signoff/pending (adc:spec:preamp_gain) with its attempts (doc/design-notes.md 2); the clamps leave no bandwidth margin at slow for a larger load |
 | R38 | ENOB at slow carries an odd, level-shaped error | traced (R43) and mended by two lvt diode clamps between the preamp's cascode sources (cells/preamp.spice); sensitivity runs at slow with the loads +-5% and V_CM 0.18 and 0.22 V (doc/design-notes.md 5.6); row enob (CI) | covered: ENOB at slow/800 4.073 against 4.016 at tt (clean-clone .ci/run of 50f9584, extracted); sensitivity 3.947 to 4.054 bits, each at least 3.8 (before the segment-current lever) |
-| R39 | CI is heading for its limit | the encoder's power from its own deck beside the record (no second whole converter); every bench runs its decks one after the other; KLU for the long decks; refnet's drawing beside the encoder's flow and both configurations signed off at once in .ci/run, which prints each phase's minutes | see the README, section 2, for the clean-clone run's minutes |
+| R39 | CI is heading for its limit | the encoder's power from its own deck beside the record (no second whole converter); every bench runs its decks one after the other; KLU for the long decks; refnet's drawing beside the encoder's flow and both configurations signed off at once in .ci/run, which prints each phase's minutes | open: the whole clean-clone run on this tree was not measured; the sign-off of adc.toml had run 43 minutes in the run of 50f9584 when it was stopped before its residue bench and faults finished (README section 1); linearity (18-20 minutes a run under load, 9 rounds), the residue bench and the 40 threshold runs are the long poles |
 | R40 | cascoded sources have no headroom at the sine's peak at slow | the landed second-allocation sources stay; the B half's triode at the slow/800 peak (P7, 59 mV) judged by a run with the tap switches made ideal (doc/design-notes.md 5.6) | covered: the ideal-switch run reads the same 3.808 bits as built; the clamps add no current source, so no new source half is judged |
 | R41 | a swing limiter across the preamp outputs cannot keep the inputs in saturation and costs bandwidth | no device on the preamp outputs; the clamps sit between the cascode sources, low-impedance nodes, and carry nothing at balance; row preamp_bandwidth (CI) | covered: preamp_bandwidth 1217.8 MHz at slow/400 and 1222.5 MHz at slow/800 at the decision level, with the clamps (clean-clone .ci/run of 50f9584) |
 | R42 | a per-gate capacitance target cannot be met, and the bump near balance comes from the bleeds | the residue bench (benches/residue.py) bisects each transition after a +FS and after a -FS sample along a Nyquist path, with its own row at slow/800; the bleeds' part traced by the runs of R43 | open: residue 0.938 LSB worst against 0.1 LSB, nearly uniform over the transitions (spread 0.156 LSB) with the clamps; signoff/pending (adc:spec:residue) |
