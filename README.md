@@ -45,7 +45,7 @@ Rows not met stand on signoff/pending with their reasons.
 | function | 0 code faults | 0 | 0 | function, refnet extracted, 3 corners, 800 mV | met |
 | enob | >= 3.5 bit | 4.016 (tt) | 4.016 | enob, refnet extracted, 3 corners, 147.7 MHz, -1 dBFS, 128 samples; slow 4.073, fast 4.034 | met |
 | power | <= 22 mW | 21.38 | 21.38 | enob, refnet extracted, tt, 1.8 V, 800 mV: the record without the encoder 19.93 mW, the routed encoder as transistors with extracted cells in its own deck 1.454 mW (the flow's report_power 1.46 mW) | met, 0.62 mW of margin |
-| dnl | <= 0.5 LSB | 0.048 (slow/800) | 0.007 | linearity, refnet extracted, 3 corners, both ranges, 1/128 LSB (tt/400 not measured in run 1) | met |
+| dnl | <= 0.5 LSB | 0.048 (slow/800) | 0.007 | linearity, refnet extracted, 3 corners, both ranges, 1/128 LSB (tt/400 failed in run 1's tap fit; after the mend 0.008 DNL, 0.015 INL, `signoff sim signoff/adc.toml linearity --corner tt --at range_mv=400` on 4a27e43) | met |
 | inl | <= 0.5 LSB | 0.049 (slow/800) | 0.009 | linearity, as dnl | met |
 | thresholds | <= 0.5 LSB | 0.346 | | thresholds, refnet extracted, slow, 400 mV, -40 and 85 C, 20 samples each | met |
 | bandwidth | >= 600 MHz | 237.6 (slow/800) | 264.3 | refnet, refnet extracted, 3 corners, both ranges | missed, out of reach in the locked limits (pending) |
@@ -54,7 +54,7 @@ Rows not met stand on signoff/pending with their reasons.
 | tap_step (refnet.toml) | <= 0.1 LSB | 0.0064 | | taps, extracted refnet alone, 3 corners, 400 mV | met |
 | tap_step_800 (refnet.toml) | <= 0.1 LSB | 0.0443 | | taps, extracted refnet alone, 3 corners, 800 mV | met |
 | DRC, LVS (refnet.toml) | clean, matched | 0, matched | | KLayout deck and Magic; Magic and netgen | met |
-| model_agreement | <= 0.1 LSB | 0.031 (slow/800, fast/800) | 0.023 | linearity, model beside the transistors (refnet extracted), 3 corners, both ranges, 1/128 LSB (tt/400 not measured in run 1) | met |
+| model_agreement | <= 0.1 LSB | 0.031 (slow/800, fast/800) | 0.023 | linearity, model beside the transistors (refnet extracted), 3 corners, both ranges, 1/128 LSB (tt/400: 0.023 LSB in the same run on 4a27e43) | met |
 | model_enob_long (stretch) | >= 3.8 bit | 4.082 (tt) | 4.082 | model, 4096 samples, 149.93 MHz, -1 dBFS (the other corners not reached in run 1) | met |
 | encoder_bench | 0 mismatches | 0 | | encoder, RTL in Icarus | met |
 | encoder_reset | 0 cycles | 0 | | encoder, RTL in Icarus | met |

@@ -83,11 +83,11 @@ encoder_flow times the routed encoder.
 | function_tt, function | 0 code faults | 0 | 0 | function | met |
 | enob | >= 3.5 bit | 4.016 (tt) | 4.016 | enob | met |
 | power | <= 22 mW at tt | 21.38 | 21.38 | enob, the record plus the routed encoder's own deck (section 9.1) | met |
-| dnl, inl | <= 0.5 LSB | 0.048, 0.049 (slow/800) | 0.007, 0.009 at 800 mV | linearity (tt/400 not reached) | met |
+| dnl, inl | <= 0.5 LSB | 0.048, 0.049 (slow/800) | 0.007, 0.009 at 800 mV | linearity (tt/400: 0.008, 0.015 after the fit's mend, `signoff sim signoff/adc.toml linearity --corner tt --at range_mv=400` on 4a27e43) | met |
 | thresholds | <= 0.5 LSB | 0.346 (slow/400) | | thresholds | met |
 | bandwidth, bandwidth_1ghz (stretch) | >= 600, >= 1000 MHz | 237.6 (slow/800) | 264.3 | refnet | missed, out of reach in the locked limits, signoff/pending |
 | tap_step | <= 0.1 LSB | 0.0065 (slow/400) | 0.0036 | refnet | met |
-| model_agreement | <= 0.1 LSB | 0.031 (slow/800, fast/800) | 0.023 at 800 mV | linearity, model beside transistors (tt/400 not reached) | met |
+| model_agreement | <= 0.1 LSB | 0.031 (slow/800, fast/800) | 0.023 at 800 mV | linearity, model beside transistors (tt/400: 0.023, the same run on 4a27e43) | met |
 | model_enob_long (stretch) | >= 3.8 bit | 4.082 (tt) | 4.082 | model (tt/800 only reached) | met |
 | model_dnl, model_inl | <= 0.5 LSB | 0.013, 0.012 | 0.013, 0.012 | model (tt/800 and fast/400 reached) | met |
 | encoder_bench, encoder_reset | 0 mismatches, 0 cycles | 0, 0 | | encoder | met |
