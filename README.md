@@ -37,7 +37,11 @@ every block is extracted. The drawn refnet's rows come from `signoff run
 signoff/refnet.toml` in the same run. Run 1 was stopped in its residue bench,
 before the planted faults: its linearity and model runs at tt/400 had failed
 in the tap fit, which is mended in commit 4a27e43 (doc/design-notes.md 7).
-Rows not met stand on signoff/pending with their reasons.
+A second clean-clone run, on 4a27e43, repeated run 1's enob and function
+figures value for value and signed off refnet.toml again, and was stopped 21
+minutes into adc.toml's benches, since it could not finish in the time left;
+the rows that neither run reached were run alone with `signoff sim` and are
+marked. Rows not met stand on signoff/pending with their reasons.
 
 | row | limit | worst figure | typical (tt) | bench, netlist, conditions | state |
 |---|---|---|---|---|---|
