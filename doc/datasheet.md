@@ -100,7 +100,7 @@ encoder_flow times the routed encoder.
 | cascode_margin, input_margin | >= 100, >= 50 mV | 442 (tt), 167 (slow) | 442, 293 | comparator, all pins at 1.10 V | met |
 | encoder_cosim | 0 codes | 0 | 0 | encoder_cosim | met |
 | vbp_ripple | <= 0.5 mV | 0.380 (slow/800) | 0.124 | refnet | met |
-| range_step | <= 10 cycles at slow | not reached | | range_step | met in every earlier run |
+| range_step | <= 10 cycles at slow | 1, `signoff sim signoff/adc.toml range_step --corner slow` on 4a27e43 | | range_step | met |
 | fs_tt | <= 2 % at tt | 0.52 (tt/400) | 0.10 at 800 mV | refnet | met |
 | noise (estimate) | <= 0.11 LSB rms | 0.0172 (fast/400), `signoff sim signoff/adc.toml noise --corner tt,slow,fast` on 4a27e43 | | noise | met |
 | residue | <= 0.1 LSB at slow/800 | 0.938 (`signoff sim signoff/adc.toml residue --corner slow`, before the segment-current lever) | | residue | missed, signoff/pending |
