@@ -59,7 +59,7 @@ marked. Rows not met stand on signoff/pending with their reasons.
 | tap_step_800 (refnet.toml) | <= 0.1 LSB | 0.0443 | | taps, extracted refnet alone, 3 corners, 800 mV | met |
 | DRC, LVS (refnet.toml) | clean, matched | 0, matched | | KLayout deck and Magic; Magic and netgen | met |
 | model_agreement | <= 0.1 LSB | 0.031 (slow/800, fast/800) | 0.023 | linearity, model beside the transistors (refnet extracted), 3 corners, both ranges, 1/128 LSB (tt/400: 0.023 LSB in the same run on 4a27e43) | met |
-| model_enob_long (stretch) | >= 3.8 bit | 4.082 (tt) | 4.082 | model, 4096 samples, 149.93 MHz, -1 dBFS (the other corners not reached in run 1) | met |
+| model_enob_long (stretch) | >= 3.8 bit | 4.067 (slow) | 4.082 | model, 4096 samples, 149.93 MHz, -1 dBFS: tt in run 1, slow by `signoff sim signoff/adc.toml model --corner slow` on 4a27e43, fast not run on this tree | met |
 | encoder_bench | 0 mismatches | 0 | | encoder, RTL in Icarus | met |
 | encoder_reset | 0 cycles | 0 | | encoder, RTL in Icarus | met |
 | encoder_setup | >= 0 ns | +0.354 | | encoder_flow, routed encoder (clkbuf_4 clock tree), slow and fast Liberty, 300 MHz, 5 % derate | met |

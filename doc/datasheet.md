@@ -88,8 +88,8 @@ encoder_flow times the routed encoder.
 | bandwidth, bandwidth_1ghz (stretch) | >= 600, >= 1000 MHz | 237.6 (slow/800) | 264.3 | refnet | missed, out of reach in the locked limits, signoff/pending |
 | tap_step | <= 0.1 LSB | 0.0065 (slow/400) | 0.0036 | refnet | met |
 | model_agreement | <= 0.1 LSB | 0.031 (slow/800, fast/800) | 0.023 at 800 mV | linearity, model beside transistors (tt/400: 0.023, the same run on 4a27e43) | met |
-| model_enob_long (stretch) | >= 3.8 bit | 4.082 (tt) | 4.082 | model (tt/800 only reached) | met |
-| model_dnl, model_inl | <= 0.5 LSB | 0.013, 0.012 | 0.013, 0.012 | model (tt/800 and fast/400 reached) | met |
+| model_enob_long (stretch) | >= 3.8 bit | 4.067 (slow) | 4.082 | model: tt in the run; slow from `signoff sim signoff/adc.toml model --corner slow` on 4a27e43; fast not run on this tree | met |
+| model_dnl, model_inl | <= 0.5 LSB | 0.013, 0.012 | 0.013, 0.012 | model: tt/800 and fast/400 in the run, slow (0.010, 0.010) from its own run on 4a27e43; tt/400 and fast/800 not run on this tree | met |
 | encoder_bench, encoder_reset | 0 mismatches, 0 cycles | 0, 0 | | encoder | met |
 | encoder_setup, encoder_hold | >= 0 ns | +0.354 (slow), +0.274 (fast) | | encoder_flow | met |
 | encoder_route | 0 violations | 0 | | encoder_flow | met |
