@@ -85,6 +85,7 @@ neither was built.
 | vvp 13 crashed inside `$random` in the encoder testbench | the seed was a variable local to a task | the seed is a module variable |
 | Icarus warned that the encoder inherits the testbench's timescale | encoder.sv has no timescale of its own, and needs none (no delays) | the testbenches compile with `-Wno-timescale` |
 | setup slack of the routed encoder only +0.230 ns at slow | the flow buffered all 20 ports with clkdlybuf4s15_1, a delay cell of 0.42 ns at slow, and the platform's footprint matching kept timing repair from swapping it | `BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2`: +0.321 ns (`make flow`) |
+| the clean-clone .ci/run stopped in the flow: "No rule to make target .../2_1_floorplan.sdc" | .ci/run built refnet and the encoder with `make -j 2`, and the stock flow's make inherited the jobserver through MAKEFLAGS; its stages are not written to run out of order | flow/run.sh runs the stock flow without the parent's MAKEFLAGS, MFLAGS and MAKELEVEL |
 | STA of both corners in one OpenROAD session stopped with STA-0562 | OpenROAD 26Q2 has no `report_worst_slack -corner` | one STA session a corner (flow/sta.tcl), as sign-off times them |
 | the enob deck could not tell tt from the other corners, so it could not run the transistor encoder at tt alone | signoff gives a plain deck vdd and the corner's own parameters, and tt has none; SIGNOFF_CORNER reaches commands only | enob is a command bench (benches/enob.py) that writes its deck; the function bench keeps converter.inc with d_cosim alone |
 | the encoder netlist generator stopped at clkload0: "pin Y is not connected" | the flow's clock-tree load cells list only their input in 6_final.v | a pin that the netlist leaves out may be an output (X, Y, Q, ...) and is left open; a missing input still stops it |
