@@ -70,10 +70,9 @@ The project's own rows in signoff/adc.toml are listed in doc/datasheet.md
 section 4. Of those, preamp_gain and residue are missed and stand on
 signoff/pending: the preamp's gain at each corner's own decision level reads
 5.38 at fast/400 and 5.75 at fast/800 against 6 (7.52 and 9.67 at the tt and
-slow minima), and a threshold moves by up to 0.94 LSB between a sample after
+slow minima), and a threshold moves by up to 1.03 LSB between a sample after
 +FS and one after -FS at slow/800 (`signoff sim signoff/adc.toml residue
---corner slow`, refnet extracted, before the segment-current lever), against
-0.1 LSB. The residue is nearly the same at every transition, which reads as
+--corner slow` on 4a27e43, refnet extracted), against 0.1 LSB. The residue is nearly the same at every transition, which reads as
 the taps' linear lag; that reading was not tested with ideal taps.
 
 The ENOB at slow was 3.81 bits before this step, against 4.00 at tt. Runs at

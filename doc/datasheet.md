@@ -103,7 +103,7 @@ encoder_flow times the routed encoder.
 | range_step | <= 10 cycles at slow | 1, `signoff sim signoff/adc.toml range_step --corner slow` on 4a27e43 | | range_step | met |
 | fs_tt | <= 2 % at tt | 0.52 (tt/400) | 0.10 at 800 mV | refnet | met |
 | noise (estimate) | <= 0.11 LSB rms | 0.0172 (fast/400), `signoff sim signoff/adc.toml noise --corner tt,slow,fast` on 4a27e43 | | noise | met |
-| residue | <= 0.1 LSB at slow/800 | 0.938 (`signoff sim signoff/adc.toml residue --corner slow`, before the segment-current lever) | | residue | missed, signoff/pending |
+| residue | <= 0.1 LSB at slow/800 | 1.031, spread 0.188 (`signoff sim signoff/adc.toml residue --corner slow` on 4a27e43; 0.938 before the segment-current lever) | | residue | missed, signoff/pending |
 
 The 1.10 V figures of the preamp, which the rows used before, print as
 preamp_gain_1v10 and preamp_bw_1v10_mhz: 6.50 at fast and 1222 MHz at slow.
@@ -518,7 +518,7 @@ figures and reasons.
    that reach 6.13 took ENOB at slow to 3.39 bits before the clamps, and with
    the clamps the bandwidth at slow (1217.8 MHz) leaves no room for the 10%
    more load that 6.0 needs (doc/design-notes.md sections 2 and 5.6).
-3. residue (review R42, R43), 0.938 LSB at slow/800 against 0.1 LSB, nearly
+3. residue (review R42, R43), 1.031 LSB at slow/800 against 0.1 LSB, nearly
    the same at every transition; read as the taps' linear lag, which was not
    tested with ideal taps (doc/design-notes.md section 5.6).
 4. tail-margin (R19), 30 mV at fast/400 against 50 mV.

@@ -54,7 +54,7 @@ every other block as schematic, which is what adc.toml simulates;
 | R39 | CI is heading for its limit | the encoder's power from its own deck beside the record (no second whole converter); every bench runs its decks one after the other; KLU for the long decks; refnet's drawing beside the encoder's flow and both configurations signed off at once in .ci/run, which prints each phase's minutes | open: the whole clean-clone run on this tree was not measured; the sign-off of adc.toml had run 43 minutes in the run of 50f9584 when it was stopped before its residue bench and faults finished (README section 1); linearity (18-20 minutes a run under load, 9 rounds), the residue bench and the 40 threshold runs are the long poles |
 | R40 | cascoded sources have no headroom at the sine's peak at slow | the landed second-allocation sources stay; the B half's triode at the slow/800 peak (P7, 59 mV) judged by a run with the tap switches made ideal (doc/design-notes.md 5.6) | covered: the ideal-switch run reads the same 3.808 bits as built; the clamps add no current source, so no new source half is judged |
 | R41 | a swing limiter across the preamp outputs cannot keep the inputs in saturation and costs bandwidth | no device on the preamp outputs; the clamps sit between the cascode sources, low-impedance nodes, and carry nothing at balance; row preamp_bandwidth (CI) | covered: preamp_bandwidth 1217.8 MHz at slow/400 and 1222.5 MHz at slow/800 at the decision level, with the clamps (clean-clone .ci/run of 50f9584) |
-| R42 | a per-gate capacitance target cannot be met, and the bump near balance comes from the bleeds | the residue bench (benches/residue.py) bisects each transition after a +FS and after a -FS sample along a Nyquist path, with its own row at slow/800; the bleeds' part traced by the runs of R43 | open: residue 0.938 LSB worst against 0.1 LSB, nearly uniform over the transitions (spread 0.156 LSB) with the clamps; signoff/pending (adc:spec:residue) |
+| R42 | a per-gate capacitance target cannot be met, and the bump near balance comes from the bleeds | the residue bench (benches/residue.py) bisects each transition after a +FS and after a -FS sample along a Nyquist path, with its own row at slow/800; the bleeds' part traced by the runs of R43 | open: residue 1.031 LSB worst against 0.1 LSB, nearly uniform over the transitions (spread 0.188 LSB), with the clamps and the segment-current lever (`signoff sim signoff/adc.toml residue --corner slow` on 4a27e43); signoff/pending (adc:spec:residue) |
 | R43 | the slow-corner loss was not traced to a cause | the record at 33/128 beside 63/128; each suspect removed on a test copy (tap switch ideal, taps ideal, no bleeds); doc/design-notes.md 5.6 | covered: 3.866 bits at 33/128 at slow and tt; ideal switches 3.808, ideal taps 3.839, no bleeds 4.055 bits at slow/800: the bleeds lift the weak side's cascode source to 1.57 V on every Nyquist step |
 | R44 | the power row has no margin and no named lever | the encoder on extracted cells in its own deck; the segment current 5.5% lower through the bias unit with refnet's bars at 5.73/3.86 so FS holds (cells/bias.spice, cells/refnet.spice, layout/refnet.tcl); levers and costs in doc/blocks/clock-bias-encoder.md 4c and doc/design-notes.md 5.4 (row power, CI) | covered: 21.38 mW at tt, 0.62 mW of margin (clean-clone .ci/run of 50f9584, extracted) |
 | R45 | redrawing refnet in the comparators' order repeats a measured skew failure | the landed floorplan stays (layout/refnet.tcl, only the bar length changed); refnet bench prints delay_spread_ps (CI) | open: delay spread on the pending list (delay-spread) |
