@@ -406,7 +406,10 @@ not run with ideal taps, nor without the clamps. On the enob record a linear
 lag only scales and turns the fitted sine (amplitude 6.79 LSB against 7.13
 driven, with the clamps). The row's 0.1 LSB is missed and stands on
 signoff/pending. The residue's spread over the transitions, 0.156 LSB, is
-printed beside it as residue_spread_lsb.
+printed beside it as residue_spread_lsb. With the segment-current lever of 5.4, whose
+5.8% more R_u slows the taps, it reads 1.031 LSB with a spread of 0.188
+(`signoff sim signoff/adc.toml residue --corner slow` on 4a27e43), which fits
+the same reading.
 
 The mend adds no current source, so R40's rule has nothing new to judge;
 refnet's source halves are as landed, and the tap-switch run above shows
