@@ -94,22 +94,9 @@ def replay(text):
         decisions = [int(float(value)) for value in re.findall(r"(?m)^above\s*=\s*(\S+)", text)]
     except ValueError:
         raise MeasureError("a printed decision is not a number") from None
-    probes = schedule()
-    if len(decisions) != len(probes):
-        raise MeasureError(f"the run printed {len(decisions)} decisions for {len(probes)} probes")
-    search = bisection.Bisection([t - BRACKET for t in THRESHOLDS], [t + BRACKET for t in THRESHOLDS])
-    for start in range(0, len(probes), len(THRESHOLDS)):
-        by_index = dict(zip((index for _, index in probes[start:start + len(THRESHOLDS)]), decisions[start:start + len(THRESHOLDS)]))
-        search.update([by_index[index] for index in range(len(THRESHOLDS))])
-    for index in range(len(THRESHOLDS)):
-        for name, mine in (("low", search.low[index]), ("high", search.high[index])):
-            found = re.search(rf"(?m)^{name}{index}\s*=\s*(\S+)", text)
-            try:
-                agrees = found and abs(float(found[1]) - mine) <= 1e-4
-            except ValueError:
-                raise MeasureError(f"ngspice's bracket {name}{index} is not a number: {found[1]}") from None
-            if not agrees:
-                raise MeasureError(f"ngspice's bracket {name}{index} does not match the replayed decisions")
+    search = bisection.replay(decisions, schedule(), [t - BRACKET for t in THRESHOLDS],
+                              [t + BRACKET for t in THRESHOLDS])
+    bisection.check_brackets(text, search)
     return search.levels()
 
 

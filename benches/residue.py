@@ -126,15 +126,7 @@ def replay(text):
         raise MeasureError("a printed decision is not a number") from None
     search = bisection.replay(decisions, schedule(), [t - BRACKET for t in THRESHOLDS],
                               [t + BRACKET for t in THRESHOLDS])
-    for index in range(len(THRESHOLDS)):
-        for name, mine in (("low", search.low[index]), ("high", search.high[index])):
-            found = re.search(rf"(?m)^{name}{index}\s*=\s*(\S+)", text)
-            try:
-                agrees = found and abs(float(found[1]) - mine) <= 1e-4
-            except ValueError:
-                raise MeasureError(f"ngspice's bracket {name}{index} is not a number: {found[1]}") from None
-            if not agrees:
-                raise MeasureError(f"ngspice's bracket {name}{index} does not match the replayed decisions")
+    bisection.check_brackets(text, search)
     return search.levels()
 
 

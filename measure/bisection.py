@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # bisection.py  parallel bisection of transition levels
 # ---------------------------------------------------------------------------
+import re
+
 from . import patterns
 from .errors import MeasureError
 
@@ -127,3 +129,17 @@ def residues(after_high, after_low):
     if not after_high or len(after_high) != len(after_low):
         raise MeasureError(f"{len(after_high)} and {len(after_low)} transitions: not one pair each")
     return [low - high for high, low in zip(after_high, after_low)]
+
+
+def check_brackets(text, search):
+    """Each transition's final low and high bounds as ngspice printed them
+    (low<i>, high<i>) must equal the replayed search's within 1e-4 LSB."""
+    for index in range(len(search.low)):
+        for name, mine in (("low", search.low[index]), ("high", search.high[index])):
+            found = re.search(rf"(?m)^{name}{index}\s*=\s*(\S+)", text)
+            try:
+                agrees = found and abs(float(found[1]) - mine) <= 1e-4
+            except ValueError:
+                raise MeasureError(f"ngspice's bracket {name}{index} is not a number: {found[1]}") from None
+            if not agrees:
+                raise MeasureError(f"ngspice's bracket {name}{index} does not match the replayed decisions")
